@@ -1,0 +1,9 @@
+// main.cpp - gondo_meas: measurements on ngspice wrdata files.
+#include "cli.hpp"
+
+#include <iostream>
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    return gondo::meas::run_cli(args, std::cout, std::cerr);
+}

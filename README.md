@@ -1,0 +1,94 @@
+# GONDO
+
+GONDO is the fabric clock IP of a network-on-chip switch die on SKY130. It is a
+bang-bang digital PLL that multiplies a 100 MHz reference by 16 to 1.6 GHz. The
+oscillator is an LC DCO whose tank is double-harmonic tuned: the tuning
+capacitance of each side returns to a common node m, and a second coil L2 from
+m to ground, with C2 across it, shorts the tail's second harmonic at the same
+capacitance that sets the fundamental, so the short tracks the band. L2 with C2
+opens at the third harmonic. A StrongARM sampler compares the reference with
+the divided clock once a cycle, and the logic closes a proportional-integral
+loop on a segmented MOS-capacitor fine bank, with its fraction and
+proportional step passed through a first-order sigma-delta to a unary dither
+bank.
+
+## 1 Block diagram
+
+```
+ref_in --> [refbuf] --ref_clk--+---------------------------> [logic, 100 MHz] --> coarse[4:0] fine[10:0] dither[31:0]
+                               |                                  ^                         |
+                               v                                  | early                   v
+                            [bbpd] <--div_p/div_n--+              |             [coarse, fine and dither banks]
+                               +-------------------|--------------+                         |
+                                                   |                                        v
+[bias] --vbias_dco--> [dco_core] --xp/xn-- [L1, L2, C2, Cfix tank] --> [clk_buffer] --+--> clk_out (1 pF spine)
+   ^ iref 20 uA                                                                       +--> [div2_tspc] --> [div_static /8]
+```
+
+Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the
+reason for each size beside the device. `analog/dco.sp` and
+`analog/gondo_analog.sp` are the levels above the leaves. The logic is
+synthesisable SystemVerilog in `rtl/`.
+
+## 2 Results
+
+The table below gives every figure measured so far, with the run that made
+it. Only the transistor loop at the typical corner has been run. Figures from
+the loop bench are from the schematic (no layout exists yet).
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed in `signoff/pending`, which
+CI prints.
+
+## 3 Use
+
+Two commands serve from a fresh clone:
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the measurement code and the logic for co-simulation, then runs the closed loop at tt and prints its figures |
+| `make check` | What CI runs: builds everything, runs ctest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs the Debian packages it needs (cmake, g++, make, python3,
+libfftw3-dev) and calls `make check`.
+
+## 4 Tools
+
+The project needs these tools on the machine: ngspice 45 with XSPICE and
+d_cosim, Verilator, CMake with a C++17 compiler, FFTW3, Python 3, and
+`signoff`. The SKY130 kit is read from `$PDK_ROOT/sky130A`.
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the pending list, and CI accepts it while the design is being built.
+
+`gondo_meas`, built from `meas/`, takes the figures from ngspice `wrdata`
+files written with `wr_singlescale`, `wr_vecnames` and `numdgt=15`. Columns are
+picked by name, and a second column can be subtracted for differential
+signals. Its subcommands are listed below.
+
+| Subcommand | Figure |
+|---|---|
+| `freq` | Frequency from the least-squares slope of rising-crossing times |
+| `timeerr` | Time error of each divided edge against the nearest reference edge (positive when late), with its statistics over the last N edges and the edge from which it stays in a band |
+| `spur` | Worst reference spur in dBc from exactly N reference periods, resampled, Blackman-Harris windowed and transformed with FFTW3 |
+| `power` | Mean supply power, integrated over the simulator's uneven steps |
+
+Any problem with the input (a missing file or column, a garbled row, too few
+rows, time that does not increase, no crossings) stops it with a message and a
+non-zero exit code.
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | Leaf blocks, the DCO assembly and the analog top |
+| `rtl/` | Loop logic |
+| `benches/` | Shared simulator settings, the loop bench, its co-simulation wrapper and the behavioural stand-in |
+| `meas/` | Measurement code and its ctest cases |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review and design notes |
+| `tests/` | Test inputs written by the project (`cases/`) |
