@@ -54,3 +54,97 @@ frequency from time zero, so register writes, which move with the shifted
 reference, changed its phase before the loop closed. Its phase now integrates
 only while dco_en is high, and the transistor deck starts the DCO and releases
 the divider from the bench, apart from the reference.
+
+1.6 The start error ignored the sampler's aperture
+--------------------------------------------------
+
+The first transistor loop deck placed the divided edge 10 ps after the
+reference edge at closure, but the StrongARM decides about 39 ps after its
+clock crosses mid-rail at tt, so the real start error was about 29 ps on the
+other side. The loop bench now runs the divider, reference buffer and sampler
+alone beside the preset runs, sweeps the reference edge to find where the
+decision flips, and starts the closed loop 10 ps from that point.
+
+1.7 The whole loop did not fit its CPU budget
+---------------------------------------------
+
+The first analog top had 652 kit devices, 400 of them in the fine and dither
+banks, and ran at about 3 s of CPU a simulated nanosecond with reltol at 1e-4
+(88 steps a DCO cycle, 3.4 iterations a step). The 63 unary units of the fine
+bank are now six bit devices with one finger a unit (R6), reltol is 1e-3 in the
+shared include, which holds the step near 50 a cycle, and the loop decks use
+KLU. The loop bench still exceeds 30 minutes of CPU at tt (see the README).
+
+2 Oscillator and banks
+======================
+
+2.1 Start-up gain at ss
+-----------------------
+
+A 60 um pair gave a loop gain of about 1.5 at ss in band 31, where the banks
+load the tank to 135 ohm. The pair is 240 um, which gives 2.6 at every band at
+ss.
+
+2.2 Tank level below the blocks' design point
+---------------------------------------------
+
+The wider pair holds the running tank at 0.61 V instead of 0.8 V. The fine LSB
+fell to 18.9 kHz, under the 20 to 40 kHz window, so the MOS capacitors are
+0.26 um long instead of 0.2 um. The buffer couples the tank in through MIM
+capacitors and biases its own inputs, so it does not depend on the tank level.
+
+2.3 Slow tail gate
+------------------
+
+2 um bypass and enable switches gave a 50 ns settling constant on the 20 pF
+tail gate. They are 10 um. Start-up is now set by the gate slewing from vdd on
+the 250 uA bias sink, about 110 ns at tt.
+
+2.4 Symmetric start-up
+----------------------
+
+A noiseless simulation of the symmetric pair never leaves its balance point.
+Every DCO deck injects one 50 uA, 200 ps current kick into xp when the DCO is
+enabled.
+
+2.5 Model bins of multi-finger devices
+--------------------------------------
+
+A narrow device with nf above 1 was binned on its total width in plain ngspice
+and then evaluated per finger, which stopped runs at ss and ff (pclm and u0
+below zero). Every deck sets ``ngbehavior=hsa`` as the kit's own init file
+does, narrow bank devices are single fingers scaled by w, and coarse switches
+use 8 um fingers.
+
+2.6 Slow coarse turn-off
+------------------------
+
+With one fixed weak pull-up, the largest coarse bit drifted by 0.6 of a band
+step over 1.5 us after turn-off. The pull-up is scaled with the bit, which
+settles it within 200 ns at ss.
+
+3 Buffer, divider and sampler
+=============================
+
+3.1 Buffer tail headroom
+------------------------
+
+With the tank level on the CML gates, the tail sat at 0.25 V with its mirror
+near triode. The inputs are coupled through 200 fF MIM capacitors and biased
+at two thirds of vdd.
+
+3.2 Divider output skew
+-----------------------
+
+div_p and div_n from one node through an inverter and a pass gate were 12 ps
+apart and crossed at up to 0.61 vdd. A weak cross-coupled pair across the
+outputs and a 1.8 ratio in the drivers bring the skew under 4 ps at every
+corner.
+
+3.3 Sampler hysteresis
+----------------------
+
+With the sampler outputs on the top NMOS of the NAND stacks, the previous
+decision loaded one output more and gave 6.5 mV of hysteresis. The outputs
+drive the bottom NMOS, and an always-on link between the pair drains stops a
+side from stalling once its input falls below threshold.

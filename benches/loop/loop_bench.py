@@ -42,7 +42,7 @@ WRITE_CYCLES = 12            # register writes after reset, one a cycle
 
 # Start band and fine code, from DCO runs at tt. The other corners wait for
 # the band search of the logic.
-START_CODES = {"tt": (12, 1100)}
+START_CODES = {"tt": (12, 1545)}
 
 # Bench timing, seconds. The band and start code are written by 40 ns, the
 # run bit at 110 ns, and the hold starts at 260 ns.

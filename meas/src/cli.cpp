@@ -1,4 +1,6 @@
-// cli.cpp - the gondo_meas command line: subcommands freq, timeerr, spur, power.
+// ----------------------------------------------------------------------------
+// cli.cpp : gondo_meas subcommands freq, timeerr, spur and power
+// ----------------------------------------------------------------------------
 #include "cli.hpp"
 
 #include "crossings.hpp"

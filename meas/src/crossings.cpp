@@ -1,4 +1,6 @@
-// crossings.cpp - rising level crossings and the period they imply.
+// ----------------------------------------------------------------------------
+// crossings.cpp : rising level crossings and their period
+// ----------------------------------------------------------------------------
 #include "crossings.hpp"
 
 #include "error.hpp"

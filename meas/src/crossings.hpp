@@ -1,4 +1,6 @@
-// crossings.hpp - rising level crossings and the period they imply.
+// ----------------------------------------------------------------------------
+// crossings.hpp : rising level crossings and their period
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <cstddef>

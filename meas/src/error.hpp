@@ -1,4 +1,6 @@
-// error.hpp - the two kinds of failure gondo_meas reports.
+// ----------------------------------------------------------------------------
+// error.hpp : failures reported by gondo_meas
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <cstdio>

@@ -1,4 +1,6 @@
-// main.cpp - gondo_meas: measurements on ngspice wrdata files.
+// ----------------------------------------------------------------------------
+// main.cpp : gondo_meas entry point
+// ----------------------------------------------------------------------------
 #include "cli.hpp"
 
 #include <iostream>

@@ -1,4 +1,6 @@
-// options.cpp - `FILE --name value ...` command-line options of a subcommand.
+// ----------------------------------------------------------------------------
+// options.cpp : subcommand options
+// ----------------------------------------------------------------------------
 #include "options.hpp"
 
 #include "error.hpp"

@@ -1,4 +1,6 @@
-// options.hpp - `FILE --name value ...` command-line options of a subcommand.
+// ----------------------------------------------------------------------------
+// options.hpp : subcommand options
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <map>

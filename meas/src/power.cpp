@@ -1,4 +1,6 @@
-// power.cpp - mean supply power from a supply source's current.
+// ----------------------------------------------------------------------------
+// power.cpp : mean supply power
+// ----------------------------------------------------------------------------
 #include "power.hpp"
 
 #include "error.hpp"

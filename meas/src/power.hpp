@@ -1,4 +1,6 @@
-// power.hpp - mean supply power from a supply source's current.
+// ----------------------------------------------------------------------------
+// power.hpp : mean supply power
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <vector>

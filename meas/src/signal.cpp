@@ -1,4 +1,6 @@
-// signal.cpp - sample-wise helpers on a nonuniform time grid.
+// ----------------------------------------------------------------------------
+// signal.cpp : helpers on a nonuniform time grid
+// ----------------------------------------------------------------------------
 #include "signal.hpp"
 
 #include <algorithm>

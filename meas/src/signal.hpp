@@ -1,4 +1,6 @@
-// signal.hpp - sample-wise helpers on a nonuniform time grid.
+// ----------------------------------------------------------------------------
+// signal.hpp : helpers on a nonuniform time grid
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <cstddef>

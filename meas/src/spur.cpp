@@ -1,4 +1,6 @@
-// spur.cpp - reference spur of a carrier, from an FFT over whole reference periods.
+// ----------------------------------------------------------------------------
+// spur.cpp : reference spur from a windowed FFT
+// ----------------------------------------------------------------------------
 #include "spur.hpp"
 
 #include "crossings.hpp"

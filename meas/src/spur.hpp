@@ -1,4 +1,6 @@
-// spur.hpp - reference spur of a carrier, from an FFT over whole reference periods.
+// ----------------------------------------------------------------------------
+// spur.hpp : reference spur from a windowed FFT
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <cstddef>

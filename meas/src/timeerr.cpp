@@ -1,4 +1,6 @@
-// timeerr.cpp - time error of divided edges against reference edges.
+// ----------------------------------------------------------------------------
+// timeerr.cpp : time error of divided against reference edges
+// ----------------------------------------------------------------------------
 #include "timeerr.hpp"
 
 #include "crossings.hpp"

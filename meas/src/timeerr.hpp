@@ -1,4 +1,6 @@
-// timeerr.hpp - time error of divided edges against reference edges.
+// ----------------------------------------------------------------------------
+// timeerr.hpp : time error of divided against reference edges
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <cstddef>

@@ -1,4 +1,6 @@
-// wrdata.cpp - reader for ngspice `wrdata` ASCII files.
+// ----------------------------------------------------------------------------
+// wrdata.cpp : reader for ngspice wrdata files
+// ----------------------------------------------------------------------------
 #include "wrdata.hpp"
 
 #include "error.hpp"

@@ -1,5 +1,7 @@
-// wrdata.hpp - reader for ngspice `wrdata` ASCII files.
-//
+// ----------------------------------------------------------------------------
+// wrdata.hpp : reader for ngspice wrdata files
+// ----------------------------------------------------------------------------
+
 // The files are written with `set wr_singlescale` and `set wr_vecnames`:
 // the first line holds the column names (time first), then every line holds
 // one row of whitespace-separated numbers, one per column.

@@ -1,4 +1,6 @@
-// check.hpp - a tiny test harness: TEST cases, CHECK macros, one main.
+// ----------------------------------------------------------------------------
+// check.hpp : minimal test harness
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <cmath>

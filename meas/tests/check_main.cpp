@@ -1,4 +1,6 @@
-// check_main.cpp - runs every TEST case of one test program.
+// ----------------------------------------------------------------------------
+// check_main.cpp : test program entry point
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 
 int main(int argc, char** argv) {

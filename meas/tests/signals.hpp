@@ -1,5 +1,6 @@
-// signals.hpp - known test signals on nonuniform time grids, and a writer of
-// ngspice-style wrdata files for the command-line tests.
+// ----------------------------------------------------------------------------
+// signals.hpp : known test signals and a wrdata writer
+// ----------------------------------------------------------------------------
 #pragma once
 
 #include <algorithm>

@@ -1,4 +1,6 @@
-// test_cli.cpp - the gondo_meas command line, run in-process on files it writes.
+// ----------------------------------------------------------------------------
+// test_cli.cpp : command-line cases
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 #include "signals.hpp"
 

@@ -1,4 +1,6 @@
-// test_freq.cpp - rising crossings and frequency by least squares.
+// ----------------------------------------------------------------------------
+// test_freq.cpp : crossing and frequency cases
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 #include "signals.hpp"
 

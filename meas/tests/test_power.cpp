@@ -1,4 +1,6 @@
-// test_power.cpp - mean supply power by trapezoids on a nonuniform grid.
+// ----------------------------------------------------------------------------
+// test_power.cpp : supply power cases
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 #include "signals.hpp"
 

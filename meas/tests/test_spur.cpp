@@ -1,4 +1,6 @@
-// test_spur.cpp - reference spur: worst sideband either side, level, floor.
+// ----------------------------------------------------------------------------
+// test_spur.cpp : reference spur cases
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 #include "signals.hpp"
 

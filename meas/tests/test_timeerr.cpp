@@ -1,4 +1,6 @@
-// test_timeerr.cpp - time error of divided edges: sign, edge choice, statistics, settling.
+// ----------------------------------------------------------------------------
+// test_timeerr.cpp : time error cases
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 #include "signals.hpp"
 

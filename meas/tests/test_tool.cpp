@@ -1,4 +1,6 @@
-// test_tool.cpp - the built gondo_meas program: exit codes and clean stdout.
+// ----------------------------------------------------------------------------
+// test_tool.cpp : cases on the built tool
+// ----------------------------------------------------------------------------
 // Run as `test_tool PATH_TO_GONDO_MEAS`.
 #include "check.hpp"
 

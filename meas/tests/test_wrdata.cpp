@@ -1,4 +1,6 @@
-// test_wrdata.cpp - the wrdata reader: columns by name and every way a file can be bad.
+// ----------------------------------------------------------------------------
+// test_wrdata.cpp : wrdata reader cases
+// ----------------------------------------------------------------------------
 #include "check.hpp"
 
 #include "error.hpp"

@@ -1,5 +1,7 @@
-* ngspice_signals.cir - makes ngspice_signals.txt, a real wrdata file for the
-* gondo_meas tests (run from this folder: ngspice -b ngspice_signals.cir).
+* ----------------------------------------------------------------------------
+* ngspice_signals.cir : wrdata test input for gondo_meas
+* ----------------------------------------------------------------------------
+* Generates ngspice_signals.txt (run from this folder: ngspice -b ngspice_signals.cir).
 *   v(osc)            1.6 GHz sine, 0.45 V +- 0.4 V
 *   v(ref)            1 GHz pulses, 40 ps edges, mid-level 0.45 V at 20 ps + k ns
 *   v(divp), v(divn)  a differential divided clock whose rising edge is 3 ps late
