@@ -8,7 +8,7 @@ RTL       := rtl/gondo_logic.sv rtl/gondo_regs.sv rtl/gondo_sequencer.sv \
 COSIM_TOP := benches/loop_cosim.sv
 JOBS      ?= $(shell nproc)
 
-.PHONY: all build meas cosim lint test loop timing check clean
+.PHONY: all build meas cosim lint test loop timing behavioural check clean
 
 all: build loop
 
@@ -46,6 +46,9 @@ lint:
 # ============================================================================
 loop: build
 	signoff sim signoff/gondo.toml loop --corner tt
+
+behavioural: build
+	python3 benches/loop/loop_bench.py --behavioural --dir $(BUILD)/behavioural
 
 timing: build
 	signoff sim signoff/gondo.toml timing --corner tt

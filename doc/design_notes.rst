@@ -65,7 +65,16 @@ other side. The loop bench now runs the divider, reference buffer and sampler
 alone beside the preset runs, sweeps the reference edge to find where the
 decision flips, and starts the closed loop 10 ps from that point.
 
-1.7 The whole loop did not fit its CPU budget
+1.7 The DCO started before its band was written
+-----------------------------------------------
+
+A behavioural closed run started 75 ps from the sampler's flip point instead of
+10 ps. Its reference was shifted by 9.9 ns, which moved the register writes of
+the band and start code past the DCO's start at 45 ns, so the DCO ran a few
+nanoseconds in the reset band and its phase moved. The DCO now starts at
+55 ns, after the last of those writes at the largest shift.
+
+1.8 The whole loop did not fit its CPU budget
 ---------------------------------------------
 
 The first analog top had 652 kit devices, 400 of them in the fine and dither

@@ -89,8 +89,9 @@ pending and stands in ``signoff/pending``.
      - major
      - Each bank bit is one kit device scaled by nf or w. The loop budget is
        set from a measured rate.
-     - Built: the timing deck (``benches/timing``) that prints the device
-       count and CPU seconds a DCO cycle, and CI's wall time in the README.
+     - Built: the timing bench (``make timing``), which prints the device
+       count and the CPU seconds a DCO cycle, and CI's wall time in the
+       README. The loop bench still exceeds its CPU budget (pending).
    * - R7
      - With a binary fine bank the 1023 to 1024 carry must match to 0.05%.
        Dither across a carry gives 0.6 ps a cycle against 0.15 ps budgeted.
@@ -98,8 +99,9 @@ pending and stands in ``signoff/pending``.
      - The proportional step and the sigma-delta drive a separate unary
        dither bank, and the integral bank is segmented (5 binary bits and 63
        unary units of 32 LSB).
-     - Built: the segmented fine bank and the dither bank. Pending: the
-       tuning bench's step at every carry of fine bit 4 and above.
+     - Built: the segmented fine bank (bits b5 to b10 of 1 to 32 units) and
+       the dither bank. Pending: the tuning bench's step at every carry of
+       fine bit 4 and above.
    * - R8
      - A 128-cycle band count resolves 12.5 MHz against a 10.9 MHz band
        step, leaving as little as 2.8 MHz of fine range.

@@ -13,6 +13,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import resource
 import string
 import subprocess
 import sys
@@ -44,9 +45,11 @@ WRITE_CYCLES = 12            # register writes after reset, one a cycle
 # the band search of the logic.
 START_CODES = {"tt": (12, 1545)}
 
-# Bench timing, seconds. The band and start code are written by 40 ns, the
-# run bit at 110 ns, and the hold starts at 260 ns.
-DCO_START = 45e-9
+# Bench timing, seconds. The band and start code are written by 50 ns at the
+# latest reference shift, the run bit by 120 ns, and the hold starts near
+# 260 ns. The DCO must start after the codes are written, or the shift would
+# move its phase.
+DCO_START = 55e-9
 BYPASS_OPEN = 220e-9
 RELEASE = 230e-9
 
@@ -154,7 +157,7 @@ def write_deck(run_dir, args, ref_delay, stop):
                 f"ikick 0 xanalog.xp pulse(0 50u {DCO_START + 100e-12:.6e} "
                 "20p 20p 200p 1)")
     fields = {
-        "header": args.header,
+        "header": f".include {args.header}" if args.header else "",
         "cells": cells,
         "root": ROOT,
         "vdd": f"{vdd}",
@@ -321,15 +324,18 @@ def main():
     parser.add_argument("--span", type=int, default=16)
     parser.add_argument("--track-cycles", type=int, default=TRACK_CYCLES)
     args = parser.parse_args()
-    if not args.dir or not args.header:
-        fail("no run folder or header (SIGNOFF_DIR, SIGNOFF_HEADER)")
+    if not args.dir:
+        fail("no run folder (SIGNOFF_DIR)")
+    if not args.behavioural and not args.header:
+        fail("no model header (SIGNOFF_HEADER)")
     if not args.behavioural and not args.netlist:
         fail("no cell netlist (SIGNOFF_NETLIST)")
     for needed in (MEAS, COSIM):
         if not needed.exists():
             fail(f"{needed.relative_to(ROOT)} is missing; run make first")
     base = Path(args.dir).resolve()
-    args.header = str(Path(args.header).resolve())
+    if args.header:
+        args.header = str(Path(args.header).resolve())
     if args.netlist:
         args.netlist = str(Path(args.netlist).resolve())
     coarse, fine = start_codes(args)
@@ -492,22 +498,22 @@ def timing(args, base, coarse, fine):
     register_source(run_dir / "registers.txt", writes, 0.0)
     stop = DCO_START + 20 * REF_PERIOD
     write_deck(run_dir, args, 0.0, stop)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = run_ngspice(run_dir)
-    log = (run_dir / "ngspice.log").read_text(errors="replace")
-    seconds = None
-    for line in log.splitlines():
-        if line.startswith("Total analysis time"):
-            seconds = float(line.split("=")[1])
-    if seconds is None:
-        fail("ngspice printed no analysis time")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if seconds <= 0:
+        fail("no CPU time was recorded for the timing run")
     dco_cycles = (stop - DCO_START) * F_TARGET
     files = [Path(args.netlist), ROOT / "analog" / "dco.sp",
              ROOT / "analog" / "gondo_analog.sp"]
     print(f"devices = {device_count(files, 'gondo_analog')}")
     print(f"cpu_s_per_dco_cycle = {seconds / dco_cycles:.4f}")
     print(f"timing_wall_s = {wall:.1f}")
+    # CPU of the loop bench from this rate: one closed run and a preset pair
     closed = (WRITE_CYCLES + BIAS_CYCLES + CLOSED_HOLD + TRACK_CYCLES) * REF_PERIOD
-    print(f"loop_estimate_min = {seconds / (stop) * (closed + 2 * 0.6e-6) / 60:.1f}")
+    preset = (WRITE_CYCLES + BIAS_CYCLES + PRESET_HOLD + 4) * REF_PERIOD + 20e-9
+    print(f"loop_cpu_estimate_min = {seconds / stop * (closed + 2 * preset) / 60:.1f}")
 
 
 def device_count(files, top):

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * The dollar fields are filled in by loop_bench.py.
 
-.include ${header}
+${header}
 ${cells}
 .include ${root}/benches/dco_sim.inc
 .options klu

@@ -30,7 +30,34 @@ reason for each size beside the device. `analog/dco.sp` and
 `analog/gondo_analog.sp` are the levels above the leaves. The logic is
 synthesisable SystemVerilog in `rtl/`.
 
-## 2 Results
+## 2 Loop bench
+
+The bench `loop` (`benches/loop/loop_bench.py`) runs the analog top on
+transistors around the logic, which ngspice runs through d_cosim after
+Verilator has compiled it. The shared include `benches/dco_sim.inc` sets the
+integration method, the 12.5 ps maximum step (50 a DCO cycle) and the
+tolerances of every deck that runs the DCO. The bench works in three steps.
+
+1. Two open-loop runs of the same top netlist hold fine codes 16 LSB apart for
+   20 reference cycles. The drift of the time error in each gives its
+   frequency, and the code of zero drift is the preset, kept to 12 fraction
+   bits. The proportional step is set to 9.5 kHz from the measured LSB, and the
+   integral step to 1/256 of it.
+2. Beside them, the divider, reference buffer and sampler run alone while the
+   reference edge is swept past the divided edge, which gives the time error
+   at which the sampler's decision flips.
+3. The closed run starts from the preset with the divided edge 10 ps later
+   than that flip point and tracks for 300 reference cycles.
+
+The loop counts as locked (`locked` = 1) when the sequencer stayed in
+tracking, the time error stayed within 1 ps of its mean over the last 100
+cycles, the integral word moved by 1 LSB or less over those cycles, and the
+preset was within half an LSB of the code the loop holds. In this bench the DCO
+enable, the filter bypass and the divider reset come from the bench at fixed
+times, so that the DCO phase does not follow the reference. The full
+sequencer takes them over together with the band search.
+
+## 3 Results
 
 The table below gives every figure measured so far, with the run that made
 it. Only the transistor loop at the typical corner has been run. Figures from
@@ -43,7 +70,7 @@ RESULTS_TABLE
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
 
-## 3 Use
+## 4 Use
 
 Two commands serve from a fresh clone:
 
@@ -51,11 +78,13 @@ Two commands serve from a fresh clone:
 |---|---|
 | `make` | Builds the measurement code and the logic for co-simulation, then runs the closed loop at tt and prints its figures |
 | `make check` | What CI runs: builds everything, runs ctest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make behavioural` | Closes the loop around the same logic with the phase-domain stand-in for the analog top |
+| `make timing` | Runs the analog top open loop for 20 reference cycles at tt and prints its device count and CPU time a DCO cycle |
 
 `.ci/run` installs the Debian packages it needs (cmake, g++, make, python3,
 libfftw3-dev) and calls `make check`.
 
-## 4 Tools
+## 5 Tools
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and
 d_cosim, Verilator, CMake with a C++17 compiler, FFTW3, Python 3, and
@@ -81,7 +110,9 @@ Any problem with the input (a missing file or column, a garbled row, too few
 rows, time that does not increase, no crossings) stops it with a message and a
 non-zero exit code.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
+
+The repository is laid out as below.
 
 | Folder | Contents |
 |---|---|
