@@ -74,7 +74,28 @@ the band and start code past the DCO's start at 45 ns, so the DCO ran a few
 nanoseconds in the reset band and its phase moved. The DCO now starts at
 55 ns, after the last of those writes at the largest shift.
 
-1.8 The whole loop did not fit its CPU budget
+1.8 The start phase did not follow the prediction
+-------------------------------------------------
+
+The first two transistor closed runs at tt started 381 ps and 219 ps from the
+time error predicted by the preset runs, although everything before closure
+was the same but the reference shift. The DCO was started by a 10 fC kick, a
+few millivolts on the tank, which is near the solver's tolerance at reltol
+1e-3, so the phase that grew out of it followed the step sequence, and the
+reference shift changes that sequence. The kick is now 200 fC. A closed run
+with the new kick has not been completed yet.
+
+1.9 The preset straddled a carry of the fine bank
+-------------------------------------------------
+
+The first preset pair (codes 1533 and 1549) spanned the carry from 1535 to
+1536, where bits b0 to b9 change together, and linear interpolation put the
+preset 0.7 LSB above the code the loop needed, more than the proportional step
+of 0.33 LSB. The preset pair now holds fine code n with the dither bank at its
+centre and one dither unit above it, so the preset's fraction is delivered by
+the same unit that was measured and no carry lies between the two runs.
+
+1.10 The whole loop did not fit its CPU budget
 ---------------------------------------------
 
 The first analog top had 652 kit devices, 400 of them in the fine and dither
@@ -82,7 +103,9 @@ banks, and ran at about 3 s of CPU a simulated nanosecond with reltol at 1e-4
 (88 steps a DCO cycle, 3.4 iterations a step). The 63 unary units of the fine
 bank are now six bit devices with one finger a unit (R6), reltol is 1e-3 in the
 shared include, which holds the step near 50 a cycle, and the loop decks use
-KLU. The loop bench still exceeds 30 minutes of CPU at tt (see the README).
+KLU. The loop still runs at about 80 steps a DCO cycle, set by the truncation
+error on the divider's edges, and the loop bench at tt takes about 75 minutes
+of CPU against its budget of 30 (see the README).
 
 2 Oscillator and banks
 ======================

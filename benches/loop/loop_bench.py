@@ -43,7 +43,7 @@ WRITE_CYCLES = 12            # register writes after reset, one a cycle
 
 # Start band and fine code, from DCO runs at tt. The other corners wait for
 # the band search of the logic.
-START_CODES = {"tt": (12, 1545)}
+START_CODES = {"tt": (12, 1535)}
 
 # Bench timing, seconds. The band and start code are written by 50 ns at the
 # latest reference shift, the run bit by 120 ns, and the hold starts near
@@ -153,8 +153,10 @@ def write_deck(run_dir, args, ref_delay, stop):
                  f".include {ROOT}/analog/dco.sp\n"
                  f".include {ROOT}/analog/gondo_analog.sp")
         top = "gondo_analog"
-        kick = ("* The simulator has no noise, so one small charge kick starts the DCO\n"
-                f"ikick 0 xanalog.xp pulse(0 50u {DCO_START + 100e-12:.6e} "
+        kick = ("* The simulator has no noise, so a charge kick starts the DCO. It is\n"
+                "* 200 fC, well above the solver's tolerance, so that the start phase\n"
+                "* does not depend on the step sequence.\n"
+                f"ikick 0 xanalog.xp pulse(0 1m {DCO_START + 100e-12:.6e} "
                 "20p 20p 200p 1)")
     fields = {
         "header": f".include {args.header}" if args.header else "",
@@ -321,7 +323,6 @@ def main():
                         help="one open-loop run of 20 reference cycles")
     parser.add_argument("--coarse", type=int, default=None)
     parser.add_argument("--fine", type=int, default=None)
-    parser.add_argument("--span", type=int, default=16)
     parser.add_argument("--track-cycles", type=int, default=TRACK_CYCLES)
     args = parser.parse_args()
     if not args.dir:
@@ -350,27 +351,30 @@ def main():
     else:
         flip_future = pool.submit(sampler_flip, args, base)
 
-    # Open-loop preset, moving the pair until the target lies between them
+    # Open-loop preset at fine code n with the dither bank at its centre, and
+    # one dither unit above it. The code of zero drift between them is the
+    # preset, and its fraction is delivered by exactly that unit, so no carry
+    # of the fine bank lies inside the interpolation.
     preset_wall = 0.0
+    step = (FRAC_ONE - 1) / FRAC_ONE
     for attempt in range(3):
-        codes = (fine - args.span // 2, fine + args.span // 2)
-        lines, hold_time, wall = preset_pair(args, base, coarse, codes)
+        words = (fine * FRAC_ONE, fine * FRAC_ONE + FRAC_ONE - 1)
+        lines, hold_time, wall = preset_pair(args, base, coarse, fine, words)
         preset_wall += wall
         drifts = [slope * REF_PERIOD for slope, _ in lines]
         if drifts[1] == drifts[0]:
-            fail("the two preset codes gave the same frequency")
+            fail("the two preset runs gave the same frequency")
         weight = -drifts[0] / (drifts[1] - drifts[0])
-        exact = codes[0] + weight * (codes[1] - codes[0])
-        if -1 <= weight <= 2:
+        exact = fine + weight * step
+        if -0.25 <= weight <= 1.25:
             break
-        fine = round(exact)
+        fine = math.floor(exact)
     else:
         fail(f"no preset found near code {fine} in band {coarse}")
 
-    # The time error moves by 16/f - Tref a reference cycle, so the zero of
-    # that drift between the two codes is the preset
+    # The time error moves by 16/f - Tref a reference cycle
     frequencies = [16 / (REF_PERIOD + drift) for drift in drifts]
-    fine_lsb_hz = abs(frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
+    fine_lsb_hz = abs(frequencies[1] - frequencies[0]) / step
     preset_word = round(exact * FRAC_ONE)
     if not 0 <= preset_word < 2048 * FRAC_ONE:
         fail(f"preset code {exact:.2f} lies outside the fine bank")
@@ -389,7 +393,7 @@ def main():
     # Closed loop
     closed_dir = base / "closed"
     closed_dir.mkdir(parents=True, exist_ok=True)
-    writes = register_writes(coarse, codes[0], preset_word, track=True, kp=kp)
+    writes = register_writes(coarse, fine, preset_word, track=True, kp=kp)
     register_source(closed_dir / "registers.txt", writes, shift)
     closed_stop = close_time + shift + (args.track_cycles + 1) * REF_PERIOD
     write_deck(closed_dir, args, shift, closed_stop)
@@ -399,13 +403,13 @@ def main():
            fine_lsb_hz, preset_wall, closed_wall)
 
 
-def preset_pair(args, base, coarse, codes):
-    """Open-loop runs at two fine codes; time-error lines over the hold."""
-    run_dirs = [base / f"preset_{coarse}_{code}" for code in codes]
+def preset_pair(args, base, coarse, fine, words):
+    """Open-loop runs at two integral words; time-error lines over the hold."""
+    run_dirs = [base / f"preset_{coarse}_{word / FRAC_ONE:.3f}" for word in words]
     stop = (WRITE_CYCLES + BIAS_CYCLES + PRESET_HOLD + 4) * REF_PERIOD + 20e-9
-    for run_dir, code in zip(run_dirs, codes):
+    for run_dir, word in zip(run_dirs, words):
         run_dir.mkdir(parents=True, exist_ok=True)
-        writes = register_writes(coarse, codes[0], code * FRAC_ONE, track=False)
+        writes = register_writes(coarse, fine, word, track=False)
         register_source(run_dir / "registers.txt", writes, 0.0)
         write_deck(run_dir, args, 0.0, stop)
     started = time.time()

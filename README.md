@@ -60,12 +60,29 @@ sequencer takes them over together with the band search.
 ## 3 Results
 
 The table below gives every figure measured so far, with the run that made
-it. Only the transistor loop at the typical corner has been run. Figures from
-the loop bench are from the schematic (no layout exists yet).
+it. Only the transistor loop at the typical corner has been run, and it did not
+lock: its closed run started hundreds of picoseconds from the intended phase
+and its preset was 0.7 LSB off (design notes 1.8 and 1.9). The bench has been
+mended since, and the mended bench has completed only the behavioural loop so
+far. Figures from the loop bench are from the schematic, because no layout
+exists yet.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-RESULTS_TABLE
+| Closed loop locked at tt, transistors (`locked`) | 0, not locked | 1 | `signoff run signoff/gondo.toml`, bench loop, tt, commit cc5a0d8 |
+| Supply power in tracking, transistors (`power_mw`) | 25.86 mW | 40 mW at most | same run |
+| Reference spur at clk_out, transistors (`spur_dbc`) | -74.8 dBc | -40 dBc at most | same run |
+| Open-loop preset error (`preset_error_lsb`) | 0.72 LSB (from a loop that never balanced, so an estimate) | 0.5 LSB at most | same run |
+| Fine LSB at the preset (`fine_lsb_khz`) | 27.1 kHz | 20 to 40 kHz (plan) | same run |
+| Sampler flip point after the reference edge (`sampler_flip_ps`) | 39.2 ps | none | same run |
+| Time error at closure, from its final mean (`start_error_ps`) | 66.6 ps | 10 ps intended | same run |
+| Loop bench wall time, preset pair and closed run | 13.1 min and 73.7 min | 30 min of CPU (plan) | same run |
+| Device count of the analog top (`devices`) | 425 | none | `make timing` (bench timing, tt), commit 048a63d |
+| CPU a DCO cycle, whole analog top (`cpu_s_per_dco_cycle`) | 0.76 s, with two other loop runs on the machine | none | same run |
+| Behavioural loop locked (`locked`) | 1 | none | `make behavioural`, on the commit that adds this table |
+| Behavioural start error and settling (`start_error_ps`, `settle_cycles`) | 10.2 ps, 127 cycles | none | same run |
+| Behavioural time error in lock (`te_rms_ps`, `te_peak_ps`) | 0.11 ps rms, 0.27 ps peak | 1 ps peak | same run |
+| CI wall time (`.ci/run`, 8 cores) | 87.5 min | 120 min limit, 30 min aim | `.ci/run` on a fresh clone of commit cc5a0d8 |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 CI prints.
