@@ -7,7 +7,10 @@ GONDO design notes
 ==================
 
 Each note below records one failure met while the loop was built, with its
-cause and the fix that was kept.
+cause and the fix that was kept. The figures in sections 2 and 3 come from
+block testbenches run while each block was designed. Those testbenches are
+not in the repository yet, and the tuning, buffer and phase_noise benches
+will take their place.
 
 1 Loop bench and co-simulation
 ==============================
@@ -78,12 +81,24 @@ nanoseconds in the reset band and its phase moved. The DCO now starts at
 -------------------------------------------------
 
 The first two transistor closed runs at tt started 381 ps and 219 ps from the
-time error predicted by the preset runs, although everything before closure
-was the same but the reference shift. The DCO was started by a 10 fC kick, a
-few millivolts on the tank, which is near the solver's tolerance at reltol
-1e-3, so the phase that grew out of it followed the step sequence, and the
-reference shift changes that sequence. The kick is now 200 fC. A closed run
-with the new kick has not been completed yet.
+time error predicted by the preset runs, although the only difference before
+closure was the reference shift. A stronger start kick (200 fC instead of
+10 fC) did not help: two open-loop runs whose references differed by 3.3 ns
+from time zero still disagreed by 320 ps at 280 ns. The reference's edges are
+breakpoints, so a shift from time zero changes the solver's step sequence
+while the DCO grows from its kick, and the phase that grows out of it moves.
+The closed run now follows the preset runs exactly until one cycle into the
+hold, and the reference then takes a phase step of the computed shift.
+
+An open-loop check of the phase step (a 3.3 ns step at 270 ns, against no
+step) moved the divided edges by 17 ps more than the step. The sampler's input
+capacitance is about 9 fF while it precharges and 24 fF while it evaluates, so
+a divided edge that falls before the reference edge is about 17 ps earlier
+than one that falls after it. The preset runs see the divided edge well after
+the reference edge, and the closed run starts with it 49 ps after, so the
+start error can differ from 10 ps by part of that amount. The loop bench
+reports the start error it measured. Stronger divider outputs, or a buffer in
+front of the sampler, would remove the effect and are not built yet.
 
 1.9 The preset straddled a carry of the fine bank
 -------------------------------------------------

@@ -4,8 +4,11 @@
 * Same ports as gondo_analog. The DCO phase is kept as its deviation from
 * f_nominal, so the node stays small and the tolerances act on the error.
 * The divider is taken from that phase, and the sampler is a sample-and-hold
-* pair whose window is a pulse timed on the reference edge (ref_edge), so the
-* edge is a breakpoint and the decision carries no time-step jitter.
+* pair whose window, the global node ref_window, is a source the bench times
+* on each reference edge, so the edge is a breakpoint and the decision carries
+* no time-step jitter.
+
+.global ref_window
 
 .subckt analog_behavioural
 + vdd vss ref_in iref pd dco_en bypass div_rst co0 co1 co2 co3
@@ -14,7 +17,7 @@
 + du12 du13 du14 du15 du16 du17 du18 du19 du20 du21 du22 du23
 + du24 du25 du26 du27 du28 du29 du30 du31 ref_clk early clk_out div_clk
 + div_q
-+ f_nominal=1.6e9 f_top=1.85e9 band_step=0.007 f_lsb=25e3 divider_phase=0 ref_edge=0
++ f_nominal=1.6e9 f_top=1.85e9 band_step=0.007 f_lsb=25e3 divider_phase=0
 
 * Codes in LSB
 bcoarse coarse 0 v = (1*v(co0) + 2*v(co1) + 4*v(co2) + 8*v(co3) + 16*v(co4)) / v(vdd)
@@ -40,10 +43,9 @@ bdiv_q div_q 0 v = v(vdd) / 2 * (1 + tanh(200 * cos(2 * pi * ((f_nominal * time 
 
 * Reference and sampler
 rref ref_in ref_clk 1
-vwindow window 0 pulse(1 0 ref_edge 1p 1p 5n 10n)
-sample_track div_p held_first window 0 sampler
+sample_track div_p held_first ref_window 0 sampler
 chold_first held_first 0 1f
-bwindow_second window_second 0 v = 1 - v(window)
+bwindow_second window_second 0 v = 1 - v(ref_window)
 sample_hold held_first held window_second 0 sampler
 chold held 0 1f
 .model sampler sw vt=0.5 vh=0 ron=10 roff=1e12

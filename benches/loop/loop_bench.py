@@ -45,10 +45,9 @@ WRITE_CYCLES = 12            # register writes after reset, one a cycle
 # the band search of the logic.
 START_CODES = {"tt": (12, 1535)}
 
-# Bench timing, seconds. The band and start code are written by 50 ns at the
-# latest reference shift, the run bit by 120 ns, and the hold starts near
-# 260 ns. The DCO must start after the codes are written, or the shift would
-# move its phase.
+# Bench timing, seconds. The band and start code are written by 40 ns, the
+# run bit by 110 ns, and the hold starts near 260 ns. The DCO starts after the
+# codes are written, so that its start-up is the same in every run.
 DCO_START = 55e-9
 BYPASS_OPEN = 220e-9
 RELEASE = 230e-9
@@ -87,20 +86,40 @@ def register_writes(coarse, fine_start, preset_word, track, kp=0):
     ]
 
 
-def register_source(path, writes, ref_delay):
+def reference_edges(stop, step_cycle=None, shift=0.0):
+    """Start times of the reference's rising edges. From step_cycle on, the
+    edges are later by shift, a phase step applied once the DCO runs."""
+    edges, cycle = [], 0
+    while cycle * REF_PERIOD < stop + REF_PERIOD:
+        late = shift if step_cycle is not None and cycle >= step_cycle else 0.0
+        edges.append(cycle * REF_PERIOD + late)
+        cycle += 1
+    return edges
+
+
+def pwl_points(edges, high, low, rise, width):
+    """PWL points of a pulse train: low, then high for width from each edge."""
+    points = [] if edges and edges[0] <= 0 else [f"0 {low}"]
+    for edge in edges:
+        points.append(f"{edge:.6e} {low} {edge + rise:.6e} {high} "
+                      f"{edge + width:.6e} {high} {edge + width + rise:.6e} {low}")
+    return "\n+ ".join(points)
+
+
+def register_source(path, writes, edges):
     """d_source file: write strobe, address and data change between edges."""
     first = 2
     lines = ["* register port, written at the middle of each reference cycle"]
     idle = ["0s"] * len(REGISTER_NODES)
     lines.append("0.0 " + " ".join(idle))
     for number, (address, data) in enumerate(writes):
-        moment = ref_delay + (first + number) * REF_PERIOD + REF_PERIOD / 2
+        moment = edges[first + number] + REF_PERIOD / 2
         bits = {"reg_write": 1}
         bits.update({f"reg_address{k}": (address >> k) & 1 for k in range(4)})
         bits.update({f"reg_data{k}": (data >> k) & 1 for k in range(16)})
         states = [f"{bits[node]}s" for node in REGISTER_NODES]
         lines.append(f"{moment:.6e} " + " ".join(states))
-    moment = ref_delay + (first + len(writes)) * REF_PERIOD + REF_PERIOD / 2
+    moment = edges[first + len(writes)] + REF_PERIOD / 2
     lines.append(f"{moment:.6e} " + " ".join(idle))
     path.write_text("\n".join(lines) + "\n")
 
@@ -136,7 +155,7 @@ def input_node(bit):
     return names[bit]
 
 
-def write_deck(run_dir, args, ref_delay, stop):
+def write_deck(run_dir, args, edges, stop):
     vdd = args.vdd
     half = vdd / 2
     logic_outputs = [output_node(name, bit)
@@ -146,16 +165,16 @@ def write_deck(run_dir, args, ref_delay, stop):
     logic_inputs = [input_node(bit) for bit in range(msb, lsb - 1, -1)]
     if args.behavioural:
         cells = (f".include {ROOT}/benches/behavioural/analog_behavioural.sp")
-        top = f"analog_behavioural ref_edge={ref_delay + 50e-12:.6e}"
-        kick = ""
+        top = "analog_behavioural"
+        # The stand-in's sampler holds from each reference edge's middle
+        kick = ("vwindow ref_window 0 pwl("
+                + pwl_points([e + 50e-12 for e in edges], 0, 1, 1e-12, 5e-9) + ")")
     else:
         cells = (f".include {args.netlist}\n"
                  f".include {ROOT}/analog/dco.sp\n"
                  f".include {ROOT}/analog/gondo_analog.sp")
         top = "gondo_analog"
-        kick = ("* The simulator has no noise, so a charge kick starts the DCO. It is\n"
-                "* 200 fC, well above the solver's tolerance, so that the start phase\n"
-                "* does not depend on the step sequence.\n"
+        kick = ("* The simulator has no noise, so a 200 fC charge kick starts the DCO\n"
                 f"ikick 0 xanalog.xp pulse(0 1m {DCO_START + 100e-12:.6e} "
                 "20p 20p 200p 1)")
     fields = {
@@ -164,7 +183,7 @@ def write_deck(run_dir, args, ref_delay, stop):
         "root": ROOT,
         "vdd": f"{vdd}",
         "half": f"{half}",
-        "ref_delay": f"{ref_delay:.6e}",
+        "ref_points": pwl_points(edges, args.vdd, 0, 100e-12, 4.9e-9),
         "dco_start": f"{DCO_START:.6e}",
         "dco_start_edge": f"{DCO_START + 100e-12:.6e}",
         "bypass_open": f"{BYPASS_OPEN:.6e}",
@@ -267,7 +286,7 @@ def value_at(changes, moment):
     return value
 
 
-def read_trace(run_dir, ref_delay, stop):
+def read_trace(run_dir, edges, stop):
     """Logic state after each reference edge: (cycle, state, early, word, units)."""
     changes = read_vcd(run_dir / "trace.vcd")
     missing = [f"trace{bit}" for bit in range(TRACE_BITS)
@@ -276,8 +295,8 @@ def read_trace(run_dir, ref_delay, stop):
         fail(f"trace nodes missing from the VCD: {missing[:3]}")
     rows = []
     cycle = 1
-    while ref_delay + cycle * REF_PERIOD + 3e-9 < stop:
-        moment = ref_delay + cycle * REF_PERIOD + 3e-9
+    while cycle < len(edges) and edges[cycle] + 3e-9 < stop:
+        moment = edges[cycle] + 3e-9
         bits = [value_at(changes[f"trace{bit}"], moment)
                 for bit in range(TRACE_BITS)]
         word = sum(bit << k for k, bit in enumerate(bits))
@@ -299,11 +318,11 @@ def time_errors(run_dir, vdd, start, stop):
     return read_time_errors(path)
 
 
-def hold_start_time(trace, ref_delay):
-    """Time of the reference edge that enters HOLD (state 2)."""
+def hold_start_cycle(trace):
+    """Reference edge that enters HOLD (state 2)."""
     for cycle, state, *_ in trace:
         if state == 2:
-            return ref_delay + cycle * REF_PERIOD
+            return cycle
     fail("the sequencer never reached the hold state")
 
 
@@ -359,7 +378,7 @@ def main():
     step = (FRAC_ONE - 1) / FRAC_ONE
     for attempt in range(3):
         words = (fine * FRAC_ONE, fine * FRAC_ONE + FRAC_ONE - 1)
-        lines, hold_time, wall = preset_pair(args, base, coarse, fine, words)
+        lines, hold_cycle, wall = preset_pair(args, base, coarse, fine, words)
         preset_wall += wall
         drifts = [slope * REF_PERIOD for slope, _ in lines]
         if drifts[1] == drifts[0]:
@@ -382,7 +401,12 @@ def main():
     if not 0 < kp < FRAC_ONE:
         fail(f"proportional step of {kp} counts is out of range")
 
-    close_time = hold_time + (CLOSED_HOLD + 1) * REF_PERIOD
+    # Phase step on the reference one cycle into the hold. Everything before
+    # it is the same as in the preset runs, so the time error at closure
+    # follows from them. A shift from time zero would change the solver's
+    # step sequence during the DCO's start-up and move its phase.
+    close_cycle = hold_cycle + CLOSED_HOLD + 1
+    close_time = close_cycle * REF_PERIOD
     at_close = [slope * close_time + intercept for slope, intercept in lines]
     predicted = at_close[0] + weight * (at_close[1] - at_close[0])
     flip = flip_future.result()
@@ -393,13 +417,14 @@ def main():
     # Closed loop
     closed_dir = base / "closed"
     closed_dir.mkdir(parents=True, exist_ok=True)
-    writes = register_writes(coarse, fine, preset_word, track=True, kp=kp)
-    register_source(closed_dir / "registers.txt", writes, shift)
     closed_stop = close_time + shift + (args.track_cycles + 1) * REF_PERIOD
-    write_deck(closed_dir, args, shift, closed_stop)
+    edges = reference_edges(closed_stop, hold_cycle + 1, shift)
+    writes = register_writes(coarse, fine, preset_word, track=True, kp=kp)
+    register_source(closed_dir / "registers.txt", writes, edges)
+    write_deck(closed_dir, args, edges, closed_stop)
     closed_wall = run_ngspice(closed_dir)
 
-    report(args, closed_dir, shift, closed_stop, exact, preset_word, kp, flip,
+    report(args, closed_dir, edges, closed_stop, exact, preset_word, kp, flip,
            fine_lsb_hz, preset_wall, closed_wall)
 
 
@@ -407,24 +432,25 @@ def preset_pair(args, base, coarse, fine, words):
     """Open-loop runs at two integral words; time-error lines over the hold."""
     run_dirs = [base / f"preset_{coarse}_{word / FRAC_ONE:.3f}" for word in words]
     stop = (WRITE_CYCLES + BIAS_CYCLES + PRESET_HOLD + 4) * REF_PERIOD + 20e-9
+    edges = reference_edges(stop)
     for run_dir, word in zip(run_dirs, words):
         run_dir.mkdir(parents=True, exist_ok=True)
         writes = register_writes(coarse, fine, word, track=False)
-        register_source(run_dir / "registers.txt", writes, 0.0)
-        write_deck(run_dir, args, 0.0, stop)
+        register_source(run_dir / "registers.txt", writes, edges)
+        write_deck(run_dir, args, edges, stop)
     started = time.time()
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         list(pool.map(run_ngspice, run_dirs))
     wall = time.time() - started
 
-    hold_time = hold_start_time(read_trace(run_dirs[0], 0.0, stop), 0.0)
+    hold_cycle = hold_start_cycle(read_trace(run_dirs[0], edges, stop))
     lines = []
     for run_dir in run_dirs:
-        rows = time_errors(run_dir, args.vdd, hold_time + 20e-9, stop)
+        rows = time_errors(run_dir, args.vdd, edges[hold_cycle] + 20e-9, stop)
         if len(rows) < PRESET_HOLD - 4:
             fail(f"only {len(rows)} divided edges in {run_dir.name}")
         lines.append(fit_line([(t, e) for _, t, e in rows]))
-    return lines, hold_time, wall
+    return lines, hold_cycle, wall
 
 
 def sampler_run(args, run_dir, edges, stop):
@@ -499,9 +525,10 @@ def timing(args, base, coarse, fine):
     run_dir = base / "timing"
     run_dir.mkdir(parents=True, exist_ok=True)
     writes = register_writes(coarse, fine, fine * FRAC_ONE, track=False)
-    register_source(run_dir / "registers.txt", writes, 0.0)
     stop = DCO_START + 20 * REF_PERIOD
-    write_deck(run_dir, args, 0.0, stop)
+    edges = reference_edges(stop)
+    register_source(run_dir / "registers.txt", writes, edges)
+    write_deck(run_dir, args, edges, stop)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = run_ngspice(run_dir)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -572,9 +599,9 @@ def fit_line(points):
     return slope, mean_y - slope * mean_x
 
 
-def report(args, run_dir, shift, stop, exact, preset_word, kp, flip,
+def report(args, run_dir, edges, stop, exact, preset_word, kp, flip,
            fine_lsb_hz, preset_wall, closed_wall):
-    trace = read_trace(run_dir, shift, stop)
+    trace = read_trace(run_dir, edges, stop)
     tracking = [row for row in trace if row[1] == 3]
     if len(tracking) < LAST + 10:
         fail(f"the loop tracked for only {len(tracking)} cycles")
@@ -583,7 +610,7 @@ def report(args, run_dir, shift, stop, exact, preset_word, kp, flip,
     stayed = all(row[1] == 3 for row in after)
 
     # Time error at the sampler input, from closure on
-    close_time = shift + first_track * REF_PERIOD
+    close_time = edges[first_track]
     rows = time_errors(run_dir, args.vdd, close_time - 2e-9, 1.0)
     errors = [e for _, _, e in rows]
     if len(errors) < LAST + 10:

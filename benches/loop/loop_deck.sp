@@ -17,9 +17,10 @@ iref   vdd    iref  20u
 riref  vdd    iref  10meg
 
 * ============================================================================
-* Reference through 50 ohm with 100 ps edges
+* Reference through 50 ohm with 100 ps edges, with a phase step in the
+* closed run
 * ============================================================================
-vref   ref_source  0  pulse(0 ${vdd} ${ref_delay} 100p 100p 4.9n 10n)
+vref   ref_source  0  pwl(${ref_points})
 rref   ref_source  ref_in  50
 
 * ============================================================================

@@ -46,8 +46,9 @@ tolerances of every deck that runs the DCO. The bench works in three steps.
 2. Beside them, the divider, reference buffer and sampler run alone while the
    reference edge is swept past the divided edge, which gives the time error
    at which the sampler's decision flips.
-3. The closed run starts from the preset with the divided edge 10 ps later
-   than that flip point and tracks for 300 reference cycles.
+3. The closed run repeats the preset runs until one cycle into the hold.
+   The reference then takes a phase step that puts the divided edge 10 ps
+   later than that flip point, and the loop tracks for 300 reference cycles.
 
 The loop counts as locked (`locked` = 1) when the sequencer stayed in
 tracking, the time error stayed within 1 ps of its mean over the last 100
