@@ -6,8 +6,8 @@
 * error moves with the step profile, so all such decks must share one profile.
 
 .options method=trap maxord=2
-* A reltol of 1e-4 cut the step to 88 a cycle on the loop's divider edges,
-* so reltol stays at 1e-3, where the step holds near its bound of 50
+* A reltol of 1e-4 cut the step to 88 a cycle in the analog top, against 55
+* at 1e-3, and doubled the CPU time
 .options reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16 trtol=7
 .options itl4=40
 * XSPICE devices would otherwise cut trtol to 1 and halve the mean step

@@ -103,24 +103,28 @@ front of the sampler, would remove the effect and are not built yet.
 1.9 The preset straddled a carry of the fine bank
 -------------------------------------------------
 
-The first preset pair (codes 1533 and 1549) spanned the carry from 1535 to
-1536, where bits b0 to b9 change together, and linear interpolation put the
-preset 0.7 LSB above the code the loop needed, more than the proportional step
-of 0.33 LSB. The preset pair now holds fine code n with the dither bank at its
-centre and one dither unit above it, so the preset's fraction is delivered by
-the same unit that was measured and no carry lies between the two runs.
+The first preset pairs were 16 codes apart (1533 and 1549, then 1537 and
+1553) and spanned the carry from 1535 to 1536, where bits b0 to b9 change
+together. Linear interpolation put the preset at 1536.4 and 1535.6. The first
+closed run drifted by 0.12 ps a cycle more than its proportional step of
+0.06 ps a cycle could hold, and pairs one dither unit wide later found the
+zero drift near 1538.6. The preset pair now holds fine code n with the dither
+bank at its centre, and one dither unit above it. The preset's fraction is
+delivered by the same unit that was measured, and no carry lies between the
+two runs. If the zero falls outside the pair, one more pair is run at the code
+it points to, and its estimate stands.
 
 1.10 The whole loop did not fit its CPU budget
----------------------------------------------
+----------------------------------------------
 
 The first analog top had 652 kit devices, 400 of them in the fine and dither
 banks, and ran at about 3 s of CPU a simulated nanosecond with reltol at 1e-4
 (88 steps a DCO cycle, 3.4 iterations a step). The 63 unary units of the fine
 bank are now six bit devices with one finger a unit (R6), reltol is 1e-3 in the
-shared include, which holds the step near 50 a cycle, and the loop decks use
-KLU. The loop still runs at about 80 steps a DCO cycle, set by the truncation
-error on the divider's edges, and the loop bench at tt takes about 75 minutes
-of CPU against its budget of 30 (see the README).
+shared include, which gave 55 steps a cycle in the same 60 ns deck, and the
+loop decks use KLU. The whole loop still takes about 80 steps a DCO cycle over
+a run, and the loop bench at tt takes about 75 minutes of CPU against its
+budget of 30 (see the README).
 
 2 Oscillator and banks
 ======================

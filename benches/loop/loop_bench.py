@@ -35,6 +35,7 @@ FRAC_ONE = 4096              # integral word LSB in fraction counts
 BETA = 9.5e3                 # tracking proportional step, Hz
 BIAS_CYCLES = 13
 PRESET_HOLD = 20             # open-loop cycles in each preset run
+PRESET_ATTEMPTS = 2          # preset pairs at most; the last one's estimate stands
 CLOSED_HOLD = 2              # open-loop cycles before tracking
 TRACK_CYCLES = 300
 START_ERROR = 10e-12         # divided edge late by this at loop closure
@@ -43,7 +44,7 @@ WRITE_CYCLES = 12            # register writes after reset, one a cycle
 
 # Start band and fine code, from DCO runs at tt. The other corners wait for
 # the band search of the logic.
-START_CODES = {"tt": (12, 1535)}
+START_CODES = {"tt": (12, 1538)}
 
 # Bench timing, seconds. The band and start code are written by 40 ns, the
 # run bit by 110 ns, and the hold starts near 260 ns. The DCO starts after the
@@ -376,7 +377,7 @@ def main():
     # of the fine bank lies inside the interpolation.
     preset_wall = 0.0
     step = (FRAC_ONE - 1) / FRAC_ONE
-    for attempt in range(3):
+    for attempt in range(PRESET_ATTEMPTS):
         words = (fine * FRAC_ONE, fine * FRAC_ONE + FRAC_ONE - 1)
         lines, hold_cycle, wall = preset_pair(args, base, coarse, fine, words)
         preset_wall += wall
@@ -385,11 +386,9 @@ def main():
             fail("the two preset runs gave the same frequency")
         weight = -drifts[0] / (drifts[1] - drifts[0])
         exact = fine + weight * step
-        if -0.25 <= weight <= 1.25:
+        if -0.25 <= weight <= 1.25 or attempt == PRESET_ATTEMPTS - 1:
             break
         fine = math.floor(exact)
-    else:
-        fail(f"no preset found near code {fine} in band {coarse}")
 
     # The time error moves by 16/f - Tref a reference cycle
     frequencies = [16 / (REF_PERIOD + drift) for drift in drifts]
@@ -424,13 +423,15 @@ def main():
     write_deck(closed_dir, args, edges, closed_stop)
     closed_wall = run_ngspice(closed_dir)
 
+    print(f"preset_pairs = {attempt + 1}")
+    print(f"preset_weight = {weight:.3f}")
     report(args, closed_dir, edges, closed_stop, exact, preset_word, kp, flip,
            fine_lsb_hz, preset_wall, closed_wall)
 
 
 def preset_pair(args, base, coarse, fine, words):
     """Open-loop runs at two integral words; time-error lines over the hold."""
-    run_dirs = [base / f"preset_{coarse}_{word / FRAC_ONE:.3f}" for word in words]
+    run_dirs = [base / f"preset_{coarse}_{word}" for word in words]
     stop = (WRITE_CYCLES + BIAS_CYCLES + PRESET_HOLD + 4) * REF_PERIOD + 20e-9
     edges = reference_edges(stop)
     for run_dir, word in zip(run_dirs, words):
