@@ -38,11 +38,14 @@ Verilator has compiled it. The shared include `benches/dco_sim.inc` sets the
 integration method, the 12.5 ps maximum step (50 a DCO cycle) and the
 tolerances of every deck that runs the DCO. The bench works in three steps.
 
-1. Two open-loop runs of the same top netlist hold fine codes 16 LSB apart for
-   20 reference cycles. The drift of the time error in each gives its
-   frequency, and the code of zero drift is the preset, kept to 12 fraction
-   bits. The proportional step is set to 9.5 kHz from the measured LSB, and the
-   integral step to 1/256 of it.
+1. Two open-loop runs of the same top netlist hold for 20 reference cycles,
+   one at fine code n with the dither bank at its centre and one with a
+   dither unit more. The drift of the time error in each gives its frequency,
+   and the point of zero drift is the preset, kept to 12 fraction bits. Its
+   fraction is delivered by that same dither unit. If the zero lies outside
+   the pair, one more pair is run where it points. The proportional step is
+   set to 9.5 kHz from the measured unit, and the integral step to 1/256 of
+   it.
 2. Beside them, the divider, reference buffer and sampler run alone while the
    reference edge is swept past the divided edge, which gives the time error
    at which the sampler's decision flips.
@@ -61,12 +64,15 @@ sequencer takes them over together with the band search.
 ## 3 Results
 
 The table below gives every figure measured so far, with the run that made
-it. Only the transistor loop at the typical corner has been run, and it did not
-lock: its closed run started hundreds of picoseconds from the intended phase
-and its preset was 0.7 LSB off (design notes 1.8 and 1.9). The bench has been
-mended since, and the mended bench has completed only the behavioural loop so
-far. Figures from the loop bench are from the schematic, because no layout
-exists yet.
+it. Only the transistor loop at the typical corner has been run. The full
+300-cycle runs of commit cc5a0d8 did not lock, because the closed run started
+hundreds of picoseconds from the intended phase and the preset was 0.7 LSB off
+(design notes 1.8 and 1.9). The mended bench of commit 8a4a543 has been run
+with 120 tracking cycles only: its loop acquired the sampler's flip point by
+cycle 88 and held it within about 0.5 ps to cycle 118, but the last 100
+cycles still hold the acquisition, so that run reports 0. A full 300-cycle run
+of that commit has not been completed. Figures from the loop bench are from
+the schematic, because no layout exists yet.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -78,6 +84,10 @@ exists yet.
 | Sampler flip point after the reference edge (`sampler_flip_ps`) | 39.2 ps | none | same run |
 | Time error at closure, from its final mean (`start_error_ps`) | 66.6 ps | 10 ps intended | same run |
 | Loop bench wall time, preset pair and closed run | 13.1 min and 73.7 min | 30 min of CPU (plan) | same run |
+| Mended bench, 120 tracking cycles: preset error (`preset_error_lsb`) | 0.11 LSB | 0.5 LSB at most | `loop_bench.py --track-cycles 120` at tt, commit 8a4a543 |
+| Mended bench: start error and lock point (`start_error_ps`, `static_offset_ps`) | -5.5 ps from the final mean, lock at 37.1 ps after the reference | 10 ps intended | same run |
+| Mended bench: power and spur (`power_mw`, `spur_dbc`) | 25.82 mW, -74.5 dBc | 40 mW, -40 dBc | same run |
+| Mended bench: wall time of the preset pair and of the 120-cycle closed run | 13.7 min and 38.8 min | none | same run |
 | Device count of the analog top (`devices`) | 425 | none | `make timing` (bench timing, tt), commit 048a63d |
 | CPU a DCO cycle, whole analog top (`cpu_s_per_dco_cycle`) | 0.76 s, with two other loop runs on the machine | none | same run |
 | Behavioural loop locked (`locked`) | 1 | none | `make behavioural`, on the commit that adds this table |
