@@ -205,6 +205,11 @@ def write_deck(run_dir, args, edges, stop):
     }
     text = string.Template(DECK.read_text()).substitute(fields)
     (run_dir / "deck.sp").write_text(text)
+    write_spiceinit(run_dir)
+
+
+def write_spiceinit(run_dir):
+    """One thread a run, and the kit's own compatibility settings."""
     (run_dir / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
@@ -466,8 +471,7 @@ def sampler_run(args, run_dir, edges, stop):
               "stop": f"{stop:.6e}"}
     text = string.Template(SAMPLER_DECK.read_text()).substitute(fields)
     (run_dir / "deck.sp").write_text(text)
-    (run_dir / ".spiceinit").write_text(
-        "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_spiceinit(run_dir)
     run_ngspice(run_dir)
     rows = []
     path = run_dir / "time_error.csv"

@@ -88,11 +88,11 @@ the schematic, because no layout exists yet.
 | Mended bench: start error and lock point (`start_error_ps`, `static_offset_ps`) | -5.5 ps from the final mean, lock at 37.1 ps after the reference | 10 ps intended | same run |
 | Mended bench: power and spur (`power_mw`, `spur_dbc`) | 25.82 mW, -74.5 dBc | 40 mW, -40 dBc | same run |
 | Mended bench: wall time of the preset pair and of the 120-cycle closed run | 13.7 min and 38.8 min | none | same run |
-| Device count of the analog top (`devices`) | 425 | none | `make timing` (bench timing, tt), commit 048a63d |
+| Device count of the analog top (`devices`) | 425 | none | `make timing` (bench timing, tt), working tree between commits cc5a0d8 and 048a63d, DCO start at 45 ns |
 | CPU a DCO cycle, whole analog top (`cpu_s_per_dco_cycle`) | 0.76 s, with two other loop runs on the machine | none | same run |
-| Behavioural loop locked (`locked`) | 1 | none | `make behavioural`, on the commit that adds this table |
-| Behavioural start error and settling (`start_error_ps`, `settle_cycles`) | 10.2 ps, 127 cycles | none | same run |
-| Behavioural time error in lock (`te_rms_ps`, `te_peak_ps`) | 0.11 ps rms, 0.27 ps peak | 1 ps peak | same run |
+| Behavioural loop locked (`locked`) | 1 | none | `make behavioural`, final commit |
+| Behavioural start error and settling (`start_error_ps`, `settle_cycles`) | 9.9 ps, 128 cycles | none | same run |
+| Behavioural time error in lock (`te_rms_ps`, `te_peak_ps`) | 0.09 ps rms, 0.21 ps peak | 1 ps peak | same run |
 | CI wall time (`.ci/run`, 8 cores) | 87.5 min | 120 min limit, 30 min aim | `.ci/run` on a fresh clone of commit cc5a0d8 |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
