@@ -4,20 +4,26 @@
 
 BUILD     := build
 RTL       := rtl/gondo_logic.sv rtl/gondo_regs.sv rtl/gondo_sequencer.sv \
+             rtl/gondo_arithmetic.sv rtl/gondo_band_counter.sv \
+             rtl/gondo_synchroniser.sv rtl/gondo_slip_detector.sv \
+             rtl/gondo_balance_window.sv rtl/gondo_gear_gains.sv \
              rtl/gondo_pi_filter.sv rtl/gondo_sigma_delta.sv rtl/gondo_thermometer.sv
 COSIM_TOP := benches/loop_cosim.sv
 JOBS      ?= $(shell nproc)
 
-.PHONY: all build meas cosim lint test loop timing behavioural check clean
+.PHONY: all setup build meas cosim lint test loop timing behavioural check clean
 
 all: build loop
 
-build: meas cosim lint
+setup:
+	bash tools/setup.sh
+
+build: setup meas cosim lint
 
 # ============================================================================
 # Measurement code
 # ============================================================================
-meas:
+meas: setup
 	cmake -S meas -B $(BUILD)/meas -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(BUILD)/meas -j $(JOBS)
 
@@ -25,7 +31,39 @@ test: meas
 	ctest --test-dir $(BUILD)/meas --output-on-failure
 
 # ============================================================================
-# Logic for d_cosim
+# Logic
+# ============================================================================
+lint:
+	verilator --lint-only -Wall --top-module gondo_logic $(RTL)
+
+.PHONY: reset_test
+reset_test:
+	bash benches/logic/reset_test.sh
+
+# ============================================================================
+# Model
+# ============================================================================
+.PHONY: model model-test
+build: model
+test: model-test
+
+model: setup
+	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build $(BUILD)/model -j $(JOBS)
+
+model-test: model
+	ctest --test-dir $(BUILD)/model --output-on-failure
+
+# Fit file of the model's test cases, from the model stage at tt
+.PHONY: cases
+cases: build
+	signoff sim signoff/gondo.toml model --corner tt --out $(BUILD)/signoff/cases -j 2
+	mkdir -p tests/cases/model
+	{ echo "# copied by make cases from the run folder of bench model at tt"; \
+	  cat $(BUILD)/signoff/cases/spec/model/tt/model/gondo.fit; } > tests/cases/model/tt.fit
+
+# ============================================================================
+# Loop
 # ============================================================================
 cosim: $(BUILD)/cosim/loop_cosim.so
 
@@ -38,12 +76,6 @@ $(BUILD)/cosim/loop_cosim.so: $(RTL) $(COSIM_TOP)
 	test -f $(BUILD)/cosim/.so || { tail -20 $(BUILD)/cosim/vlnggen.log; exit 1; }
 	mv $(BUILD)/cosim/.so $@
 
-lint:
-	verilator --lint-only -Wall --top-module gondo_logic $(RTL)
-
-# ============================================================================
-# Loop at tt, then the whole check
-# ============================================================================
 loop: build
 	signoff sim signoff/gondo.toml loop --corner tt
 
@@ -53,6 +85,32 @@ behavioural: build
 timing: build
 	signoff sim signoff/gondo.toml timing --corner tt
 
+# The tt loop with 300 tracking cycles, outside CI
+loop-long: build
+	LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt \
+	  --out $(BUILD)/signoff/loop_long
+
+# The tt loop of a copy whose captured decision alternates every cycle,
+# outside CI. It must print locked = 0.
+ALTERNATE := $(BUILD)/alternate
+LOOP_JOBS ?= 3
+loop-alternate: build
+	rm -rf $(ALTERNATE) && mkdir -p $(ALTERNATE)
+	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(ALTERNATE)
+	cd $(ALTERNATE) && patch -p1 < tests/faults/alternate_decisions.patch
+	$(MAKE) -C $(ALTERNATE) meas cosim JOBS=$(JOBS)
+	# The model stage needs the unpatched logic to find its start codes
+	mkdir -p $(ALTERNATE)/$(BUILD)/model && cp $(BUILD)/model/gondo_model $(ALTERNATE)/$(BUILD)/model/
+	cd $(ALTERNATE) && LOOP_JOBS=$(LOOP_JOBS) signoff sim signoff/gondo.toml \
+	  loop --corner tt --out $(BUILD)/signoff/loop
+	cat $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+	grep -qx "locked = 0" $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+
+.PHONY: loop-long loop-alternate
+
+# ============================================================================
+# Whole check
+# ============================================================================
 check: build test
 	signoff run signoff/gondo.toml
 	@echo "Open items (signoff/pending):"

@@ -9,8 +9,9 @@
 * ----------------------------------------------------------------------------
 
 * AC coupling and re-bias
-* The tank sits near 0.8 V, which leaves the tail mirror in triode, so the
-* pair gates are re-biased at 2/3 of vdd behind MIM coupling capacitors.
+* The tank's common mode sits near 0.6 V (0.59 V at coarse 31 to 0.64 V at
+* coarse 0, tt), which would leave the tail mirror in triode, so the pair
+* gates are re-biased at 2/3 of vdd behind MIM coupling capacitors.
 XCINP   xp        gate_inp  sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 200 fF, 85% of the swing reaches the gate
 XCINN   xn        gate_inn  sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 200 fF, 85% of the swing reaches the gate
 XRBP    gate_inp  vcm       vss sky130_fd_pr__res_xhigh_po_0p35 l=7      ; 51 k, 16 MHz high-pass with XCINP

@@ -8,10 +8,15 @@
 * Cross-coupled pair
 * ----------------------------------------------------------------------------
 * Sizing follows the double-harmonic-tuned GPS VCO thesis, section 3.3.2.
-* Tank Rp is 135 to 280 ohm differential over the codes at ss and tt (coil
-* Q 10 with the banks). Loop gain is gm/2 / (1/Rp + gds/2). At ss, coarse 31,
-* Rp = 135 ohm, and 240/0.15 at 4 mA gives gm = 42 mS and gds = 1.4 mS, so
-* the gain is 2.6. A pair this wide holds the tank near 0.6 V while it runs.
+* The coil alone limits the differential tank Rp to (wL)^2/R, 201 ohm at
+* 1.6 GHz. An AC run of the tank and banks without the pair gives 137 ohm
+* at coarse 31 and fine full scale to 242 ohm at coarse 0 and fine 0 at tt,
+* and 157 to 263 ohm at ss, at resonances of 1.38 to 1.82 GHz and 1.46 to
+* 1.90 GHz that the pair's capacitance lowers.
+* Loop gain is gm/2 / (1/Rp + gds/2). At ss, coarse 31, the DCO runs at
+* 1.34 GHz, where the coil alone gives 142 ohm, so Rp = 135 ohm is taken,
+* and 240/0.15 at 4 mA gives gm = 42 mS and gds = 1.4 mS, so the gain is 2.6.
+* A pair this wide holds the tank near 0.6 V while it runs.
 XMpair_p  xp xn vss vss  sky130_fd_pr__nfet_01v8  w=240 l=0.15 nf=48
 + ad=34.8 as=36.25 pd=253.92 ps=264.5
 XMpair_n  xn xp vss vss  sky130_fd_pr__nfet_01v8  w=240 l=0.15 nf=48

@@ -82,13 +82,16 @@ nanoseconds in the reset band and its phase moved. The DCO now starts at
 
 The first two transistor closed runs at tt started 381 ps and 219 ps from the
 time error predicted by the preset runs, although the only difference before
-closure was the reference shift. A stronger start kick (200 fC instead of
-10 fC) did not help: two open-loop runs whose references differed by 3.3 ns
-from time zero still disagreed by 320 ps at 280 ns. The reference's edges are
-breakpoints, so a shift from time zero changes the solver's step sequence
-while the DCO grows from its kick, and the phase that grows out of it moves.
-The closed run now follows the preset runs exactly until one cycle into the
-hold, and the reference then takes a phase step of the computed shift.
+closure was the reference shift. Two open-loop runs whose references differed
+by 3.3 ns from time zero still disagreed by 320 ps at 280 ns, with a start
+kick of either 10 fC or 200 fC. The kick fired 100 ps after dco_en, while the
+tail gate was still slewing from vdd, and the tank rang it down in about 2 ns,
+long before the pair had gain. The DCO therefore grew from numerical residue,
+whose phase follows the solver's step sequence, and the reference's edges are
+breakpoints that set that sequence. The kick now fires once the tail has
+come up (note 2.4). The closed run also follows the preset runs exactly until
+one cycle into the hold, and the reference then takes a phase step of the
+computed shift.
 
 An open-loop check of the phase step (a 3.3 ns step at 270 ns, against no
 step) moved the divided edges by 17 ps more than the step. The sampler's input
@@ -155,8 +158,12 @@ the 250 uA bias sink, about 110 ns at tt.
 ----------------------
 
 A noiseless simulation of the symmetric pair never leaves its balance point.
-Every DCO deck injects one 50 uA, 200 ps current kick into xp when the DCO is
-enabled.
+The loop bench injects one current pulse of 1 mA for 200 ps (200 fC) into xp
+as the tail current comes up. The pulse is armed when the tail gate comes
+within 150 mV of the mirror diode, shortly before the pair reaches its
+start-up gain, and it fires on the next tick of a 1 ns grid (note 8.1). A
+kick at dco_en is rung down by the tank in about 2 ns, while the tail gate
+takes about 80 ns to slew.
 
 2.5 Model bins of multi-finger devices
 --------------------------------------
@@ -199,3 +206,406 @@ With the sampler outputs on the top NMOS of the NAND stacks, the previous
 decision loaded one output more and gave 6.5 mV of hysteresis. The outputs
 drive the bottom NMOS, and an always-on link between the pair drains stops a
 side from stalling once its input falls below threshold.
+
+4 Logic
+=======
+
+4.1 Preset moved the fine code the wrong way
+--------------------------------------------
+
+The preset was first written as 1024 + (1024 - count) x PRESET_GAIN, with
+the count taken as divided-clock edges in 1024 reference cycles. A fast DCO
+gives a count above 1024, and it needs a higher fine code, because a raised
+fine code adds capacitance and lowers the frequency. The logic computes
+1024 + (count - 1024) x PRESET_GAIN.
+
+4.2 Enumerated states were refused by Icarus
+--------------------------------------------
+
+Icarus 13 stopped at every assignment of a conditional expression to an
+enumerated state variable and asked for a cast, while Verilator accepted
+them. The state and phase codes are plain 4-bit and 3-bit constants, which
+also keeps the state code that testbenches read hierarchically explicit.
+
+4.3 The divided-clock counter stayed unknown
+--------------------------------------------
+
+In the first Icarus run of the whole sequence the band counts read unknown
+and the search climbed to band 31. Reset was low from time zero, so the
+counter's asynchronous reset saw no falling edge, and its clock, div_clk, was
+stopped while the divider was held in reset. The reset test drops rst_n after
+time zero, so every asynchronous reset sees an edge whether or not its clock
+runs.
+
+4.4 The logic is larger than planned
+------------------------------------
+
+The logic maps to 2,854 sky130_fd_sc_hd cells, 419 of them flip-flops,
+against about 2,500 in the GONDO architecture, section 6 (yosys synth, then
+dfflibmap and abc on the tt Liberty). The sequencer with its calibration arithmetic is about 1,200
+cells, the register block about 590 and the loop filter about 430. The
+multiplication of the preset was made a repeated addition on the state timer
+and the integral word uses one adder for both directions, which saved about
+55 cells. The layout flow has not been run on it.
+
+5 Model
+=======
+
+The figures in this section come from ``gondo_model`` and the logic bench
+built from the working tree, with the provisional fit
+``tests/cases/model/tt.fit``, which was written by hand and not by the block
+benches.
+
+5.1 The jitter transfer was buried in oscillator noise
+------------------------------------------------------
+
+With the stated 0.8 ps of reference jitter and the DCO at -115 dBc/Hz, the
+coherence between the reference jitter and the divided edge was about 0.1
+below 2 MHz, because the DCO's own noise dominates the divided edge there.
+A run of 1M cycles gave 1.8 dB of peaking, because the largest of many noisy
+bins was taken, and runs of 4.2M cycles with the smoothing below still
+spread from 0.68 to 1.22 dB over four seeds. The transfer run now records 8.4M
+cycles in tracking, uses 4096-cycle segments and averages Sxy and Sxx over
++-20% in frequency before the peak and the -3 dB point are taken. It also
+prints the standard error of the peak from its coherence. On the known
+type-II loop of the ctest, 1024-cycle segments read the peak 0.11 dB low,
+against 0.01 dB with 4096.
+
+5.2 The lock flag comes late at the stated input jitter
+-------------------------------------------------------
+
+In tracking the proportional step (0.06 ps a cycle) is far below the 0.9 ps
+rms time error at the sampler, so the decisions are close to random and a
+128-decision half of the lock window seldom sums within +-8. Over 100 starts
+with the stored gain, the flag came a median of 8 lock windows (20 us) after
+TRACK was entered, and 34 windows (87 us) at the 99th percentile. The lock
+time row is taken from the true time error and is met (23.4 us worst over
+the sweep), but two of the 51 runs of ``gondo_model lock`` ended after 80 us
+without the flag. A wider balance limit for the lock window, still far
+inside the 128 of a slipping loop, would bring the flag near the settling
+time. This is not changed yet.
+
+5.3 Register writes cleared the count timing
+--------------------------------------------
+
+COARSE and FINE also hold SETTLE_CYCLES and NORM_SELECT in their upper bits.
+The first model runs wrote the band and the fine preset alone, which set the
+settling to one cycle and the normalisation count to 2048 cycles. The model
+and the bench now read each of these registers and change only the field
+they mean to set.
+
+5.4 One decision was invisible in the bank codes
+------------------------------------------------
+
+The bench measures the latency from a sampler decision by running two loops
+from the same seed that differ in one decision. The first version compared
+the fine and dither codes, which first differed five cycles later, because a
+change of twice Kp (0.76 LSB) need not move the sigma-delta's carry at once.
+The integral word differs on the next rising edge in every run, so the bench
+compares that word (fine code and READBACK fraction) and finds one cycle.
+
+6 Block benches
+===============
+
+The model stage (``benches/model/model_stage.py``) measures the blocks at one
+corner and writes the fit file that the loop model reads. The figures below
+come from bench model at tt (``signoff sim signoff/gondo.toml model --corner
+tt``) on the working tree with the bank changes of R13 and R16 in progress.
+
+6.1 A start from dco_en cost most of the budget
+-----------------------------------------------
+
+A first trial deck of the analog top, not kept, enabled the DCO at 20 ns and
+kicked the tank every 20 ns until the tail conducted. It had used 500 s of CPU
+before it reached its first band, because the tail gate slews for about 100 ns at tt and the tank
+is run at the full DCO step throughout. The deck now starts from the
+operating point with dco_en high and the bypass closed, so the tail conducts
+at time zero at any corner. The tank is kicked at 1 ns and is at full swing
+by about 6 ns. The bypass opens at 7 ns, after a check that the tail gate
+moved less than 5 mV in the 2 ns before, and the divider is released at 8 ns.
+
+6.2 The frequency creeps after a code step
+------------------------------------------
+
+After fine code 2047 to 0 in band 1 the period took about 5 ns to settle and
+moved by about 2 MHz on the way, because the tank level follows the change of
+loss with a time constant of about 1.5 ns. Every segment therefore settles for
+5 ns before its frequency is measured. The worst change between the first and
+last two thirds of a measuring window was 143 kHz at tt.
+
+6.3 The divider and sampler pull the DCO
+----------------------------------------
+
+In a 40 ns trial deck of the analog top, not kept, releasing the divider
+moved the DCO by about 130 kHz. The
+band runs leave out the static divider, the reference buffer and the sampler,
+which saves about a third of their CPU, and keep the prescaler as the buffer's
+load. Every band point is then scaled by the ratio of the whole analog top to
+these runs at the target band's two fine ends, which was -243 kHz at 1.6 GHz.
+
+6.4 One fine-bank curve does not fit every band
+-----------------------------------------------
+
+With C = C_band + C_fine(code) and one C_fine for all bands, the two ends of a
+band were missed by up to 1.79 MHz. In units of 1/f^2 the fine range differs
+from that of the target band by -1.2% to +4.6% over the bands, because the
+capacitance of the MOS units depends on the tank level. The fit scales C_fine
+by one factor a band, so every band's two ends are met. The checks that the
+fit does not use (fine 1024 in bands 0 and 31, and code 1023 in the target
+band) were met within 548 kHz, about 20 LSB, with the worst in band 0.
+
+6.5 Large bank bits switch slowly
+---------------------------------
+
+A code takes effect when half of the bit's charge has moved, timed from the
+logic edge at the input of the sky130_fd_sc_hd__buf_2 that drives the bank
+pin. Fine bit 0 and a dither unit took 85 ps on and 130 ps off, but fine
+bit 10 took 524 ps on and 1.38 ns off, and coarse bit 4 took 0.95 ns on.
+When coarse bit 4 turned off, its bank first drew charge from the tank and
+then returned it at a steady rate for longer than the 6 ns window, so its
+turn-off time is not measured. The fit file takes the worst fine or dither
+bit as the code delay, 1.38 ns, so the model sees more than a tenth of a
+reference cycle of extra latency whenever bit 10 moves.
+
+6.6 The sampler hardly loads the divided edge at the flip point
+---------------------------------------------------------------
+
+Note 1.8 puts a divided edge that falls after the reference edge about 17 ps
+later than one that falls before it. In the sampler sweeps, edges at the
+flip point came 0.3 ps earlier than edges 60 to 80 ps before the reference
+edge, and edges 60 to 100 ps after it came 0.8 to 4.4 ps later. The first
+edge of a sweep, which no evaluation precedes, came 1.7 ps early, so the
+sampler's history moves the divided edge as well. At tt the edges at the
+flip point came 0.30 ps earlier than those in precharge. The divider delay
+at lock is the delay measured with the sampler in precharge (1.038 ns from
+the tank's rising zero crossing, of which 298 ps are the buffer and 100 ps
+the prescaler) plus the move at the flip point. The first edge of each sweep
+is left out of that move.
+
+6.7 The benches run four times slower than planned
+--------------------------------------------------
+
+From the operating point, the analog top ran at 1.3 s of CPU a DCO cycle
+(75 steps a cycle, 4.6 iterations a step), and the DCO with its buffer and
+prescaler at 0.9 s, against the 0.3 s assumed for the plan's 8 minutes of
+CPU. The stage at tt took 15.5 minutes of CPU and 8.7 minutes of wall time on
+two cores. Its largest parts are the two band runs (about 260 ns each, 3.9
+minutes of wall time side by side), the fine curve on the whole analog top
+and the sampler sweeps.
+
+8 Loop bench
+============
+
+8.1 The start kick came after the pair had started
+--------------------------------------------------
+
+In an open-loop run of the analog top at tt (band 12, fine 1538, dco_en at
+50 ns), the tail gate came within 10 mV of the mirror diode at 157 ns. The
+tank had already started at 130 ns, from a residue of about 2.5 uV, while the
+gate was still 55 mV above the diode, and it ran at full amplitude by 150 ns.
+A kick 20 ns after the tail had settled therefore met a running oscillator.
+A kick armed by an adc_bridge at 150 mV came before the start, at 112 ns, but
+the bridge sees its threshold up to one time step late. Two runs that
+differed only by two extra breakpoints before dco_en then disagreed by 4.8 ps
+in phase from the kick on, against 1.4 ps with the late kick.
+
+The kick is now armed at 150 mV and fires on the next tick of a 1 ns grid
+from a digital source, whose events do not depend on the step sequence. The
+same two runs then agree within 0.05 ps just after the kick and within 0.5 ps
+140 ns later, which is the phase drift of the step profile itself.
+
+8.2 Start-up timing from the sequencer
+--------------------------------------
+
+Notes 1.5 and 1.7 started the DCO, opened the bypass and released the divider
+at fixed times from bench sources. The logic now drives pd, dco_en, bypass and
+div_rst through the same driver model as the bank codes, with its own
+START_CYCLES of 50, so the bypass stays closed for 500 ns after dco_en. The
+closed run still follows the preset runs exactly until one cycle into the
+hold, so the DCO phase at closure is still predicted from them.
+
+7 Circuits
+==========
+
+7.1 Off coarse switch nodes above the rail
+------------------------------------------
+
+While a coarse bit was off, a long pfet held its switch nodes at vdd. Each
+node follows its tank side through the MIM at about 0.75 of the swing, so
+the off switch saw up to 2.24 V from drain to source at tt and 2.32 V at ff,
+beyond the 1.95 V up to which the kit's 1.8 V models are valid, and the
+pull-up's drain was forward biased against its well by 0.44 V. Each switch
+node is now held at vdd/2 by a divider of two equal xhigh_po resistors from
+the bit's first buffer stage, which is low while the bit is on, so the
+divider carries no current then. At ff and coarse 0 the nodes swing between
+0.38 and 1.46 V.
+
+The stress bench runs the DCO alone and takes the worst terminal voltages of
+every bank MOSFET over the last three cycles of a settled run at coarse 0
+with fine 0, coarse 12 with fine 1024 and coarse 31 with fine full scale.
+The table below gives its figures with the previous coarse bank and with the
+new one, each with the coarse bank device and the code that set it. The ff
+row of the previous bank lacks coarse 12, which set neither figure at tt or
+ss.
+
+.. table:: Bank device stress (stress bench)
+
+   ======  =================  ===============================  ===============================
+   Corner  Coarse bank        bank_v_max (limit 1.95 V)        bank_forward_v (limit 0.3 V)
+   ======  =================  ===============================  ===============================
+   tt      Pull-ups to vdd    2.241 V, xmsp1 Vds, coarse 0     0.441 V, xmup1 drain, coarse 0
+   ss      Pull-ups to vdd    2.150 V, xmsp1 Vds, coarse 0     0.438 V, xmun1 drain, coarse 0
+   ff      Pull-ups to vdd    2.320 V, xmsn1 Vds, coarse 0     0.433 V, xmun1 drain, coarse 0
+   tt      Dividers to vdd/2  1.817 V, xmb4b_n Vds, coarse 31  0.032 V, xmsn2 drain, coarse 12
+   ss      Dividers to vdd/2  1.724 V, xmb4b_n Vds, coarse 31  0.032 V, xmsn2 drain, coarse 12
+   ff      Dividers to vdd/2  1.911 V, xmb4b_n Vds, coarse 31  0.030 V, xmsp4a drain, coarse 31
+   ======  =================  ===============================  ===============================
+
+The new figures are from ``signoff sim signoff/gondo.toml stress`` at each
+corner on the working tree with this change, and the previous ones from the
+same bench on the previous coarse bank. After the change the worst voltage
+is set by the bit 4 second-stage nfet, whose drain (the gate line of 1152 um
+of switch) is lifted about 20 mV above vdd by the switch overlap while every
+bit is on. At ff the fine bank's b10 capacitors come within 2 mV of it at
+coarse 0 with every unit off, where the tank side dips below ground against
+a channel held at vdd. The forward bias left is the swing of m below ground,
+which the on switches follow. Each corner takes 3.5 to 5 minutes of CPU.
+
+The change moved the DCO little. The table below compares DCO-alone runs of
+the stress bench at tt with the old and the new coarse bank.
+
+.. table:: DCO alone at tt, old and new coarse bank
+
+   =========================================  ===============  ===============
+   Figure                                     Pull-ups to vdd  Dividers
+   =========================================  ===============  ===============
+   Frequency, coarse 0 at fine 0              1808.43 MHz      1809.54 MHz
+   Frequency, coarse 31 at fine 2047          1413.95 MHz      1414.04 MHz
+   Band step, coarse 12 to 13 at fine 1024    11.088 MHz       11.089 MHz
+   Peak differential swing, coarse 0          1.292 V          1.288 V
+   Peak differential swing, coarse 12         1.162 V          1.160 V
+   Supply current at coarse 0, tank still     8.275 mA         8.453 mA
+   =========================================  ===============  ===============
+
+The dividers draw up to 0.18 mA at tt while every bit is off, and nothing
+while every bit is on. The on-state Q of every coarse bit at 1.6 GHz, from
+an AC run of the bank alone with m grounded, is at least 55.7 at tt, 33.4 at
+ss and 112 at ff. At tt and ss it is the same as before to three digits,
+because the switch and its gate drive did not change.
+
+7.2 A pull-up from mid-rail did not conduct
+-------------------------------------------
+
+The first attempt kept the long pull-up pfets and moved their sources to a
+mid-rail node. With its gate at 0, its source at vdd/2 and its well at vdd,
+a pfet 1 um wide and 4 um long charged 1 pF by only 6 mV in 20 us at tt, so
+vdd/2 of gate drive barely turns it on. Resistors replaced the pfets.
+
+7.3 The dividers loaded the first buffer stage
+----------------------------------------------
+
+Bit 4's dividers (18 k a leg) pulled its minimum first stage down to 1.31 V
+at ss, which put that bit's nodes at 0.66 V against 0.84 V for bit 0. The
+first-stage pfet is 1.26 um in bit 3 and 2.52 um in bit 4, which holds bit
+4's stage at 1.58 V and its nodes at 0.79 V at ss. With the bank alone
+driven 0.55 V a side at 1.6 GHz, every switch node is within 10 mV of its
+bias 180 ns after its bit turns off at ss, inside the 300 ns that
+SETTLE_CYCLES gives at reset.
+
+7.4 Fine bank inputs
+--------------------
+
+The inputs of fine bits b5 to b10 were the gates of their drivers, up to
+444 um of gate (0.7 pF) at b10. Bits b3 to b10 now pass two inverters
+first: a 0.42/0.84 um stage, so that an input is one standard cell's load,
+and a second stage near the geometric mean between it and the driver. Bits
+b0 to b2 drive 0.84 to 2.1 um of gate and take their inputs directly. This
+adds 32 devices, and the dividers of 6.1 add 10, so the analog top has 467
+kit devices instead of 425 (counted as ``make timing`` counts them).
+
+A deck of kit ``sky130_fd_sc_hd__buf_2`` cells driving every fine input (tt,
+1.8 V, 25 C, each input edge shaped by one more buf_2) gives the figures
+below for a bridge model of the logic's output.
+
+.. table:: buf_2 driving one fine bank input at tt
+
+   ==========================================  ===============
+   Figure                                      Value
+   ==========================================  ===============
+   10-90% rise into the b10 input              29.8 ps
+   90-10% fall into the b10 input              26.1 ps
+   Output resistance, high (10 uA drawn)       2.11 kohm
+   Output resistance, low (10 uA sunk)         0.70 kohm
+   Input to channel node, b10 turning on       454 ps
+   Input to channel node, b10 turning off      1421 ps
+   Input to channel node, b0 turning on        20 ps
+   Input to channel node, b0 turning off       43 ps
+   ==========================================  ===============
+
+The delays run from the input crossing vdd/2 to the channel node crossing
+vdd/2. A unit turns off much more slowly than it turns on, because its
+driver pfet only lifts the channel and stays minimum (b5 takes 1.0 ns and
+b10 1.4 ns). The drivers did not change, so that skew was there before the
+buffers. At a carry, units turning off lag units turning on by up to about
+1.4 ns.
+
+7.5 The stress bench's start run oscillated
+-------------------------------------------
+
+The bench first finds when the tail conducts from a run without a kick. In
+that run the symmetric pair left its balance point from numerical residue
+about 420 ns after the enable at tt, and the oscillating remainder cost most
+of the run. A 1 ohm resistor across the tank in that run keeps it still
+without changing the tail's DC current.
+
+6.8 Decisions cross near the flip point at ss
+---------------------------------------------
+
+At ss, the last sweep across the flip point in steps of 0.1 ps gave a late
+decision at 54.36 ps and early ones at 54.38 and 54.58 ps, so the decisions
+of the two sides cross by 0.22 ps, and a decision tends to differ from the
+one before it. At tt they did not cross. The bench puts the flip point in the
+middle of the crossing, prints its width, and fits the regeneration only to
+edges farther from the flip point than that width. In the same ss run the
+divider delay moved by 5.0 ps with the tank level over the fine curve, which
+the first version of the bench took for a wrong edge, and the figures at ss
+were taken again from that run's waveforms once the limit was widened.
+
+8.3 The loop did not lock within 230 tracking cycles
+----------------------------------------------------
+
+A closed run at tt of 230 tracking cycles, from the preset of the signoff
+run of the loop bench (band 12, preset 1550.13, Kp of 1498 counts), met every
+lock clause except the drift. Over the last 100 cycles the mean time error lay
+0.05 ps from the sampler's flip point of 39.59 ps, it stayed within 0.74 ps
+of that mean, and the integral word moved by 0.02 LSB, but the fitted drift
+was 0.0024 ps a cycle against 0.002. The time error first reached the flip
+point near cycle 100 and the integral was still taking up the preset's 0.13
+LSB error. The closed run began 7.2 ps early of its final mean instead of
+10 ps late, which is the sampler load effect of note 1.8. The phase-domain
+stand-in settles in 115 cycles from a 10 ps start with the same logic, so 170
+tracking cycles leave no settled window of 100 cycles. The bench now tracks for
+230 cycles, and ``make loop-long`` runs 300.
+
+8.4 Supply current in tracking
+------------------------------
+
+The same run gave a supply drift of 8.1 uA over the last 100 cycles, against
+2 uA. The mean supply current of single reference cycles varies by about
+10 uA from cycle to cycle with the bank codes, and it fell by about 30 uA over
+the 230 cycles after the bypass opened. A copy whose decisions alternate gave
+0.05 uA over its last 100 cycles, so the figure from a 100-cycle fit is near
+its own noise of about 3 uA.
+
+8.5 The loop bench does not fit its time budget
+-----------------------------------------------
+
+The loop deck costs about 1.2 s of CPU a simulated nanosecond at tt with the
+machine shared by up to 18 runs, whether the DCO runs or not, because the
+12.5 ps maximum step sets the step count. Every run spends 750 ns before the
+hold (register writes, 130 ns of BIAS and the 500 ns of START), so each preset
+round takes about 20 minutes. The signoff run of the loop bench at tt took
+8.9 minutes for the model stage, 20.6 and 18.2 minutes for two preset rounds,
+and was stopped by its 110-minute limit in the closed run. The 230-cycle
+closed run alone took 106 minutes, against the 30 minutes planned for the
+whole bench.

@@ -50,9 +50,9 @@ pending and stands in ``signoff/pending``.
      - A slip is a change of the quadrature /16 phase sampled by the
        reference, armed only in tracking. Calibration fails after three
        restarts.
-     - The loop bench fails if the sequencer leaves tracking (built). Pending:
-       the logic-bench cases for a 20 ps step, a 1 MHz step and an
-       unreachable target.
+     - The logic-bench cases for a 20 ps step, a 1 MHz step and an
+       unreachable target. The loop bench's lock clause on the logic's own
+       state can fail only since the sequencer can leave tracking.
    * - R3
      - At exactly one count off (6.25 MHz) the loop beats once per 256-cycle
        window, every window reads balanced, and lock is declared 0.39% off
@@ -99,9 +99,10 @@ pending and stands in ``signoff/pending``.
      - The proportional step and the sigma-delta drive a separate unary
        dither bank, and the integral bank is segmented (5 binary bits and 63
        unary units of 32 LSB).
-     - Built: the segmented fine bank (bits b5 to b10 of 1 to 32 units) and
-       the dither bank. Pending: the tuning bench's step at every carry of
-       fine bit 4 and above.
+     - Open. The dither bank is built. Bits b5 to b10 of the fine bank are
+       binary groups of 1 to 32 units on six lines, which is not the
+       segmented bank of the fix (see R14). Pending: the tuning bench's step
+       at every carry of fine bit 4 and above, with mismatch.
    * - R8
      - A 128-cycle band count resolves 12.5 MHz against a 10.9 MHz band
        step, leaving as little as 2.8 MHz of fine range.
@@ -128,7 +129,122 @@ pending and stands in ``signoff/pending``.
      - Built: ``rtl/gondo_logic.sv``. Pending: the logic bench's latency
        measurement.
 
-3 Checked and found consistent
+3 Review of the first transistor loop
+=====================================
+
+The first transistor loop was read as netlists, bench, logic, measurement
+code and documents, and its bench was run at tt and ss. A second reading of
+the architecture added R18 and R19. The table below lists each finding in the
+same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The sequencer could not leave tracking and no clause asked that the
+       start error was pulled in. With alternating decisions a preset
+       0.11 LSB off drifts 1.84 ps over the last 100 cycles, 0.92 ps about
+       its mean, and the bench printed locked = 1.
+     - critical
+     - The mean time error of the last 100 cycles must lie within 2 ps of the
+       sampler's measured flip point, and its fitted drift must be at most
+       0.002 ps a cycle, beside the other clauses.
+     - The loop bench clauses. A 230-cycle closed run of a copy whose
+       decision alternates (tests/faults/alternate_decisions.patch) printed
+       locked = 0. Pending: a passing whole tt run.
+   * - R12
+     - The kick fired 100 ps after the DCO enable. The tank rings down in
+       about 2 ns while the tail gate slews for about 100 ns, so the DCO grew
+       from numerical residue and its start phase moved with the step
+       sequence.
+     - major
+     - The kick fires once the tail current has settled, at a time that
+       follows the corner.
+     - The kick is armed by the tail gate and fires on a 1 ns digital grid
+       (design note 8.1). Two runs differing only in breakpoints agreed
+       within 0.05 ps.
+   * - R13
+     - Off coarse switch nodes were pulled to vdd and swung from 1.27 to
+       2.21 V at tt, so the off nfet saw 2.2 V and the pull-up's drain was
+       forward biased by 0.41 V.
+     - major
+     - The off nodes are biased so that every bank device stays within the
+       PDK's 1.8 V operating range at ff, and the worst device voltage and
+       junction forward bias are printed as figures.
+     - Bench stress and the rows bank_device_voltage and bank_body_bias, met
+       at tt, ss and ff; the previous bank fails them.
+   * - R14
+     - Bits b5 to b10 are 1 to 32 units on six lines, so the 1023 to 1024
+       carry turns 31 units off and 32 on, with about eight times the
+       mismatch error of one unit.
+     - major
+     - Open. The tuning bench measures the carry steps with mismatch (R19)
+       and decides the segmentation.
+     - Pending: the tuning bench's carry figure and the drawn bank's row
+       fine_carry.
+   * - R15
+     - Spur and power were printed from runs that did not lock, where a
+       free-running loop makes no periodic correction.
+     - major
+     - Both are printed only from a locked run.
+     - The loop bench prints power_mw and spur_dbc only when locked.
+   * - R16
+     - The logic's pins did not load ref_clk, div_clk and div_q, and the
+       0.7 pF input of fine bit b10 was driven by a bridge with 60 ps edges.
+     - minor
+     - The logic's pin loads are in the loop deck, the fine bank buffers its
+       own inputs, and every bank input is driven through the output
+       resistance and edge of a PDK standard cell.
+     - The loop deck and the fine bank. Pending: the driver resistance is
+       still the Liberty estimate.
+   * - R17
+     - The kick size in design note 2.4, the tank level in the buffer, the
+       tank Rp in the core, the CPU time in the pending list, the cover of R2
+       and the README's command count disagreed with the files or the runs.
+     - minor
+     - Each statement is corrected to the file or run that supports it.
+     - Read against the files.
+   * - R18
+     - One zero crossing counts as balanced decisions. A gear with
+       Kp = 16 LSB and Ki = 0.25 LSB from a 1 ns start crosses zero with the
+       integral 43 LSB off, and twelve cycles later its window holds 20
+       against 12. In tracking, 128 early then 128 late decisions sum to
+       zero with the integral 4 LSB off.
+     - major
+     - Each half of the window must be balanced on its own, for gear exit
+       and for lock.
+     - The logic bench case zero_crossing, and the fault
+       logic_whole_window_balance, which it catches.
+   * - R19
+     - A 32-LSB unit 3% small at a carry of bit 4 or above makes the carry
+       step about zero, a 25 kHz error that tracking corrects at 9.5 kHz at
+       once and 37 Hz a cycle after, so the phase drifts about 20 ps.
+     - major
+     - The worst carry-step error with mismatch must stay below the tracking
+       proportional step (about 0.3 LSB).
+     - Pending: the tuning bench's carry figure with 20 samples and the
+       drawn fine bank's row fine_carry.
+   * - R20
+     - At ss the bypass opened at 220 ns while the DCO was still starting,
+       so the tail went on settling through 1 Mohm and 20 pF. The supply
+       current rose 89 uA over 1.4 us and the time error walked 65 ps past
+       the flip point.
+     - major
+     - The sequencer keeps the bypass closed until the tail current has
+       settled at every corner, the loop bench follows the sequencer's
+       timing, and the supply current's drift over the judged cycles is a
+       figure.
+     - The sequencer drives pd, dco_en, bypass and div_rst in the loop deck,
+       and supply_drift_ua is the row supply_settled (pending, 8.1 uA in the
+       one run).
+
+4 Checked and found consistent
 ==============================
 
 The reviewers found the centre frequency, band step, fine LSB, range against

@@ -22,23 +22,7 @@ riref  vdd    iref  10meg
 * ============================================================================
 vref   ref_source  0  pwl(${ref_points})
 rref   ref_source  ref_in  50
-
-* ============================================================================
-* Start-up controls from the bench
-* ============================================================================
-* The DCO is started and the divider released at fixed times, so that the
-* DCO phase does not follow the reference and a shift of the reference
-* source alone sets the start phase error.
-vdco_en   dco_en_source  0  pwl(0 0 ${dco_start} 0 ${dco_start_edge} ${vdd})
-rdco_en   dco_en_source  dco_en  1k
-vbypass   bypass_source  0  pwl(0 ${vdd} ${bypass_open} ${vdd} ${bypass_open_edge} 0)
-rbypass   bypass_source  bypass  1k
-vdiv_rst  div_rst_source 0  pwl(0 ${vdd} ${release} ${vdd} ${release_edge} 0)
-rdiv_rst  div_rst_source div_rst 1k
-vpd       pd  0  0
-
-${kick}
-vrst      rst_source  0  pwl(0 0 15n 0 15.1n ${vdd})
+vrst   rst_source  0  pwl(0 0 15n 0 15.1n ${vdd})
 
 * ============================================================================
 * Analog top and spine load
@@ -49,18 +33,37 @@ ${code_nodes}
 * Clock spine, estimated as 1 pF of wire and clock pins
 cspine  clk_out  0  1p
 
+* Logic pin loads, estimated from the sky130_fd_sc_hd Liberty at tt
+* Reference clock tree root, clkbuf_16
+cpin_ref_clk  ref_clk  0  7.4f
+* Band counter clock root, clkbuf_4
+cpin_div_clk  div_clk  0  2.1f
+* Slip synchroniser, dfrtp_1 D
+cpin_div_q    div_q    0  2.0f
+* Falling-edge capture, dfrtn_1 D
+cpin_early    early    0  2.0f
+
+* ============================================================================
+* Start kick
+* ============================================================================
+${kick}
+
 * ============================================================================
 * Logic
 * ============================================================================
-ato_logic [ref_clk rst_source early] [ref_d rst_d early_d] to_logic
+ato_logic [ref_clk rst_source early div_clk div_q] [ref_d rst_d early_d div_clk_d div_q_d] to_logic
 .model to_logic adc_bridge in_low=${half} in_high=${half} rise_delay=1p fall_delay=1p
 * Register writes, timed between reference edges
 aregisters [${register_nodes}] register_source
 .model register_source d_source input_file="registers.txt"
 alogic [${logic_inputs}] [${logic_outputs}] logic_model
 .model logic_model d_cosim simulation="${cosim}"
-afrom_logic [${bridged_digital}] [${bridged_analog}] from_logic
-.model from_logic dac_bridge out_low=0 out_high=${vdd} t_rise=60p t_fall=60p
+
+* Bank codes and controls through buf_2 drivers. The bridge gives the
+* unloaded edge, and the resistor the output resistance.
+afrom_logic [${bridged_digital}] [${bridged_drive}] from_logic
+.model from_logic dac_bridge out_low=0 out_high=${vdd} t_rise=${driver_edge} t_fall=${driver_edge}
+${driver_resistors}
 
 * ============================================================================
 * Run

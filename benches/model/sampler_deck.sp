@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* sampler_deck.sp : sampler flip point behind the divider and reference buffer
+* sampler_deck.sp : sampler decisions behind the divider and refbuf
 * ----------------------------------------------------------------------------
-* The dollar fields are filled in by loop_bench.py.
+* The dollar fields are filled in by model_stage.py.
 
 .include ${header}
 .include ${netlist}
@@ -41,14 +41,20 @@ cw_div_n    div_n    vss  6f
 cw_ref_clk  ref_clk  vss  10f
 cw_early    early    vss  4f
 
-.save v(ref_clk) v(div_p) v(div_n) v(early)
-.tran 1p ${stop} 0 5p
+* Logic pin loads, as in the loop deck
+cpin_ref_clk  ref_clk  vss  7.4f
+cpin_div_clk  div_clk  vss  2.1f
+cpin_div_q    div_q    vss  2.0f
+cpin_early    early    vss  2.0f
+
+.save ${saves}
+.tran 1p ${stop} 0 ${max_step}
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata waves.txt v(ref_clk) v(div_p) v(div_n) v(early)
+wrdata waves.txt ${saves}
 .endc
 .end

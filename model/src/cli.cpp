@@ -1,0 +1,234 @@
+// ----------------------------------------------------------------------------
+// cli.cpp : gondo_model subcommands
+// ----------------------------------------------------------------------------
+#include "cli.hpp"
+
+#include "error.hpp"
+#include "fit.hpp"
+#include "options.hpp"
+#include "runs.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <utility>
+
+namespace gondo::model {
+
+namespace {
+
+constexpr std::uint64_t kDefaultSeed = 20261;
+
+const char* const kUsage =
+    "usage: gondo_model SUBCOMMAND --fit FILE [--seed N] [options]\n"
+    "\n"
+    "Figures are printed as `name = number` lines, notes go to stderr.\n"
+    "\n"
+    "  search    -> band, fine_preset, fraction_preset, tracking_cycles\n"
+    "  lock      [--phases N] [--cycles N]\n"
+    "            -> lock_us, lock_us_mean, runs, unsettled_runs, lock_flag_us,\n"
+    "               unflagged_runs, false_lock_cycles\n"
+    "  transfer  [--cycles N]\n"
+    "            -> bandwidth_mhz, peaking_db, jitter_est_ps (with DCO noise in the fit),\n"
+    "               input_jitter_ps, peaking_error_db\n"
+    "  step      --preset-word W --step-ps S --kp K [--band B] [--cycles N] [--out CSV]\n"
+    "            -> settle_cycles, start_error_ps, final_error_ps\n"
+    "  speed     [--cycles N] -> ref_cycles_per_s\n";
+
+class Results {
+public:
+    void add(const std::string& name, double value) { lines_.emplace_back(name, num(value)); }
+    void print(std::ostream& out) const {
+        for (const auto& [name, value] : lines_) out << name << " = " << value << '\n';
+    }
+
+private:
+    std::vector<std::pair<std::string, std::string>> lines_;
+};
+
+struct Context {
+    Fit fit;
+    std::uint64_t seed;
+    std::ostream& err;
+};
+
+Context context_of(const Options& o, std::ostream& err) {
+    long seed = o.integer_or("seed", static_cast<long>(kDefaultSeed));
+    if (seed < 0) throw UsageError("--seed must not be negative");
+    Fit fit = read_fit(o.text("fit"));
+    if (!fit.dco_white_fm_dbc_1mhz)
+        err << "note: the fit gives no DCO phase noise (none), so the DCO is noiseless here\n";
+    return {fit, static_cast<std::uint64_t>(seed), err};
+}
+
+long positive(const Options& o, const std::string& name, long fallback) {
+    long value = o.integer_or(name, fallback);
+    if (value < 1) throw UsageError("--" + name + " must be positive");
+    return value;
+}
+
+// ============================================================================
+// Subcommands
+// ============================================================================
+Results run_search_command(const Options& o, std::ostream& err) {
+    Context c = context_of(o, err);
+    GainCode code = calibrate(c.fit, c.seed);
+    SearchRun s = run_search(c.fit, code, c.seed + 1);
+    Results r;
+    r.add("band", s.band);
+    r.add("fine_preset", s.fine_preset);
+    r.add("fraction_preset", s.fraction_preset);
+    r.add("tracking_cycles", static_cast<double>(s.tracking_cycles));
+    return r;
+}
+
+Results run_lock_command(const Options& o, std::ostream& err) {
+    Context c = context_of(o, err);
+    long phases = positive(o, "phases", 17);
+    long cycles = positive(o, "cycles", 8000);
+    if (phases < 16) throw UsageError("--phases must be 16 or more");
+
+    // Stored gain code from one normalisation at this corner
+    GainCode code = calibrate(c.fit, c.seed);
+
+    double worst = 0, total = 0, worst_flag = 0;
+    long runs = 0, unsettled = 0, unflagged = 0, false_locks = 0;
+    for (int counts = -1; counts <= 1; ++counts) {
+        for (long p = 0; p < phases; ++p) {
+            double start = c.fit.divide_ratio * static_cast<double>(p) / static_cast<double>(phases);
+            LockRun run = run_lock(c.fit, code, start, counts, c.seed + 100 + static_cast<std::uint64_t>(runs), cycles);
+            ++runs;
+            if (!run.settled) {
+                ++unsettled;
+                c.err << "note: start phase " << p << "/" << phases << ", preset error " << counts
+                      << " count did not settle in " << cycles << " cycles (state "
+                      << state_name(run.final_state) << "); its lock time is the run length\n";
+            }
+            if (!run.flagged) {
+                ++unflagged;
+                c.err << "note: start phase " << p << "/" << phases << ", preset error " << counts
+                      << " count ends without the lock flag (state " << state_name(run.final_state)
+                      << ")\n";
+            }
+            worst = std::max(worst, run.lock_s);
+            worst_flag = std::max(worst_flag, run.flag_s);
+            total += run.lock_s;
+            false_locks += run.false_lock_cycles;
+        }
+    }
+    Results r;
+    r.add("lock_us", worst * 1e6);
+    r.add("lock_us_mean", total / static_cast<double>(runs) * 1e6);
+    r.add("runs", static_cast<double>(runs));
+    r.add("unsettled_runs", static_cast<double>(unsettled));
+    r.add("lock_flag_us", worst_flag * 1e6);
+    r.add("unflagged_runs", static_cast<double>(unflagged));
+    r.add("false_lock_cycles", static_cast<double>(false_locks));
+    return r;
+}
+
+Results run_transfer_command(const Options& o, std::ostream& err) {
+    Context c = context_of(o, err);
+    long cycles = positive(o, "cycles", 1L << 23);
+    TransferRun t = run_transfer(c.fit, c.seed, cycles);
+    Results r;
+    r.add("bandwidth_mhz", t.figures.bandwidth_hz * 1e-6);
+    r.add("peaking_db", t.figures.peaking_db);
+    // Integrated jitter only with the DCO's own noise in the fit
+    if (c.fit.dco_white_fm_dbc_1mhz)
+        r.add("jitter_est_ps", t.jitter_s * 1e12);
+    else
+        err << "note: no jitter_est_ps, because the fit gives no DCO phase noise\n";
+    r.add("input_jitter_ps", t.input_sigma_s * 1e12);
+    r.add("peaking_error_db", t.peak_error_db);
+    return r;
+}
+
+void write_trace(const std::string& path, const StepRun& s, double flip) {
+    std::ofstream csv(path);
+    if (!csv) throw ModelError(path + ": cannot open for writing");
+    csv << "cycle,t_ref_s,error_ps,error_from_flip_ps,early,fine,dither_units,state\n";
+    for (std::size_t k = 0; k < s.trace.size(); ++k) {
+        const Cycle& c = s.trace[k];
+        csv << k << ',' << num(c.t_ref) << ',' << num(c.error * 1e12) << ','
+            << num((c.error - flip) * 1e12) << ',' << (c.early ? 1 : 0) << ',' << c.codes.fine
+            << ',' << c.codes.dither_units << ',' << state_name(c.status.state) << '\n';
+    }
+    if (!csv.flush()) throw ModelError(path + ": write failed");
+}
+
+Results run_step_command(const Options& o, std::ostream& err) {
+    Context c = context_of(o, err);
+    long word = o.integer("preset-word");
+    double step = o.number("step-ps") * 1e-12;
+    long kp = o.integer("kp");
+    long cycles = positive(o, "cycles", 300);
+    if (step == 0) throw UsageError("--step-ps must not be zero");
+    if (kp < 1 || kp > 4095) throw UsageError("--kp must be 1 .. 4095");
+    int band = o.has("band") ? static_cast<int>(o.integer("band"))
+                             : nearest_band(c.fit, static_cast<double>(word) / 4096.0);
+    err << "note: step runs noiseless, as the transistor loop it is compared with\n";
+    StepRun s = run_step(c.fit, c.seed, band, word, static_cast<int>(kp), step, cycles);
+    if (o.has("out")) write_trace(o.text("out"), s, c.fit.sampler_flip_s);
+    Results r;
+    r.add("settle_cycles", static_cast<double>(s.settle_cycles));
+    r.add("start_error_ps", s.start_error_s * 1e12);
+    r.add("final_error_ps", (s.final_error_s - c.fit.sampler_flip_s) * 1e12);
+    r.add("band", band);
+    return r;
+}
+
+Results run_speed_command(const Options& o, std::ostream& err) {
+    Context c = context_of(o, err);
+    long cycles = positive(o, "cycles", 200000);
+    Results r;
+    r.add("ref_cycles_per_s", run_speed(c.fit, c.seed, cycles));
+    return r;
+}
+
+Results run_subcommand(const std::string& name, const std::vector<std::string>& words,
+                       std::ostream& err) {
+    if (name == "search") return run_search_command(Options(words, {"fit", "seed"}), err);
+    if (name == "lock")
+        return run_lock_command(Options(words, {"fit", "seed", "phases", "cycles"}), err);
+    if (name == "transfer")
+        return run_transfer_command(Options(words, {"fit", "seed", "cycles"}), err);
+    if (name == "step")
+        return run_step_command(Options(words, {"fit", "seed", "preset-word", "step-ps", "kp",
+                                                "band", "cycles", "out"}),
+                                err);
+    if (name == "speed") return run_speed_command(Options(words, {"fit", "seed", "cycles"}), err);
+    throw UsageError("unknown subcommand '" + name + "' (search, lock, transfer, step, speed)");
+}
+
+}  // namespace
+
+int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+    for (const auto& a : args)
+        if (a == "-h" || a == "--help") {
+            out << kUsage;
+            return 0;
+        }
+    if (args.empty()) {
+        err << kUsage;
+        return 2;
+    }
+    const std::string& sub = args.front();
+    try {
+        std::vector<std::string> words(args.begin() + 1, args.end());
+        run_subcommand(sub, words, err).print(out);
+        return 0;
+    } catch (const UsageError& e) {
+        err << "gondo_model " << sub << ": usage error: " << e.what() << "\n"
+            << "run `gondo_model --help` for the options\n";
+        return 2;
+    } catch (const ModelError& e) {
+        err << "gondo_model " << sub << ": error: " << e.what() << "\n";
+        return 1;
+    } catch (const std::exception& e) {
+        err << "gondo_model " << sub << ": internal error: " << e.what() << "\n";
+        return 1;
+    }
+}
+
+}  // namespace gondo::model

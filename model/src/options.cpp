@@ -1,0 +1,60 @@
+// ----------------------------------------------------------------------------
+// options.cpp : subcommand options
+// ----------------------------------------------------------------------------
+#include "options.hpp"
+
+#include "error.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+
+namespace gondo::model {
+
+Options::Options(const std::vector<std::string>& words, const std::set<std::string>& allowed) {
+    for (std::size_t i = 0; i < words.size(); ++i) {
+        const std::string& word = words[i];
+        if (word.rfind("--", 0) != 0) throw UsageError("unexpected argument '" + word + "'");
+        std::string name = word.substr(2);
+        if (!allowed.count(name)) throw UsageError("unknown option '" + word + "'");
+        if (i + 1 >= words.size()) throw UsageError("option '" + word + "' needs a value");
+        if (!values_.emplace(name, words[++i]).second)
+            throw UsageError("option '" + word + "' given twice");
+    }
+}
+
+std::string Options::text(const std::string& name) const {
+    auto it = values_.find(name);
+    if (it == values_.end()) throw UsageError("missing required option '--" + name + "'");
+    return it->second;
+}
+
+double Options::number(const std::string& name) const {
+    std::string value = text(name);
+    char* end = nullptr;
+    errno = 0;
+    double x = std::strtod(value.c_str(), &end);
+    if (value.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(x))
+        throw UsageError("--" + name + ": '" + value + "' is not a finite number");
+    return x;
+}
+
+double Options::number_or(const std::string& name, double fallback) const {
+    return has(name) ? number(name) : fallback;
+}
+
+long Options::integer(const std::string& name) const {
+    std::string value = text(name);
+    char* end = nullptr;
+    errno = 0;
+    long n = std::strtol(value.c_str(), &end, 10);
+    if (value.empty() || *end != '\0' || errno == ERANGE)
+        throw UsageError("--" + name + ": '" + value + "' is not an integer");
+    return n;
+}
+
+long Options::integer_or(const std::string& name, long fallback) const {
+    return has(name) ? integer(name) : fallback;
+}
+
+}  // namespace gondo::model

@@ -1,0 +1,95 @@
+// ----------------------------------------------------------------------------
+// runs.hpp : loop runs behind the model's figures
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include "fit.hpp"
+#include "loop.hpp"
+#include "spectrum.hpp"
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+namespace gondo::model {
+
+constexpr double kLockBand = 10e-12;     // |e - e_lock| for lock time
+constexpr long kLockPointCycles = 1000;  // cycles that set e_lock
+
+// GAIN and PRESET_GAIN as normalisation leaves them
+struct GainCode {
+    int gain = 0;
+    int preset_gain = 0;
+};
+
+// Register writes, then CONTROL with `control`; the gain code is written
+// when given.
+void start_sequence(Loop& loop, int control, const GainCode* stored = nullptr);
+
+// Read-modify-write of the bits in `mask`, because COARSE and FINE also hold
+// the settling and normalisation timing in their upper bits
+void write_field(Loop& loop, int address, int mask, int value);
+
+// Fine code, with fraction, at which `band` runs at the target
+double target_fine(const Fit& fit, int band);
+
+// Frequency of one count of the 1024-cycle preset count
+double preset_count_hz(const Fit& fit);
+
+// Index from which |value - reference| < band holds to the end; size() when
+// the last value is outside, and a NaN counts as outside.
+std::size_t settle_index(const std::vector<double>& values, double reference, double band);
+
+// Steps until `state` is reached; throws after `limit` cycles
+long run_to_state(Loop& loop, State state, long limit, const std::string& what);
+
+// ----------------------------------------------------------------------------
+GainCode calibrate(const Fit& fit, std::uint64_t seed);
+
+struct LockRun {
+    bool settled = false;      // |e - e_lock| < 10 ps over the last kLockPointCycles at least
+    double lock_s = 0;         // time after reset from which |e - e_lock| < 10 ps
+    double e_lock_s = 0;       // mean time error of the last kLockPointCycles
+    bool flagged = false;      // lock flag set at the end
+    double flag_s = 0;         // time from which the lock flag stays set
+    long false_lock_cycles = 0;
+    int final_state = 0;
+};
+
+LockRun run_lock(const Fit& fit, const GainCode& code, double start_phase_cycles,
+                 int preset_error_counts, std::uint64_t seed, long cycles);
+
+struct TransferRun {
+    TransferFigures figures;
+    double jitter_s = 0;         // output jitter, 10 kHz to 50 MHz
+    double input_sigma_s = 0;    // rms time error at the sampler in tracking
+    double peak_error_db = 0;    // standard error of |H| at the peak, from its coherence
+};
+
+TransferRun run_transfer(const Fit& fit, std::uint64_t seed, long cycles);
+
+struct StepRun {
+    long settle_cycles = 0;
+    double start_error_s = 0;    // first tracking decision's error against the flip point
+    double final_error_s = 0;    // mean of the last 100 cycles
+    std::vector<Cycle> trace;
+};
+
+StepRun run_step(const Fit& fit, std::uint64_t seed, int band, long preset_word, int kp,
+                 double step_s, long cycles);
+
+// Band whose frequency at `fine` is nearest the target
+int nearest_band(const Fit& fit, double fine);
+
+struct SearchRun {
+    int band = 0;
+    int fine_preset = 0;
+    int fraction_preset = 0;
+    long tracking_cycles = 0;
+};
+
+SearchRun run_search(const Fit& fit, const GainCode& code, std::uint64_t seed);
+
+double run_speed(const Fit& fit, std::uint64_t seed, long cycles);
+
+}  // namespace gondo::model

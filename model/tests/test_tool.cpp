@@ -1,0 +1,95 @@
+// ----------------------------------------------------------------------------
+// test_tool.cpp : cases on the built gondo_model
+// ----------------------------------------------------------------------------
+// Run as `test_tool PATH_TO_GONDO_MODEL`.
+#include "check.hpp"
+
+#include <sys/wait.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+using namespace gondo::test;
+
+namespace {
+
+const std::string kScratch = GONDO_MODEL_SCRATCH "/tool";
+const std::string kFit = GONDO_MODEL_CASES "/tt.fit";
+
+std::string slurp(const std::string& path) {
+    std::ifstream in(path);
+    std::stringstream s;
+    s << in.rdbuf();
+    return s.str();
+}
+
+std::string program() { return args().empty() ? "gondo_model" : args().front(); }
+
+struct Run {
+    int rc;
+    std::string out, err;
+};
+
+Run tool(const std::string& words) {
+    std::filesystem::create_directories(kScratch);
+    std::string out = kScratch + "/stdout", err = kScratch + "/stderr";
+    std::string command = "'" + program() + "' " + words + " >'" + out + "' 2>'" + err + "'";
+    int status = std::system(command.c_str());
+    int rc = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return {rc, slurp(out), slurp(err)};
+}
+
+bool has(const std::string& text, const std::string& part) {
+    return text.find(part) != std::string::npos;
+}
+
+}  // namespace
+
+TEST(missing_fit_fails) {
+    for (const char* sub : {"search", "lock", "transfer", "speed"}) {
+        Run r = tool(std::string(sub) + " --fit '" + kScratch + "/absent.fit'");
+        CHECK(r.rc == 1);
+        CHECK(r.out.empty());
+        CHECK(has(r.err, "cannot open the fit file"));
+    }
+}
+
+TEST(garbled_fit_fails) {
+    std::filesystem::create_directories(kScratch);
+    std::string path = kScratch + "/garbled.fit";
+    std::string text = slurp(kFit);
+    std::string half = text.substr(0, text.find("dco 16    0 "));
+    CHECK(half.size() < text.size());
+    std::ofstream(path) << half << "dco 12 1024 1.6e9 1.7e9\n";
+    Run r = tool("lock --fit '" + path + "'");
+    CHECK(r.rc == 1);
+    CHECK(r.out.empty());
+    CHECK(has(r.err, "unparsed line"));
+
+    std::ofstream(path) << half;
+    r = tool("search --fit '" + path + "'");
+    CHECK(r.rc == 1);
+    CHECK(has(r.err, "band 16 has no dco rows"));
+}
+
+TEST(usage_errors) {
+    CHECK(tool("").rc == 2);
+    CHECK(tool("lock").rc == 2);
+    CHECK(tool("orbit --fit '" + kFit + "'").rc == 2);
+    CHECK(tool("lock --fit '" + kFit + "' --phases 8").rc == 2);
+    CHECK(tool("step --fit '" + kFit + "' --step-ps 10 --kp 1556").rc == 2);
+    CHECK(tool("lock --fit '" + kFit + "' --fit '" + kFit + "'").rc == 2);
+}
+
+TEST(speed_prints_one_figure) {
+    Run r = tool("speed --fit '" + kFit + "' --cycles 20000");
+    CHECK(r.rc == 0);
+    std::istringstream words(r.out);
+    std::string name, eq, extra;
+    double value = 0;
+    CHECK(words >> name >> eq >> value && !(words >> extra));
+    CHECK(name == "ref_cycles_per_s" && eq == "=");
+    CHECK(value > 1e4);
+}

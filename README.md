@@ -7,20 +7,21 @@ capacitance of each side returns to a common node m, and a second coil L2 from
 m to ground, with C2 across it, shorts the tail's second harmonic at the same
 capacitance that sets the fundamental, so the short tracks the band. L2 with C2
 opens at the third harmonic. A StrongARM sampler compares the reference with
-the divided clock once a cycle, and the logic closes a proportional-integral
-loop on a segmented MOS-capacitor fine bank, with its fraction and
-proportional step passed through a first-order sigma-delta to a unary dither
-bank.
+the divided clock once a cycle. The logic searches the coarse band, normalises
+the fine gain, presets the fine code from a count and closes a
+proportional-integral loop with acquisition gears and a tracking gear on a
+segmented MOS-capacitor fine bank, with its fraction and proportional step
+passed through a first-order sigma-delta to a unary dither bank.
 
 ## 1 Block diagram
 
 ```
-ref_in --> [refbuf] --ref_clk--+---------------------------> [logic, 100 MHz] --> coarse[4:0] fine[10:0] dither[31:0]
-                               |                                  ^                         |
-                               v                                  | early                   v
-                            [bbpd] <--div_p/div_n--+              |             [coarse, fine and dither banks]
-                               +-------------------|--------------+                         |
-                                                   |                                        v
+ref_in --> [refbuf] --ref_clk--+------------------------------> [logic, 100 MHz] --> coarse[4:0] fine[10:0] dither[31:0]
+                               |                                  ^   ^   ^            pd dco_en bypass div_rst
+                               v                                  |   |   | div_clk, div_q          |
+                            [bbpd] <--div_p/div_n--+              |   |   |                         v
+                               +--early------------|--------------+   |   |          [coarse, fine and dither banks]
+                                                   |                  |   |                         |
 [bias] --vbias_dco--> [dco_core] --xp/xn-- [L1, L2, C2, Cfix tank] --> [clk_buffer] --+--> clk_out (1 pF spine)
    ^ iref 20 uA                                                                       +--> [div2_tspc] --> [div_static /8]
 ```
@@ -28,95 +29,275 @@ ref_in --> [refbuf] --ref_clk--+---------------------------> [logic, 100 MHz] --
 Each leaf block is one hand-written SPICE subcircuit in `analog/`, with the
 reason for each size beside the device. `analog/dco.sp` and
 `analog/gondo_analog.sp` are the levels above the leaves. The logic is
-synthesisable SystemVerilog in `rtl/`.
+synthesisable SystemVerilog in `rtl/`, one module a file.
 
-## 2 Loop bench
+## 2 Logic
 
-The bench `loop` (`benches/loop/loop_bench.py`) runs the analog top on
-transistors around the logic, which ngspice runs through d_cosim after
-Verilator has compiled it. The shared include `benches/dco_sim.inc` sets the
+The loop logic runs on ref_clk, except a Gray-coded counter of div_clk that is
+synchronised into the reference domain. The decision early is captured on the
+falling edge of ref_clk by one flop, and div_q passes a two-flop synchroniser
+for the slip detector.
+
+### 2.1 Sequence
+
+From reset the sequencer steps through the states below. A stored gain code
+skips the normalisation, and the band and fine overrides skip the search and
+the preset count, which is how the transistor loop bench starts its runs.
+
+| Code | State | What happens | Leaves |
+|---|---|---|---|
+| 0 | IDLE | bias, DCO and divider off | run |
+| 1 | BIAS | bias up, filter bypass closed | BIAS_CYCLES |
+| 2 | START | DCO enabled, bypass still closed while the tail settles | START_CYCLES |
+| 3 | SEARCH | binary band search, five steps of settling and a 128-cycle count at fine 1024 | band found |
+| 5 | NORMALISE | counts at fine 256 and 1792 over N cycles, which set GAIN and PRESET_GAIN | two counts and two divisions |
+| 4 | PRESET | 1024-cycle count at fine 1024; a preset outside fine 512 to 1535 moves the band by one and counts again, once | count done, or FAILED |
+| 6 | RESTART | divider released on a reference edge, bypass opened | two cycles |
+| 7 | HOLD | codes held open loop, the fraction through the sigma-delta | HOLD_CYCLES |
+| 8 | ACQUIRE | gears 0 to 3 | gear 3 passed |
+| 9 | TRACK | tracking gear, lock detection | loss of lock |
+| 10 | FAILED | cal_failed asserted, bands held | run cleared |
+
+A gear is left when each half of a 32-decision window is balanced within +-4
+and no slip occurred in the window. Lock is declared in TRACK when each half of
+a 256-decision window is balanced within +-8 and no slip occurred. A slip in
+TRACK, or a fine code within 32 LSB of either end, is a loss of lock and
+restarts the calibration from the band search. The fourth loss without a lock
+in between ends in FAILED.
+
+The gear table below holds the register defaults, with the step sizes at a
+GAIN of 1556 (beta of 9.5 kHz at a 25 kHz fine LSB). Steps of 15 LSB or more
+send their integer part to the fine code, so the dither bank never clips.
+
+| Gear | Kp | Kp in Hz | Ki / Kp |
+|---|---|---|---|
+| 0 | GAIN x 256, 97 LSB | 2.43 MHz | 1/64 |
+| 1 | GAIN x 64, 24 LSB | 608 kHz | 1/64 |
+| 2 | GAIN x 16, 6 LSB | 152 kHz | 1/128 |
+| 3 | GAIN x 4, 1.5 LSB | 38 kHz | 1/128 |
+| tracking | GAIN, 0.38 LSB | 9.5 kHz | 1/256 |
+
+### 2.2 Registers
+
+The registers below are written on reg_write at the rising edge of ref_clk.
+Reserved bits read 0.
+
+| Addr | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | CONTROL | [0] run, [1] stored_gain, [2] band_override, [3] fine_override, [4] track_only, [11:8] readback select | 0 | run starts the sequence, clearing it returns to IDLE |
+| 1 | COARSE | [4:0] band, [15:8] SETTLE_CYCLES | 16, 30 | band used with band_override; settling cycles before every count |
+| 2 | FINE | [10:0] fine code, [13:12] NORM_SELECT | 1024, 1 | preset used with fine_override; normalisation counts N = 2048 << NORM_SELECT cycles |
+| 3 | FRACTION | [11:0] | 0 | preset fraction used with fine_override |
+| 4 | GAIN | [11:0] | 1556 | tracking Kp in 1/4096 LSB a decision; tracking Ki is GAIN >> 8 |
+| 5 | PRESET_GAIN | [15:0] | 4096 | fine LSB per preset count, unsigned with 6 fraction bits |
+| 6 | BETA | [15:0] | 38252 | normalisation target, 4.02653 counts a hertz of beta (9.5 kHz) |
+| 7 | BIAS_CYCLES | [15:0] | 200 | cycles in BIAS |
+| 8 | START_CYCLES | [15:0] | 50 | cycles in START |
+| 9 | HOLD_CYCLES | [15:0] | 0 | cycles in HOLD; 0 skips it and 0xFFFF holds for ever |
+| 10 to 13 | GEAR0 to GEAR3 | [3:0] kp_shift, [7:4] ki_shift | 0x68, 0x66, 0x74, 0x72 | Kp = GAIN << kp_shift, Ki = Kp >> ki_shift, with ki_shift of 6 at least |
+| 14 | STATUS | [3:0] state, [5:4] gear, [6] tracking, [7] locked, [8] cal_failed, [10:9] restarts, [11] slip seen | | read only |
+| 15 | READBACK | selected by CONTROL[11:8]: 0 coarse, 1 fine integer, 2 fraction, 3 band count, 4 preset count, 5 normalisation difference | | read only |
+
+Normalisation counts divided-clock edges at fine 256 and 1792 over N cycles and
+takes their difference d. It sets GAIN = BETA x N / (1024 d) and PRESET_GAIN =
+96 N / d, both floored and saturated. The preset counts 1024 cycles at fine
+1024 and sets the integral word to 1024 + (count - 1024) x PRESET_GAIN / 64,
+because a fast DCO needs more capacitance. Note that COARSE and FINE also hold
+timing fields, so a write of the band or the fine preset alone must keep them.
+
+## 3 Loop model
+
+The loop model (`model/`, built as `build/model/gondo_model`) is an
+event-driven C++17 simulator around the same logic, Verilated from `rtl/`. It
+advances from event to event: reference edges, divided edges and the logic's
+clock edges, in time order. Its blocks follow the equations below, with every
+random source seeded.
+
+| Block | Model |
+|---|---|
+| Reference | edge n at n Tref + j[n], with j white and 0.8 ps rms, the stated input condition |
+| DCO | phase accumulator at f(coarse, fine + (u - 16) x dither_unit_lsb), linear in fine between the fitted grid points; codes take effect code_delay_s after the logic's edge |
+| Divider | divided edge m where the phase crosses 16 m, plus divider_delay_s; div_q a quarter period later |
+| Sampler | early when e + v < sampler_flip_s, with e = t_div - t_ref and v Gaussian of sampler_noise_s rms; inside meta_window_s the decision is random and resolves meta_delay_s late |
+| Logic | clocked on both edges of ref_clk and on div_clk, other inputs changed between edges |
+
+The model reads a fit file of `key = value` lines and `dco BAND FINE FREQ_HZ`
+rows, in which every key is required. The model stage of the loop bench writes
+it at the corner from the block benches of section 4.2. Its subcommands are
+listed below.
+
+| Subcommand | Figures |
+|---|---|
+| `search` | band and fine preset reached from reset with a stored gain code |
+| `lock` | `lock_us`, the worst lock time over 17 start phases across one reference period and a preset error of -1, 0 and +1 count, band search included, from the true time error (the time from which it stays within 10 ps of its final mean) |
+| `transfer` | `bandwidth_mhz` and `peaking_db` of the jitter transfer H = Sxy / Sxx from the reference jitter to the divided edge, Welch-averaged over one long seeded run in tracking |
+| `step` | `settle_cycles` of a phase step in tracking from a given preset word and Kp, for the comparison with the transistor loop |
+| `speed` | reference cycles simulated a second on one core |
+
+## 4 Benches
+
+Every bench is a command bench of `signoff/gondo.toml` and prints
+`name = number` figures. The shared include `benches/dco_sim.inc` sets the
 integration method, the 12.5 ps maximum step (50 a DCO cycle) and the
-tolerances of every deck that runs the DCO. The bench works in three steps.
+tolerances of every deck that runs the DCO.
 
-1. Two open-loop runs of the same top netlist hold for 20 reference cycles,
-   one at fine code n with the dither bank at its centre and one with a
-   dither unit more. The drift of the time error in each gives its frequency,
-   and the point of zero drift is the preset, kept to 12 fraction bits. Its
-   fraction is delivered by that same dither unit. If the zero lies outside
-   the pair, one more pair is run where it points. The proportional step is
-   set to 9.5 kHz from the measured unit, and the integral step to 1/256 of
-   it.
-2. Beside them, the divider, reference buffer and sampler run alone while the
-   reference edge is swept past the divided edge, which gives the time error
-   at which the sampler's decision flips.
-3. The closed run repeats the preset runs until one cycle into the hold.
-   The reference then takes a phase step that puts the divided edge 10 ps
-   later than that flip point, and the loop tracks for 300 reference cycles.
+### 4.1 Loop bench
 
-The loop counts as locked (`locked` = 1) when the sequencer stayed in
-tracking, the time error stayed within 1 ps of its mean over the last 100
-cycles, the integral word moved by 1 LSB or less over those cycles, and the
-preset was within half an LSB of the code the loop holds. In this bench the DCO
-enable, the filter bypass and the divider reset come from the bench at fixed
-times, so that the DCO phase does not follow the reference. The full
-sequencer takes them over together with the band search.
+The bench `loop` (`benches/loop/loop_bench.py`) first runs the model stage of
+section 4.2 at the corner. `gondo_model search` then gives the band and the
+fine code from which the transistor runs start, so no start code is kept in
+the bench. The transistor runs use the analog top with the logic in d_cosim
+(Verilated by `ngspice vlnggen`), and the sequencer drives pd, dco_en, bypass
+and div_rst, so the bypass stays closed through START_CYCLES. Every bank input
+and control is driven through the output resistance and edge of a
+sky130_fd_sc_hd__buf_2, and the logic's pins load ref_clk, div_clk, div_q and
+early. The tank is kicked with 200 fC once the tail gate is within 150 mV of
+the mirror diode, on the next tick of a 1 ns grid, so the kick follows the
+corner.
 
-## 3 Results
+1. Open-loop runs of the top netlist hold the band and a fine code, with the
+   dither bank at its centre or one unit above it. The drift of the time error
+   in each gives its frequency. A first pair 32 codes apart brackets the
+   zero-drift code and a pair one dither unit apart refines it, three pairs
+   at most. The proportional step is set to 9.5 kHz from the measured unit.
+2. The closed run repeats the preset runs until one cycle into the hold. The
+   reference then takes a phase step that puts the divided edge 10 ps later
+   than the sampler's flip point, and the loop tracks for 230 reference
+   cycles.
+3. `gondo_model step` runs the same preset, Kp and start error, and
+   `step_error_pct` compares the cycles each loop takes to settle within 10%
+   of the step.
+
+The loop counts as locked (`locked` = 1) only when every clause below holds
+over the last 100 cycles.
+
+| Clause | Limit |
+|---|---|
+| Sequencer state | tracking throughout, no slip seen |
+| Time error about its mean | within +-1 ps |
+| Mean time error against the sampler's flip point | within 2 ps |
+| Fitted drift of the time error | at most 0.002 ps a cycle |
+| Integral word | moves by 1 LSB or less |
+| Open-loop preset against the code held | within 0.5 LSB |
+
+Power and spur are printed only from a locked run. At ss and ff the bench
+stops with a message, because the transistor loop at those corners is not
+built yet.
+
+### 4.2 Model stage
+
+The bench `model` (`python3 benches/loop/loop_bench.py --stage model`) runs
+the block benches of `benches/model/` at the corner, fits the model and runs
+it. The DCO table deck starts from the operating point with the DCO enabled
+and the bypass closed, kicks the tank at 1 ns and steps the codes in one
+transient: every band at fine 0 and 2047, and the fine curve at ten codes in
+the target band. The fit is C = C_band + k_band x C_fine(code) with
+f = 1 / (2 pi sqrt(L C)). Further decks give the divider delay from the tank's
+zero crossing to the divided edge, the sampler's flip point, metastability
+window and noise estimate, and the delay from a logic edge to a bank code.
+
+### 4.3 Logic bench
+
+The bench `logic` (`benches/logic/logic_bench.sh`) runs the self-checking
+Verilator bench `model/bench/logic_bench.cpp`, which closes the logic's loops
+around the model with the tt fit in `tests/cases/model/tt.fit`, and then the
+Icarus reset test `benches/logic/reset_test.sv`, which counts every X or Z on
+an output after reset. Its cases are listed below.
+
+| Case | Checks |
+|---|---|
+| reset_to_lock | outputs at reset and the whole sequence to lock |
+| normalisation | GAIN and PRESET_GAIN within 3% of the table's values |
+| band_boundary | a target swept over one band step in eighths presets inside the middle 60% of the fine range |
+| preset_error | lock from one count of preset error either way |
+| phase_step | a 20 ps step in tracking keeps lock |
+| frequency_step | a 1 MHz step drops lock and the sequence locks again |
+| off_frequency | a DCO 6.25 MHz off never asserts lock |
+| zero_crossing | one zero crossing at speed neither leaves gear 0 nor declares lock |
+| unreachable | an unreachable target ends in FAILED after three restarts with the bands held |
+| decision_latency | a decision reaches the integral word on the next rising edge |
+
+### 4.4 Stress bench
+
+The bench `stress` (`benches/stress/stress_bench.py`) runs the DCO alone at
+coarse 0 and fine 0, coarse 12 and fine 1024, and coarse 31 and fine 2047,
+saves every terminal of every bank device over a settled cycle and prints the
+worst |Vds|, |Vgs| or |Vgd| (`bank_v_max`) and the worst forward bias of a
+source or drain junction (`bank_forward_v`). The PDK's 1.8 V devices have SPICE
+models valid to 1.95 V and 0.3 V of forward bias (SkyWater SKY130 PDK
+documentation, device details).
+
+### 4.5 Timing bench
+
+The bench `timing` runs the analog top open loop for 20 reference cycles at tt
+and prints its device count and CPU seconds a DCO cycle, from which the loop
+bench's runs are sized.
+
+## 5 Results
 
 The table below gives every figure measured so far, with the run that made
-it. Only the transistor loop at the typical corner has been run. The full
-300-cycle runs of commit cc5a0d8 did not lock, because the closed run started
-hundreds of picoseconds from the intended phase and the preset was 0.7 LSB off
-(design notes 1.8 and 1.9). The mended bench of commit 8a4a543 has been run
-with 120 tracking cycles only: its loop acquired the sampler's flip point by
-cycle 88 and held it within about 0.5 ps to cycle 118, but the last 100
-cycles still hold the acquisition, so that run reports 0. A full 300-cycle run
-of that commit has not been completed. Figures from the loop bench are from
-the schematic, because no layout exists yet.
+it. Figures from the loop bench and the block benches are from the
+schematic, because no layout exists yet. Runs named "working tree" were made
+on the uncommitted tree that the commit "Full logic, loop model, logic bench,
+model stage, stress bench and loop bench repairs" records. The transistor loop
+has not been shown locked: the whole tt bench needs about 150 minutes of CPU
+on this machine and is cut at 60 minutes in CI, so its rows stand in
+`signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Closed loop locked at tt, transistors (`locked`) | 0, not locked | 1 | `signoff run signoff/gondo.toml`, bench loop, tt, commit cc5a0d8 |
-| Supply power in tracking, transistors (`power_mw`) | 25.86 mW | 40 mW at most | same run |
-| Reference spur at clk_out, transistors (`spur_dbc`) | -74.8 dBc | -40 dBc at most | same run |
-| Open-loop preset error (`preset_error_lsb`) | 0.72 LSB (from a loop that never balanced, so an estimate) | 0.5 LSB at most | same run |
-| Fine LSB at the preset (`fine_lsb_khz`) | 27.1 kHz | 20 to 40 kHz (plan) | same run |
-| Sampler flip point after the reference edge (`sampler_flip_ps`) | 39.2 ps | none | same run |
-| Time error at closure, from its final mean (`start_error_ps`) | 66.6 ps | 10 ps intended | same run |
-| Loop bench wall time, preset pair and closed run | 13.1 min and 73.7 min | 30 min of CPU (plan) | same run |
-| Mended bench, 120 tracking cycles: preset error (`preset_error_lsb`) | 0.11 LSB | 0.5 LSB at most | `loop_bench.py --track-cycles 120` at tt, commit 8a4a543 |
-| Mended bench: start error and lock point (`start_error_ps`, `static_offset_ps`) | -5.5 ps from the final mean, lock at 37.1 ps after the reference | 10 ps intended | same run |
-| Mended bench: power and spur (`power_mw`, `spur_dbc`) | 25.82 mW, -74.5 dBc | 40 mW, -40 dBc | same run |
-| Mended bench: wall time of the preset pair and of the 120-cycle closed run | 13.7 min and 38.8 min | none | same run |
-| Device count of the analog top (`devices`) | 425 | none | `make timing` (bench timing, tt), working tree between commits cc5a0d8 and 048a63d, DCO start at 45 ns |
-| CPU a DCO cycle, whole analog top (`cpu_s_per_dco_cycle`) | 0.76 s, with two other loop runs on the machine | none | same run |
-| Behavioural loop locked (`locked`) | 1 | none | `make behavioural`, final commit |
-| Behavioural start error and settling (`start_error_ps`, `settle_cycles`) | 9.9 ps, 128 cycles | none | same run |
-| Behavioural time error in lock (`te_rms_ps`, `te_peak_ps`) | 0.09 ps rms, 0.21 ps peak | 1 ps peak | same run |
-| CI wall time (`.ci/run`, 8 cores) | 87.5 min | 120 min limit, 30 min aim | `.ci/run` on a fresh clone of commit cc5a0d8 |
+| Lock time, worst of 51 starts (`lock_us`, model) | 24.32 us at tt, 24.80 us at ss, 34.94 us at ff | 40 us | `signoff sim signoff/gondo.toml model --corner X`, working tree |
+| Tracking bandwidth (`bandwidth_mhz`, model) | 1.088 MHz at tt, 1.061 at ss, 1.174 at ff | 0.7 to 1.3 MHz | same runs |
+| Jitter peaking (`peaking_db`, model) | 0.474 dB at tt, 0.450 at ss, 0.506 at ff | 1 dB | same runs |
+| Fine LSB at the target band (`fit_kfine_khz`, schematic) | 27.07 kHz at tt, 30.22 at ss, 24.47 at ff | 20 to 40 kHz (plan) | same runs |
+| DCO table fit error at the unused check points | 548 kHz worst, 320 kHz rms at tt | none | same runs |
+| Model stage CPU and wall time | 1055 s and 10.1 min at tt on two cores | 8 min of CPU (plan) | same run at tt |
+| Model speed (`model_ref_cycles_per_s`) | about 0.85 million reference cycles a second at tt | 1e6 aim | same run at tt |
+| Logic bench (`failures`, `cases`, `unknown_outputs`) | 0, 10, 0 | 0, at least 7, 0 | `bash benches/logic/logic_bench.sh`, working tree, fit of bench model at tt |
+| Logic fault `logic_whole_window_balance` | caught: `failures` = 1 (case zero_crossing) | must fail | `signoff run signoff/gondo.toml --only faults`, working tree |
+| Bank device voltage (`bank_v_max`, schematic) | 1.817 V at tt, 1.724 at ss, 1.911 at ff | 1.95 V | `signoff sim signoff/gondo.toml stress --corner X`, working tree |
+| Bank junction forward bias (`bank_forward_v`) | 0.032 V at tt and ss, 0.030 at ff | 0.3 V | same runs |
+| Same two figures with the previous coarse bank | 2.241 V and 0.441 V at tt, 2.320 V and 0.433 V at ff | must fail | stress bench on a copy of the previous coarse bank |
+| Logic size | 2,854 sky130_fd_sc_hd cells, 419 flops | about 2,500 (plan) | yosys with read_slang and the tt Liberty |
+| Transistor loop, whole bench at tt | no figures, stopped at its 110-minute limit during the closed run (model stage 8.9 min, preset rounds 20.6 and 18.2 min) | 30 min (plan) | `signoff sim signoff/gondo.toml loop --corner tt -j 3`, working tree |
+| Transistor loop, 230-cycle closed run from that preset (`locked`) | 0: fitted drift -0.0024 ps a cycle against 0.002; peak 0.74 ps, mean 0.05 ps from the flip point, integral moved 0.02 LSB, preset error 0.127 LSB | 1 | closed run of the loop bench outside signoff, same preset, working tree, 105.9 min |
+| Same run: start error, settling, supply drift | -7.24 ps, 168 cycles, 8.09 uA | 10 ps intended, none, 2 uA | same run |
+| Forced-alternation copy, 230-cycle closed run (`locked`) | 0: peak 1.27 ps, mean -4.8 ps from the flip point, drift -0.018 ps a cycle | must be 0 | same preset on a copy with `tests/faults/alternate_decisions.patch`, 104.7 min |
+| Behavioural loop, 300 cycles (`locked`) | 1, settled in 115 cycles, preset error 0.02 LSB | none | loop bench with the phase-domain stand-in, working tree |
+| Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
+| CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which
-CI prints.
+The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
+cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
+for this commit is not recorded yet.
 
-## 4 Use
+## 6 Use
 
-Two commands serve from a fresh clone:
+From a fresh clone, `make` and `make check` do all the set-up: both call
+`tools/setup.sh`, which installs the Debian packages the build needs (cmake,
+g++, make, python3, libfftw3-dev) where it runs as root, and stops with a
+message when a tool that the machine must provide is missing. The targets are
+listed below.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the measurement code and the logic for co-simulation, then runs the closed loop at tt and prints its figures |
-| `make check` | What CI runs: builds everything, runs ctest, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
-| `make behavioural` | Closes the loop around the same logic with the phase-domain stand-in for the analog top |
-| `make timing` | Runs the analog top open loop for 20 reference cycles at tt and prints its device count and CPU time a DCO cycle |
+| `make` | Builds the measurement code, the model and the logic for co-simulation, then runs the loop bench at tt and prints its figures |
+| `make check` | What CI runs: builds everything, runs both ctest suites, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make cases` | Runs bench model at tt and writes the logic bench's fit file `tests/cases/model/tt.fit` |
+| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI |
+| `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI; it must print `locked = 0` |
+| `make reset_test` | The Icarus reset test alone |
+| `make timing` | The timing bench at tt |
 
-`.ci/run` installs the Debian packages it needs (cmake, g++, make, python3,
-libfftw3-dev) and calls `make check`.
+`.ci/run` gives the build an empty home, calls `tools/setup.sh` and
+`make check`, and prints its own wall time.
 
-## 5 Tools
+## 7 Tools
 
 The project needs these tools on the machine: ngspice 45 with XSPICE and
-d_cosim, Verilator, CMake with a C++17 compiler, FFTW3, Python 3, and
-`signoff`. The SKY130 kit is read from `$PDK_ROOT/sky130A`.
+d_cosim, Verilator 5 with its CMake package, Icarus Verilog 13, CMake with a
+C++17 compiler, FFTW3, Python 3 with NumPy, and `signoff`. The SKY130 kit is
+read from `$PDK_ROOT/sky130A`.
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
@@ -138,7 +319,7 @@ Any problem with the input (a missing file or column, a garbled row, too few
 rows, time that does not increase, no crossings) stops it with a message and a
 non-zero exit code.
 
-## 6 Layout of the repository
+## 8 Layout of the repository
 
 The repository is laid out as below.
 
@@ -146,8 +327,10 @@ The repository is laid out as below.
 |---|---|
 | `analog/` | Leaf blocks, the DCO assembly and the analog top |
 | `rtl/` | Loop logic |
-| `benches/` | Shared simulator settings, the loop bench, its co-simulation wrapper and the behavioural stand-in |
+| `model/` | Loop model around the Verilated logic, the logic bench and their ctest cases |
+| `benches/` | Shared simulator settings, the loop bench and its co-simulation wrapper, the model stage, the logic bench, the stress bench and the behavioural stand-in |
 | `meas/` | Measurement code and its ctest cases |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review and design notes |
-| `tests/` | Test inputs written by the project (`cases/`) |
+| `tests/` | Test inputs written by the project (`cases/`) and the planted faults (`faults/`) |
+| `tools/` | Set-up script |
