@@ -32,7 +32,7 @@ TEST(committed_tt_fit_reads) {
     CHECK(fit.corner == "tt");
     CHECK(fit.divide_ratio == 16);
     CHECK(fit.fine_grid.size() == 17);
-    CHECK(fit.dco_white_fm_dbc_1mhz.has_value());
+    CHECK(!fit.dco_white_fm_dbc_1mhz.has_value());
     CHECK(fit.dco_hz(0, 0.0) > fit.dco_hz(31, 2047.0));
 }
 

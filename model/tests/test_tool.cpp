@@ -60,7 +60,7 @@ TEST(garbled_fit_fails) {
     std::filesystem::create_directories(kScratch);
     std::string path = kScratch + "/garbled.fit";
     std::string text = slurp(kFit);
-    std::string half = text.substr(0, text.find("dco 16    0 "));
+    std::string half = text.substr(0, text.find("dco 16 0 "));
     CHECK(half.size() < text.size());
     std::ofstream(path) << half << "dco 12 1024 1.6e9 1.7e9\n";
     Run r = tool("lock --fit '" + path + "'");
