@@ -610,13 +610,14 @@ and was stopped by its 110-minute limit in the closed run. The 230-cycle
 closed run alone took 106 minutes, against the 30 minutes planned for the
 whole bench.
 
-The rate is not an effect of sharing the machine. In a ``make`` run of
-commit 17b971f with no other work on the machine (eight cores), two preset
-runs of 940 ns side by side took 16.5 minutes each, about 1.05 s of CPU a
-simulated nanosecond, and three of 950 ns took 18.7 to 19.0 minutes. The
-bench was stopped by its 60-minute limit in the closed run, which at that
-rate needs about 54 minutes for its 3092 ns. Cutting the whole bench to the
-30 minutes planned needs fewer simulated nanoseconds, not more cores: the
-three 750 ns starts that each run repeats, and the second preset round that
-the model's fine start costs (pending model_fine_start), are the largest
-parts.
+Sharing the machine explains little of the rate. In a ``make`` run of
+commit 17b971f with no other work on the machine (eight cores, one thread a
+run), two preset runs of 940 ns side by side took 16.5 minutes of wall time
+each, about 1.05 s a simulated nanosecond, and three of 950 ns took 18.7 to
+19.0 minutes. The CPU time of those runs was not read; with one thread a run
+on an idle machine it cannot exceed the wall time. The bench was stopped by
+its 60-minute limit in the closed run, which at that rate needs about 54
+minutes for its 3092 ns. Cutting the whole bench to its planned time needs
+fewer simulated nanoseconds, not more cores: the 750 ns start that each of
+the bench's six runs repeats, and the second preset round that the model's
+fine start costs (pending model_fine_start), are the largest parts.

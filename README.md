@@ -261,7 +261,7 @@ on this machine and is cut at 60 minutes in CI, so its rows stand in
 | Logic size | 2,854 sky130_fd_sc_hd cells, 419 flops | about 2,500 (plan) | yosys with read_slang and the tt Liberty |
 | Transistor loop, whole bench at tt | no figures, stopped at its 110-minute limit during the closed run (model stage 8.9 min, preset rounds 20.6 and 18.2 min) | 30 min (plan) | `signoff sim signoff/gondo.toml loop --corner tt -j 3`, working tree |
 | Transistor loop, whole bench at tt with the machine otherwise idle | no figures, stopped at its 60-minute limit in the closed run (model stage 8.3 min wall; preset rounds 19.0 min for three runs of 950 ns side by side and 16.5 min for two of 940 ns; start band 12, fine 1526, preset fine 1550 at unit weight 0.130) | 30 min (plan) | `make` (runs `signoff sim signoff/gondo.toml loop --corner tt`), commit 17b971f |
-| CPU a simulated ns of the loop deck, machine otherwise idle | about 1.05 s (940 ns in 16.5 min); a 3092 ns closed run would take about 54 min | none | preset runs of that `make` run |
+| Wall time a simulated ns of the loop deck, one thread a run, machine otherwise idle | about 1.05 s (940 ns in 16.5 min; CPU time not read); a 3092 ns closed run would take about 54 min | none | preset runs of that `make` run |
 | Transistor loop, 230-cycle closed run from that preset (`locked`) | 0: fitted drift -0.0024 ps a cycle against 0.002; peak 0.74 ps, mean 0.05 ps from the flip point, integral moved 0.02 LSB, preset error 0.127 LSB | 1 | closed run of the loop bench outside signoff, same preset, working tree, 105.9 min |
 | Same run: start error, settling, supply drift | -7.24 ps, 168 cycles, 8.09 uA | 10 ps intended, none, 2 uA | same run |
 | Forced-alternation copy, 230-cycle closed run (`locked`) | 0: peak 1.27 ps, mean -4.8 ps from the flip point, drift -0.018 ps a cycle | must be 0 | same preset on a copy with `tests/faults/alternate_decisions.patch`, 104.7 min |
@@ -272,7 +272,8 @@ on this machine and is cut at 60 minutes in CI, so its rows stand in
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
 for commit 17b971f was 3697 s (61.6 min), most of it the loop bench's
-60-minute cut; CI's record gives it.
+60-minute cut; CI's record gives it. `.ci/run` on a fresh clone of commit
+4367edb took 3692 s and ended at SIGNOFF OPEN.
 
 ## 6 Use
 
