@@ -93,7 +93,6 @@ loop-long: build
 # The tt loop of a copy whose captured decision alternates every cycle,
 # outside CI. It must print locked = 0.
 ALTERNATE := $(BUILD)/alternate
-LOOP_JOBS ?= 3
 loop-alternate: build
 	rm -rf $(ALTERNATE) && mkdir -p $(ALTERNATE)
 	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(ALTERNATE)
@@ -101,7 +100,7 @@ loop-alternate: build
 	$(MAKE) -C $(ALTERNATE) meas cosim JOBS=$(JOBS)
 	# The model stage needs the unpatched logic to find its start codes
 	mkdir -p $(ALTERNATE)/$(BUILD)/model && cp $(BUILD)/model/gondo_model $(ALTERNATE)/$(BUILD)/model/
-	cd $(ALTERNATE) && LOOP_JOBS=$(LOOP_JOBS) signoff sim signoff/gondo.toml \
+	cd $(ALTERNATE) && signoff sim signoff/gondo.toml \
 	  loop --corner tt --out $(BUILD)/signoff/loop
 	cat $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 	grep -qx "locked = 0" $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log

@@ -621,3 +621,48 @@ minutes for its 3092 ns. Cutting the whole bench to its planned time needs
 fewer simulated nanoseconds, not more cores: the 750 ns start that each of
 the bench's six runs repeats, and the second preset round that the model's
 fine start costs (pending model_fine_start), are the largest parts.
+
+8.6 One live run in place of six
+--------------------------------
+
+Each of the bench's six ngspice runs (three and two preset runs, then the
+closed run) repeated the same 750 ns from reset to HOLD, and the closed run
+could not begin before the second preset round had ended. The bench now runs
+ngspice as a library (libngspice, through ctypes) and makes one transient of
+the whole loop: it halts the run to read the waves, to alter the register
+port's sources at each write, and to move the edges of the reference, which
+is an external source with a time point at each corner. A small change to the
+sequencer makes this possible: in HOLD with the fine override the integral
+word follows each FINE and FRACTION write (logic bench case hold_follows), so
+the preset pairs are segments of 8 fitted cycles in the same run. The
+reference step that starts the closed loop is now measured on the edges that
+follow it and trimmed, so the sampler load effect of note 1.8 no longer moves
+the start error away from the intended one. START is written as 32 cycles, in
+place of the reset value of 50.
+
+8.7 ngspice as a library ran on four threads
+--------------------------------------------
+
+The first live runs of the transistor loop used about 3.5 cores each, and two
+of them with the model stages beside them loaded the machine sixteen-fold:
+the model stage took 11.7 minutes in place of 5.3, and neither run had reached
+HOLD after 16 minutes. The library's OpenMP device loading took its thread
+count from the machine, and ``set num_threads=1``, which the batch decks read
+from ``.spiceinit`` at start-up, comes too late once the library is loaded.
+The bench sets OMP_NUM_THREADS=1 before it loads the library.
+
+8.8 A band step after the bypass opened drifted for microseconds
+----------------------------------------------------------------
+
+The first live bench started the DCO at the reset band (16) while the model
+stage ran, and moved to the searched band (12) in HOLD. Its preset segments
+then disagreed: the unit pair at fine 1549 put the zero-drift code at 1550.28,
+and the pair at 1550, about 300 ns later, at 1551.34, so the preset did not
+converge in three rounds. Once the bypass has opened, the tail gate sits behind
+1 Mohm and 20 pF (20 us), and a band step changes the tank's level and with
+it the tail's operating point, which then settles over microseconds. The bench
+now halts with the logic idle until the model stage gives the band and fine
+code, writes them, and only then sets RUN, so that BIAS loads the fine code
+and the DCO starts at its preset codes with the bypass closed, as the batch
+runs did. The sequencer's own band search also steps bands with the bypass
+open; that stands in signoff/pending as band_step_tail_settling.

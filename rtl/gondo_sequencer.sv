@@ -381,12 +381,19 @@ module gondo_sequencer (
     end
   end
 
-  // Integral presets
+  // Integral presets. While HOLD lasts with the fine override, the code
+  // follows the FINE and FRACTION registers, so that the open-loop code can
+  // be stepped without a restart (the filter is off in HOLD).
+  logic hold_follows;
+
+  assign hold_follows = current == HOLD && next == HOLD && fine_override;
+
   always_comb begin
     case (next)
       NORMALISE: load_word = point_next ? WORD_HIGH : WORD_LOW;
       RESTART:   load_word = fine_override ? {fine_preset, fraction_preset} : preset_word;
       BIAS:      load_word = fine_override ? {fine_preset, fraction_preset} : WORD_CENTRE;
+      HOLD:      load_word = {fine_preset, fraction_preset};
       default:   load_word = WORD_CENTRE;
     endcase
   end
@@ -394,7 +401,8 @@ module gondo_sequencer (
   assign load = (next != current
                  && (next == BIAS || next == SEARCH || next == NORMALISE
                      || next == PRESET || next == RESTART))
-              || (current == NORMALISE && point_next != point);
+              || (current == NORMALISE && point_next != point)
+              || hold_follows;
 
   // Registers
   always_ff @(posedge clk or negedge rst_n) begin

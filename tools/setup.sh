@@ -29,3 +29,6 @@ for tool in "${tools[@]}"; do
   command -v "$tool" > /dev/null || { echo "setup: missing tool $tool" >&2; exit 1; }
 done
 test -d "${PDK_ROOT:-}/sky130A" || { echo "setup: no sky130A kit under PDK_ROOT" >&2; exit 1; }
+# The loop bench runs ngspice as a library, which comes with the machine's ngspice
+python3 -c 'import ctypes.util, sys; sys.exit(ctypes.util.find_library("ngspice") is None)' \
+  || { echo "setup: libngspice (ngspice's shared library) is missing" >&2; exit 1; }

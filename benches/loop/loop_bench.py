@@ -9,7 +9,10 @@ Run from the project root with the SIGNOFF_* variables set, or by hand with
 """
 
 import argparse
+import bisect
 import concurrent.futures
+import ctypes
+import ctypes.util
 import importlib.util
 import math
 import os
@@ -17,6 +20,7 @@ import resource
 import string
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -35,14 +39,25 @@ F_TARGET      = 1.6e9
 FRAC_ONE      = 4096          # integral word LSB in fraction counts
 BETA          = 9.5e3         # tracking proportional step, Hz
 BIAS_CYCLES   = 13
-START_CYCLES  = 50            # reset value, used for run estimates only
-PRESET_HOLD   = 16            # open-loop cycles fitted in each preset run
-PRESET_SKIP   = 20e-9         # divider restart settling before the fit
+# START lasts twice the slowest corner's start-up to 90% of the final level
+# (160 ns at ss), so the bypass opens on a settled tail at every corner; the
+# register's reset value of 50 would repeat 180 ns in every run.
+START_CYCLES  = 32
+PRESET_HOLD   = 8             # open-loop cycles fitted in each preset segment
+PRESET_SKIP   = 20e-9         # tank settling after a code step, before the fit
+CLOSE_FIT     = 4             # cycles fitted at the preset, and after the step
+LIVE_CYCLES   = 1000          # reference edges laid out for the live run
+PROGRESS_CYCLES = 50
+HOLD_FOREVER  = 0xffff
 PRESET_ROUNDS = 3
 WIDE_STEP     = 32            # fine codes between the first pair's runs
-CLOSED_HOLD   = 2             # open-loop cycles before tracking
-TRACK_CYCLES  = 230           # about 115 to settle from 10 ps, then LAST judged
-START_ERROR   = 10e-12        # divided edge later than the flip point at closure
+CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
+# The loop slews about 0.06 ps a cycle on its proportional step, and the
+# integral winds up while it slews, so the settling grows faster than the
+# start error. 4 ps is twice the flip-point clause, so a loop that does not
+# pull in fails it, and leaves the judged cycles settled.
+TRACK_CYCLES  = 220
+START_ERROR   = 4e-12         # divided edge later than the flip point at closure
 LAST          = 100           # cycles judged for lock
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
 TIMING_CYCLES = 20
@@ -56,11 +71,10 @@ PRESET_BAND   = 0.5           # preset against the code held, LSB
 FLIP_BAND     = 2e-12         # mean against the sampler flip point
 DRIFT_LIMIT   = 0.002e-12     # fitted drift, s a cycle
 
-# CPU seconds a simulated nanosecond of the whole loop deck at tt, from the
-# preset runs with the machine shared, for the progress estimates. The step
-# count is set by the 12.5 ps maximum step whether or not the DCO runs, so
-# the cost follows simulated time.
-CPU_PER_NS    = 1.2
+# Wall seconds a simulated nanosecond of the live loop run at tt, for the
+# progress lines only: about 1 s in tracking, where the bank codes switch
+# every cycle, and about 0.45 s open loop, on an otherwise quiet machine.
+CPU_PER_NS    = 1.0
 
 # sky130_fd_sc_hd__buf_2 driving a bank input, from the tt Liberty tables
 # (slope of the 20-80% transition against load, and the unloaded edge). The
@@ -77,7 +91,7 @@ KICK_WIDTH    = 200e-12
 
 # Register map and sequencer states
 CONTROL, COARSE, FINE, FRACTION, GAIN = 0, 1, 2, 3, 4
-BIAS_REGISTER, HOLD_REGISTER, STATUS = 7, 9, 14
+BIAS_REGISTER, START_REGISTER, HOLD_REGISTER, STATUS = 7, 8, 9, 14
 RUN, STORED_GAIN, BAND_OVERRIDE, FINE_OVERRIDE, TRACK_ONLY = 1, 2, 4, 8, 16
 START_STATE, HOLD_STATE, TRACK_STATE = 2, 7, 9
 SETTLE_FIELD = 30 << 8        # reset values of the fields that share
@@ -94,6 +108,9 @@ REGISTER_NODES = (["reg_write"] + [f"reg_address{k}" for k in range(4)]
                   + [f"reg_data{k}" for k in range(16)])
 INPUT_NODES = ["ref_d", "rst_d", "early_d", "div_clk_d", "div_q_d"] + REGISTER_NODES
 TRACE_WIDTHS = (27, 25)
+WAVES = ["v(ref_clk)", "v(xanalog.div_p)", "v(xanalog.div_n)", "v(clk_out)", "i(vdd)"]
+WAVE_VECTORS = ["ref_clk", "xanalog.div_p", "xanalog.div_n", "clk_out", "vdd#branch"]
+REF_RISE, REF_WIDTH = 100e-12, 4.9e-9
 
 
 def fail(message):
@@ -123,6 +140,7 @@ def register_writes(coarse, preset_word, hold, kp):
         (FRACTION, fraction),
         (GAIN, kp),
         (BIAS_REGISTER, BIAS_CYCLES),
+        (START_REGISTER, START_CYCLES),
         (HOLD_REGISTER, hold),
         (CONTROL, control),
     ]
@@ -204,7 +222,7 @@ def trace_nodes():
             for bit in range(width)]
 
 
-def kick_lines(half):
+def kick_lines(half, ticks):
     """Start kick, armed by the tail gate as the tail current comes up."""
     gate = "v(xanalog.xdco.xcore.gate)"
     diode = "v(xanalog.vbias_dco)"
@@ -226,7 +244,7 @@ akick_ready kick_high tail_near_d kick_low kick_low kick_ready kick_ready_bar ki
 * The bridge sees the threshold one time step late at most, so the kick fires
 * on a tick of a fixed grid to keep its time off the step sequence
 aticks [kick_tick] kick_ticks
-.model kick_ticks d_source input_file="kick_ticks.txt"
+.model kick_ticks d_source input_file="{ticks}"
 akick_armed kick_ready kick_tick kick_low kick_low kick_armed kick_armed_bar kick_latch
 akick_width kick_armed kick_end kick_width
 .model kick_width d_buffer rise_delay={KICK_WIDTH:.3e} fall_delay=1p
@@ -245,7 +263,11 @@ def kick_ticks(path, stop):
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_deck(run_dir, args, edges, stop):
+def write_deck(run_dir, args, edges, stop, live=False):
+    """The loop deck. A batch deck (the timing run) has the reference as a
+    PWL source, the register port as a d_source file and its own .control
+    block; a live deck takes both from external sources that the bench drives
+    through libngspice, and no .control block."""
     vdd = args.vdd
     half = vdd / 2
     logic_outputs = [output_node(name, bit)
@@ -260,49 +282,297 @@ def write_deck(run_dir, args, edges, stop):
         cells = f".include {ROOT}/benches/behavioural/analog_behavioural.sp"
         top = "analog_behavioural"
         # The stand-in's sampler holds from each reference edge's middle
-        kick = ("vwindow ref_window 0 pwl("
-                + pwl_points([e + 50e-12 for e in edges], 0, 1, 1e-12, 5e-9) + ")")
+        if live:
+            kick = "vwindow ref_window 0 dc 0 external"
+        else:
+            kick = ("vwindow ref_window 0 pwl("
+                    + pwl_points([e + 50e-12 for e in edges], 0, 1, 1e-12, 5e-9) + ")")
         traced = trace_nodes()
     else:
         cells = (f".include {args.netlist}\n"
                  f".include {ROOT}/analog/dco.sp\n"
                  f".include {ROOT}/analog/gondo_analog.sp")
         top = "gondo_analog"
-        kick = kick_lines(half)
+        kick = kick_lines(half, run_dir / "kick_ticks.txt")
         kick_ticks(run_dir / "kick_ticks.txt", stop)
         traced = trace_nodes() + ["kick_on"]
     resistors = [f"rdrive_{node} drive_{node} {node} {DRIVER_OHMS}"
                  for node in DRIVEN_NODES]
+    if live:
+        ref_source = "vref   ref_source  0  dc 0 external"
+        sources = [f"vport_{node} port_{node} 0 dc 0" for node in REGISTER_NODES]
+        register_source = "\n".join(sources) + (
+            f"\naregisters [{' '.join('port_' + node for node in REGISTER_NODES)}] "
+            f"[{' '.join(REGISTER_NODES)}] to_logic")
+        control = ""
+    else:
+        ref_source = f"vref   ref_source  0  pwl({pwl_points(edges, vdd, 0, 100e-12, 4.9e-9)})"
+        register_source = (f"aregisters [{' '.join(REGISTER_NODES)}] register_source\n"
+                           '.model register_source d_source input_file="registers.txt"')
+        control = "\n".join([
+            ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+            f"wrdata waves.txt {' '.join(WAVES)}",
+            f"eprvcd {' '.join(traced)} > trace.vcd", ".endc"])
     fields = {
         "header": f".include {args.header}" if args.header else "",
         "cells": cells,
         "root": ROOT,
         "vdd": f"{vdd}",
         "half": f"{half}",
-        "ref_points": pwl_points(edges, args.vdd, 0, 100e-12, 4.9e-9),
+        "ref_source": ref_source,
         "code_nodes": wrap(CODE_NODES),
         "top": top,
         "kick": kick,
         "logic_outputs": " ".join(logic_outputs),
         "logic_inputs": " ".join(logic_inputs),
-        "register_nodes": " ".join(REGISTER_NODES),
-        "trace_nodes": " ".join(traced),
+        "register_source": register_source,
         "cosim": COSIM,
         "bridged_digital": " ".join(f"logic_{node}" for node in DRIVEN_NODES),
         "bridged_drive": " ".join(f"drive_{node}" for node in DRIVEN_NODES),
         "driver_edge": f"{DRIVER_EDGE:.3e}",
         "driver_resistors": "\n".join(resistors),
         "stop": f"{stop:.6e}",
+        "control": control,
     }
     text = string.Template(DECK.read_text()).substitute(fields)
     (run_dir / "deck.sp").write_text(text)
     write_spiceinit(run_dir)
+    return text, traced
 
 
 def write_spiceinit(run_dir):
     """One thread a run, and the kit's own compatibility settings."""
     (run_dir / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
+# ----------------------------------------------------------------------------
+# Live run through libngspice
+# ----------------------------------------------------------------------------
+class Reference:
+    """Reference edges, moved from a given cycle on by a phase step, and the
+    PWL value of the pulse train that the external source vref gives."""
+
+    def __init__(self, vdd, cycles):
+        self.vdd = vdd
+        self.edges = [k * REF_PERIOD for k in range(cycles)]
+
+    def shift(self, cycle, amount):
+        for k in range(cycle, len(self.edges)):
+            self.edges[k] += amount
+
+    def cycle_after(self, moment):
+        """First cycle whose edge lies after moment."""
+        return bisect.bisect_right(self.edges, moment)
+
+    def value(self, moment):
+        k = bisect.bisect_right(self.edges, moment) - 1
+        if k < 0:
+            return 0.0
+        x = moment - self.edges[k]
+        if x < REF_RISE:
+            return self.vdd * x / REF_RISE
+        if x < REF_WIDTH:
+            return self.vdd
+        if x < REF_WIDTH + REF_RISE:
+            return self.vdd * (1 - (x - REF_WIDTH) / REF_RISE)
+        return 0.0
+
+    def window(self, moment):
+        """The behavioural sampler's window: low for 5 ns from 50 ps after
+        each edge."""
+        k = bisect.bisect_right(self.edges, moment - 50e-12) - 1
+        return 0.0 if k >= 0 and moment - self.edges[k] - 50e-12 < 5e-9 else 1.0
+
+    def corners(self, start, stop):
+        points = []
+        for edge in self.edges[max(self.cycle_after(start - REF_PERIOD) - 1, 0):]:
+            if edge > stop:
+                break
+            points += [edge, edge + REF_RISE, edge + REF_WIDTH, edge + REF_WIDTH + REF_RISE]
+        return [t for t in points if start < t <= stop]
+
+
+class RegisterPort:
+    """Writes to the logic's register port, one a reference cycle from the
+    middle of a cycle, as levels of the sources vport_*, which the bench
+    alters at a halt at each moment (an external source would call back into
+    Python at every time point)."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.moments = [0.0]
+        self.levels = [self.bits(0, 0, 0)]
+        self.applied = 0
+
+    @staticmethod
+    def bits(strobe, address, data):
+        bits = {"reg_write": strobe}
+        bits.update({f"reg_address{k}": (address >> k) & 1 for k in range(4)})
+        bits.update({f"reg_data{k}": (data >> k) & 1 for k in range(16)})
+        return bits
+
+    def write(self, moment, writes):
+        """Writes from moment on, one a reference period; the address is then
+        left on STATUS so that the read port carries it."""
+        if moment <= self.moments[-1]:
+            fail("register writes out of order")
+        for number, (address, data) in enumerate(writes + [(STATUS, None)]):
+            self.moments.append(moment + number * REF_PERIOD)
+            self.levels.append(self.bits(int(data is not None), address, data or 0))
+        return moment + len(writes) * REF_PERIOD
+
+    def changes(self, k):
+        """Source settings that take the port from level k - 1 to level k."""
+        return [f"alter vport_{node} dc={self.vdd * bit}"
+                for node, bit in self.levels[k].items()
+                if bit != self.levels[k - 1][node]]
+
+
+class Spice:
+    """One transient of ngspice as a library. It halts at the times the
+    bench asks for, so that the bench can read the waves, write registers and
+    move the reference before it goes on; the sources named in `sources`
+    take their values from Python functions of time."""
+
+    def __init__(self, run_dir, text, sources):
+        path = ctypes.util.find_library("ngspice")
+        if not path:
+            fail("libngspice is missing")
+        # One thread a run: the library's OpenMP device loading reads this
+        # when it loads, and 'set num_threads' comes too late for it
+        os.environ["OMP_NUM_THREADS"] = "1"
+        self.lib = ctypes.CDLL(path)
+        self.run_dir = run_dir
+        self.sources = sources
+        self.log = open(run_dir / "ngspice.log", "w")
+        self.errors = []
+        self.lines = []
+        self.exited = None
+        self.idle = threading.Event()
+        self.started = False
+        integer, double, text_p, void = (ctypes.c_int, ctypes.c_double,
+                                         ctypes.c_char_p, ctypes.c_void_p)
+        printer = ctypes.CFUNCTYPE(integer, text_p, integer, void)
+        status = ctypes.CFUNCTYPE(integer, text_p, integer, void)
+        leave = ctypes.CFUNCTYPE(integer, integer, ctypes.c_bool, ctypes.c_bool,
+                                 integer, void)
+        running = ctypes.CFUNCTYPE(integer, ctypes.c_bool, integer, void)
+        source = ctypes.CFUNCTYPE(integer, ctypes.POINTER(double), double,
+                                  text_p, integer, void)
+        # Kept on the object so that the callbacks outlive this call
+        self.callbacks = [printer(self.printed), status(lambda *_: 0),
+                          leave(self.left), running(self.running),
+                          source(self.source)]
+        self.lib.ngSpice_SetBkpt.argtypes = [double]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(VectorInfo)
+        self.lib.ngSpice_Init(self.callbacks[0], self.callbacks[1],
+                              self.callbacks[2], None, None, self.callbacks[3], None)
+        self.lib.ngSpice_Init_Sync(self.callbacks[4], None, None, None, None)
+        for line in ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"):
+            self.command(line)
+        lines = [line.encode() for line in text.splitlines()] + [None]
+        self.lib.ngSpice_Circ((ctypes.c_char_p * len(lines))(*lines))
+        self.check("loading the deck")
+
+    def printed(self, text, ident, user):
+        line = text.decode(errors="replace")
+        self.log.write(line + "\n")
+        self.lines.append(line)
+        if line.startswith("stderr") and "error" in line.lower().replace("reltol", ""):
+            self.errors.append(line)
+        return 0
+
+    def left(self, status, unload, quit_, ident, user):
+        self.exited = status
+        self.idle.set()
+        return 0
+
+    def running(self, no_thread, ident, user):
+        if no_thread:
+            self.idle.set()
+        return 0
+
+    def source(self, value, moment, name, ident, user):
+        value[0] = self.sources[name.decode().lower()](moment)
+        return 0
+
+    def check(self, what):
+        self.log.flush()
+        if self.errors or self.exited is not None:
+            fail(f"ngspice failed {what} in {self.run_dir}: {self.errors[:5]}")
+
+    def command(self, line):
+        if self.lib.ngSpice_Command(line.encode()) != 0:
+            self.check(f"at '{line}'")
+            fail(f"ngspice refused '{line}' in {self.run_dir}")
+
+    def now(self):
+        if not self.started:
+            return 0.0
+        info = self.lib.ngGet_Vec_Info(b"time")
+        return info.contents.v_realdata[info.contents.v_length - 1]
+
+    def run_to(self, moment, breakpoints):
+        """Runs on until the first time point after moment, with a time
+        point at each of the given times."""
+        for point in sorted(breakpoints):
+            if point > self.now():
+                self.lib.ngSpice_SetBkpt(point)
+        # 'delete all' would also drop the deck's .save list, which shares
+        # the numbering of stops, and every node would then be kept
+        self.lines.clear()
+        self.command("status")
+        for line in list(self.lines):
+            words = line.split()
+            if len(words) > 3 and words[2:4] == ["stop", "when"]:
+                self.command(f"delete {words[1]}")
+        self.command(f"stop when time > {moment:.9e}")
+        self.idle.clear()
+        self.command("bg_resume" if self.started else "bg_run")
+        self.started = True
+        self.idle.wait()
+        self.check("in the transient")
+        if self.now() < moment:
+            fail(f"the transient stopped at {self.now():.4e} s, before {moment:.4e} s")
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata:
+            fail(f"ngspice has no vector {name}")
+        return info.contents.v_realdata[:info.contents.v_length]
+
+    def window(self, path, start, stop):
+        """The waves from start to stop, as wrdata writes them."""
+        times = self.vector("time")
+        first = max(bisect.bisect_left(times, start) - 1, 0)
+        last = bisect.bisect_right(times, stop) + 1
+        columns = [times[first:last]] + [self.vector(name)[first:last]
+                                         for name in WAVE_VECTORS]
+        with open(path, "w") as handle:
+            handle.write(" ".join(["time"] + WAVES) + "\n")
+            written = -1.0
+            for row in zip(*columns):
+                # A breakpoint set on one of the simulator's own can give two
+                # points less than a digit apart; the first is kept
+                if row[0] - written < 1e-20:
+                    continue
+                written = row[0]
+                handle.write(" ".join(f"{x:.15e}" for x in row) + "\n")
+
+    def finish(self, traced):
+        """The whole run's waves and logic trace, as the batch deck writes them."""
+        self.window(self.run_dir / "waves.txt", 0.0, self.now())
+        self.command(f"eprvcd {' '.join(traced)} > {self.run_dir / 'trace.vcd'}")
+        self.check("writing the results")
+        self.log.close()
+
+
+class VectorInfo(ctypes.Structure):
+    _fields_ = [("v_name", ctypes.c_char_p), ("v_type", ctypes.c_int),
+                ("v_flags", ctypes.c_short),
+                ("v_realdata", ctypes.POINTER(ctypes.c_double)),
+                ("v_compdata", ctypes.c_void_p), ("v_length", ctypes.c_int)]
 
 
 # ----------------------------------------------------------------------------
@@ -435,9 +705,9 @@ def state_cycle(trace, state):
     fail(f"the sequencer never reached state {state}")
 
 
-def time_errors(run_dir, vdd, start, stop):
+def time_errors(run_dir, vdd, start, stop, waves="waves.txt"):
     path = run_dir / "time_error.csv"
-    measure(["timeerr", str(run_dir / "waves.txt"),
+    measure(["timeerr", str(run_dir / waves),
              "--ref", "v(ref_clk)", "--ref-level", f"{vdd / 2}",
              "--div", "v(xanalog.div_p)", "--div-minus", "v(xanalog.div_n)",
              "--div-level", "0", "--from", f"{start:.6e}", "--to", f"{stop:.6e}",
@@ -559,80 +829,44 @@ def model_search(fit):
 # ----------------------------------------------------------------------------
 # Preset
 # ----------------------------------------------------------------------------
-def preset_round(args, base, coarse, words, hold_guess):
-    """Open-loop runs side by side at given integral words; the time-error
-    line of each over the hold, and the hold's first cycle."""
-    run_dirs = [base / f"preset_{coarse}_{word}" for word in words]
-    writes = register_writes(coarse, words[0], 0xffff, 0)
-    _, hold_estimate = schedule(writes)
-    hold_cycle = hold_guess or hold_estimate + 1
-    stop = hold_cycle * REF_PERIOD + PRESET_SKIP + (PRESET_HOLD + 1) * REF_PERIOD
-    edges = reference_edges(stop)
-    for run_dir, word in zip(run_dirs, words):
-        run_dir.mkdir(parents=True, exist_ok=True)
-        writes = register_writes(coarse, word, 0xffff, 0)
-        register_source(run_dir / "registers.txt", writes, edges)
-        write_deck(run_dir, args, edges, stop)
-    started = time.time()
-    with concurrent.futures.ThreadPoolExecutor(len(run_dirs)) as pool:
-        list(pool.map(lambda folder: run_ngspice(folder, stop), run_dirs))
-    wall = time.time() - started
-
-    trace, _ = read_trace(run_dirs[0], edges, stop)
-    hold_cycle = state_cycle(trace, HOLD_STATE)
-    lines = {}
-    for run_dir, word in zip(run_dirs, words):
-        rows = time_errors(run_dir, args.vdd, edges[hold_cycle] + PRESET_SKIP, stop)
-        if len(rows) < PRESET_HOLD - 2:
-            fail(f"only {len(rows)} divided edges in the hold of {run_dir.name}")
-        lines[word] = fit_line([(t, e) for _, t, e in rows])
-    return lines, hold_cycle, wall
-
-
 def zero_weight(lines, low, high):
-    """Where the drift crosses zero between two runs, 0 at low and 1 at high."""
+    """Where the drift crosses zero between two words, 0 at low and 1 at high."""
     drifts = [lines[word][0] * REF_PERIOD for word in (low, high)]
     if drifts[1] == drifts[0]:
-        fail("two preset runs gave the same frequency")
+        fail("two preset segments gave the same frequency")
     return -drifts[0] / (drifts[1] - drifts[0]), drifts
 
 
-def preset_search(args, base, coarse, fine, spare_core):
-    """Zero-drift preset word from at most PRESET_ROUNDS open-loop rounds.
+def preset_search(live, fine):
+    """Zero-drift preset word from at most PRESET_ROUNDS rounds of open-loop
+    segments in the live run.
 
     The unit pair holds fine code n with the dither bank at its centre and
     one dither unit above it, so the preset's fraction is delivered by
     exactly the unit that was measured and no carry of the fine bank lies
     inside the interpolation. The model's start can be tens of LSB off the
-    transistor top's, so the first round adds a run WIDE_STEP codes above,
-    which places the next unit pair when the zero lies outside the first.
-    With no spare core the first round is the wide pair alone.
+    transistor top's, so the first round adds a segment WIDE_STEP codes
+    above, which places the next unit pair when the zero lies outside the
+    first.
     """
     unit = FRAC_ONE - 1
     wide = WIDE_STEP * FRAC_ONE
-    hold_cycle, wall, tried = None, 0.0, []
+    tried = []
+    started = time.time()
     for attempt in range(PRESET_ROUNDS):
         if fine < 0 or fine + WIDE_STEP > 2047:
             fail(f"preset round at fine {fine} lies outside the fine bank")
         low = fine * FRAC_ONE
-        if attempt == 0:
-            words = [low, low + unit, low + wide] if spare_core else [low, low + wide]
-        else:
-            words = [low, low + unit]
-        lines, hold_cycle, seconds = preset_round(args, base, coarse, words,
-                                                  hold_cycle)
-        wall += seconds
-        if low + unit in lines:
-            weight, drifts = zero_weight(lines, low, low + unit)
-            tried.append(f"fine {fine} (unit weight {weight:.2f})")
-            progress(f"preset round {attempt + 1}: fine {fine}, unit weight {weight:.3f}")
-            if -0.25 <= weight <= 1.25:
-                return {"exact": fine + weight * unit / FRAC_ONE, "weight": weight,
-                        "lines": [lines[low], lines[low + unit]],
-                        "hold_cycle": hold_cycle, "wall": wall,
-                        "rounds": attempt + 1,
-                        "unit_hz": unit_frequency(drifts, unit / FRAC_ONE)}
-            estimate = fine + weight * unit / FRAC_ONE
+        words = [low, low + unit] + ([low + wide] if attempt == 0 else [])
+        lines = {word: live.segment(word) for word in words}
+        weight, drifts = zero_weight(lines, low, low + unit)
+        tried.append(f"fine {fine} (unit weight {weight:.2f})")
+        progress(f"preset round {attempt + 1}: fine {fine}, unit weight {weight:.3f}")
+        if -0.25 <= weight <= 1.25:
+            return {"exact": fine + weight * unit / FRAC_ONE, "weight": weight,
+                    "wall": time.time() - started, "rounds": attempt + 1,
+                    "unit_hz": unit_frequency(drifts, unit / FRAC_ONE)}
+        estimate = fine + weight * unit / FRAC_ONE
         if low + wide in lines:
             weight, _ = zero_weight(lines, low, low + wide)
             tried.append(f"fine {fine} (wide weight {weight:.2f})")
@@ -677,13 +911,13 @@ def timing(args, base):
     print(f"cpu_s_per_ns = {per_ns:.4f}")
     print(f"timing_wall_s = {wall:.1f}")
 
-    # Loop bench at this rate: two preset rounds of two runs side by side,
-    # then the closed run
+    # The live loop run at this rate: the start to HOLD, five preset
+    # segments (two rounds), the closure and the tracking cycles
     _, hold = schedule(writes)
-    preset = (hold + PRESET_HOLD + 1) * REF_PERIOD + PRESET_SKIP
-    closed = (hold + CLOSED_HOLD + 2 + TRACK_CYCLES) * REF_PERIOD
-    print(f"loop_cpu_estimate_min = {per_ns * 1e9 * (4 * preset + closed) / 60:.1f}")
-    print(f"loop_wall_estimate_min = {per_ns * 1e9 * (2 * preset + closed) / 60:.1f}")
+    segments = 5 * ((PRESET_HOLD + 6) * REF_PERIOD + PRESET_SKIP)
+    closure = (2 * CLOSE_FIT + 10) * REF_PERIOD
+    live = hold * REF_PERIOD + segments + closure + TRACK_CYCLES * REF_PERIOD
+    print(f"loop_cpu_estimate_min = {per_ns * 1e9 * live / 60:.1f}")
 
 
 def device_count(files, top):
@@ -718,30 +952,165 @@ def device_count(files, top):
 
 
 # ----------------------------------------------------------------------------
-# Closed loop
+# Live loop run: start, preset segments, closure and tracking in one transient
 # ----------------------------------------------------------------------------
-def closed_run(args, base, coarse, preset, kp, flip):
-    """Closed run: the preset run up to one cycle into the hold, then a phase
-    step on the reference that puts the divided edge START_ERROR later than
-    the flip point, then tracking."""
-    hold_cycle = preset["hold_cycle"]
-    lines, weight = preset["lines"], preset["weight"]
-    close_time = (hold_cycle + CLOSED_HOLD + 1) * REF_PERIOD
-    at_close = [slope * close_time + intercept for slope, intercept in lines]
-    predicted = at_close[0] + weight * (at_close[1] - at_close[0])
-    shift = predicted - (flip + START_ERROR)
-    shift -= math.floor(shift / REF_PERIOD) * REF_PERIOD
+class LiveLoop:
+    """The whole loop deck in one ngspice transient. The DCO starts once; the
+    bench halts the run to step the open-loop code (HOLD with the fine
+    override follows the FINE and FRACTION registers), to set the
+    reference's phase, and to close the loop."""
 
-    run_dir = base / "closed"
-    run_dir.mkdir(parents=True, exist_ok=True)
-    stop = close_time + shift + (args.track_cycles + 1) * REF_PERIOD
-    edges = reference_edges(stop, hold_cycle + 1, shift)
-    preset_word = round(preset["exact"] * FRAC_ONE)
-    writes = register_writes(coarse, preset_word, CLOSED_HOLD, kp)
-    register_source(run_dir / "registers.txt", writes, edges)
-    write_deck(run_dir, args, edges, stop)
-    wall = run_ngspice(run_dir, stop)
-    return run_dir, edges, stop, wall
+    def __init__(self, args, base):
+        self.args = args
+        self.run_dir = base / "loop"
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        for old in ("waves.txt", "trace.vcd", "window.txt"):
+            (self.run_dir / old).unlink(missing_ok=True)
+        self.reference = Reference(args.vdd, LIVE_CYCLES)
+        self.port = RegisterPort(args.vdd)
+        self.stop = self.reference.edges[-1]
+        text, self.traced = write_deck(self.run_dir, args, self.reference.edges,
+                                       self.stop, live=True)
+        sources = {"vref": self.reference.value}
+        if args.behavioural:
+            sources["vwindow"] = self.reference.window
+        self.spice = Spice(self.run_dir, text, sources)
+        self.fine = None
+        self.segments = 0
+
+    def run_to(self, moment):
+        """Runs on to moment, halting at each register write on the way."""
+        port = self.port
+        while (port.applied + 1 < len(port.moments)
+               and port.moments[port.applied + 1] <= moment):
+            port.applied += 1
+            self.halt_at(port.moments[port.applied])
+            for line in port.changes(port.applied):
+                self.spice.command(line)
+        if self.spice.now() < moment:
+            self.halt_at(moment)
+
+    def halt_at(self, moment):
+        self.spice.run_to(moment, self.reference.corners(self.spice.now(), moment))
+
+    def write(self, writes):
+        """Writes from the middle of the next whole cycle; the cycle whose
+        edge takes the last of them."""
+        now = max(self.spice.now(), self.port.moments[-1])
+        cycle = self.reference.cycle_after(now - REF_PERIOD / 2 + 1e-9)
+        self.port.write(self.reference.edges[cycle] + REF_PERIOD / 2, writes)
+        return cycle + len(writes)
+
+    def time_error_line(self, start, cycles):
+        """Runs over `cycles` reference cycles from start and fits the time
+        error against the reference edge time."""
+        first = self.reference.cycle_after(start)
+        stop = self.reference.edges[first + cycles] - REF_PERIOD / 2
+        self.run_to(stop + 1e-9)
+        rows = self.errors(start, stop)
+        if len(rows) < cycles - 1:
+            fail(f"only {len(rows)} divided edges in a fit of {cycles} cycles")
+        return fit_line([(t, e) for _, t, e in rows]), rows
+
+    def errors(self, start, stop):
+        self.spice.window(self.run_dir / "window.txt", start - 2e-9, stop + 1e-9)
+        return time_errors(self.run_dir, self.args.vdd, start, stop, "window.txt")
+
+    def trace(self):
+        self.spice.command(f"eprvcd {' '.join(self.traced)} > {self.run_dir / 'trace.vcd'}")
+        rows, _ = read_trace(self.run_dir, self.reference.edges, self.spice.now())
+        return rows
+
+    def start(self, codes):
+        """Writes the sequencer's counts, halts while the logic is idle until
+        `codes` (a future) gives the start band and fine code, then runs the
+        bias, the DCO start and the restart into an open-loop HOLD at those
+        codes. The codes must be in place before RUN: BIAS loads the fine
+        code, and a band or fine step once the bypass has opened would
+        settle with the tail filter's 20 us time constant. Returns what the
+        future gave."""
+        writes = [(BIAS_REGISTER, BIAS_CYCLES), (START_REGISTER, START_CYCLES),
+                  (HOLD_REGISTER, HOLD_FOREVER)]
+        self.run_to(self.port.write(self.reference.edges[2] + REF_PERIOD / 2, writes))
+        waiting = time.time()
+        result = codes.result()
+        self.waited = time.time() - waiting
+        (coarse, fine), _, _ = result
+        self.fine = fine
+        control = RUN | STORED_GAIN | BAND_OVERRIDE | FINE_OVERRIDE | TRACK_ONLY
+        taken = self.write([(COARSE, SETTLE_FIELD | coarse), (FINE, NORM_FIELD | fine),
+                            (FRACTION, 0), (CONTROL, control)])
+        hold = taken + 1 + BIAS_CYCLES + START_CYCLES + 3
+        progress(f"DCO start at band {coarse}, fine {fine}, about "
+                 f"{self.minutes(self.reference.edges[hold] - self.spice.now()):.0f} min to HOLD")
+        self.run_to(self.reference.edges[hold] + 1e-9)
+        states = self.trace()
+        if states[-1]["state"] != HOLD_STATE:
+            fail(f"the sequencer is in state {states[-1]['state']}, not HOLD, "
+                 f"at cycle {states[-1]['cycle']}")
+        self.hold_cycle = state_cycle(states, HOLD_STATE)
+        progress(f"HOLD from cycle {self.hold_cycle}")
+        return result
+
+    def set_code(self, word, extra=()):
+        """Writes the open-loop code; the time from which it holds."""
+        fine, fraction = divmod(word, FRAC_ONE)
+        writes = []
+        if fine != self.fine:
+            writes.append((FINE, NORM_FIELD | fine))
+        writes += [(FRACTION, fraction)] + list(extra)
+        self.fine = fine
+        taken = self.write(writes)
+        # HOLD loads the word at the edge after the register takes it, and
+        # the slowest bank input follows within two nanoseconds
+        return self.reference.edges[taken + 1] + 2e-9
+
+    def segment(self, word):
+        """Time-error line of one open-loop code."""
+        held = self.set_code(word)
+        line, _ = self.time_error_line(held + PRESET_SKIP, PRESET_HOLD)
+        self.segments += 1
+        return line
+
+    def close(self, word, kp, flip, start_error):
+        """Holds the preset, steps the reference so that the divided edge
+        lags the flip point by start_error, checks the step on the edges
+        that follow and trims it, then starts tracking."""
+        held = self.set_code(word, [(GAIN, kp)])
+        (slope, intercept), _ = self.time_error_line(held + PRESET_SKIP, CLOSE_FIT)
+        target = flip + start_error
+        cycle = self.reference.cycle_after(self.spice.now() + 2e-9)
+        predicted = slope * self.reference.edges[cycle] + intercept
+        shift = predicted - target
+        shift -= math.floor(shift / REF_PERIOD) * REF_PERIOD
+        self.reference.shift(cycle, shift)
+        # The sampler loads the divider more while it evaluates, so the step
+        # moves the divided edge by more than the shift; the next edges show
+        # by how much
+        start = self.reference.edges[cycle + 1] - REF_PERIOD / 2
+        self.run_to(self.reference.edges[cycle + CLOSE_FIT] + 1e-9)
+        rows = self.errors(start, self.reference.edges[cycle + CLOSE_FIT] - REF_PERIOD / 2)
+        if not rows:
+            fail("no divided edge after the reference step")
+        trim = sum(e for _, _, e in rows) / len(rows) - target
+        self.reference.shift(self.reference.cycle_after(self.spice.now() + 2e-9), trim)
+        taken = self.write([(HOLD_REGISTER, CLOSED_HOLD)])
+        return taken + 1, shift, trim
+
+    def track(self, first, cycles):
+        """Runs tracking for `cycles` reference cycles from cycle `first`,
+        with a progress line every PROGRESS_CYCLES."""
+        stop = self.reference.edges[first] + (cycles + 1) * REF_PERIOD
+        progress(f"tracking for {cycles} cycles, about {self.minutes(stop - self.spice.now()):.0f} min")
+        for done in range(PROGRESS_CYCLES, cycles, PROGRESS_CYCLES):
+            self.run_to(self.reference.edges[first + done])
+            progress(f"tracking cycle {done} of {cycles}")
+        self.run_to(stop)
+        self.spice.finish(self.traced)
+        return stop
+
+    def minutes(self, seconds):
+        return seconds * 1e9 * CPU_PER_NS / 60
 
 
 def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
@@ -883,20 +1252,19 @@ def main():
                         help="start band, in place of the model's search")
     parser.add_argument("--fine", type=int, default=None,
                         help="start fine code, in place of the model's search")
-    parser.add_argument("--jobs", type=int,
-                        default=int(os.environ.get("LOOP_JOBS", "3")),
-                        help="ngspice runs at once, 2 or more")
+    parser.add_argument("--start-error", type=float,
+                        default=float(os.environ.get("LOOP_START_ERROR_PS", START_ERROR * 1e12)),
+                        help="intended start error at closure, ps")
     parser.add_argument("--track-cycles", type=int,
                         default=int(os.environ.get("LOOP_TRACK_CYCLES", TRACK_CYCLES)))
     args = parser.parse_args()
+    args.start_error *= 1e-12
     if not args.dir:
         fail("no run folder (SIGNOFF_DIR)")
     if not args.behavioural and not args.header:
         fail("no model header (SIGNOFF_HEADER)")
     if not args.behavioural and not args.netlist:
         fail("no cell netlist (SIGNOFF_NETLIST)")
-    if args.jobs < 2:
-        fail("the preset needs two runs at once (--jobs 2 or more)")
     if (args.coarse is None) != (args.fine is None):
         fail("--coarse and --fine go together")
     started = time.time()
@@ -920,46 +1288,56 @@ def main():
         timing(args, base)
         return
 
-    # Start codes from the model's band search, and the sampler's flip point
-    # from the same stage. Hand-set codes skip the stage, so the flip point is
-    # then measured beside the preset.
+    # The live run starts the DCO at the reset codes while the model stage
+    # runs beside it; the start codes then come from the model's band search
+    # and the sampler's flip point from the same stage. Hand-set codes skip
+    # the stage, so the flip point is then measured beside the run.
     pool = concurrent.futures.ThreadPoolExecutor(1)
     fit = None
-    spare_core = args.jobs >= 3
     if args.behavioural:
-        coarse, fine = (args.coarse, args.fine) if args.coarse is not None \
-            else BEHAVIOURAL_CODES
-        flip_future = pool.submit(lambda: 0.0)
+        stage_future = pool.submit(lambda: ((args.coarse, args.fine)
+                                            if args.coarse is not None
+                                            else BEHAVIOURAL_CODES, 0.0, None))
     elif args.coarse is not None:
-        coarse, fine = args.coarse, args.fine
-        flip_future = pool.submit(sampler_flip, args, base)
-        spare_core = args.jobs >= 4
+        stage_future = pool.submit(lambda: ((args.coarse, args.fine),
+                                            sampler_flip(args, base), None))
     else:
-        stage, fit = model_stage(args, base)
-        coarse, fine, model_preset = model_search(fit)
-        flip_future = pool.submit(lambda: stage["fit_sampler_flip_ps"] * 1e-12)
+        def stage_codes():
+            stage, fit = model_stage(args, base)
+            coarse, fine, model_preset = model_search(fit)
+            return (coarse, fine), stage["fit_sampler_flip_ps"] * 1e-12, (fit, model_preset)
+        stage_future = pool.submit(stage_codes)
+
+    live = LiveLoop(args, base)
+    (coarse, fine), flip, model = live.start(stage_future)
+    pool.shutdown()
     print(f"search_band = {coarse}")
     print(f"search_fine = {fine}")
 
-    preset = preset_search(args, base, coarse, fine, spare_core)
+    preset = preset_search(live, fine)
     preset_word = round(preset["exact"] * FRAC_ONE)
     if not 0 <= preset_word < 2048 * FRAC_ONE:
         fail(f"preset code {preset['exact']:.2f} lies outside the fine bank")
     kp = round(BETA / preset["unit_hz"] * FRAC_ONE)
     if not 0 < kp < FRAC_ONE:
         fail(f"proportional step of {kp} counts is out of range")
-    flip = flip_future.result()
-    pool.shutdown()
 
-    run_dir, edges, stop, closed_wall = closed_run(args, base, coarse, preset,
-                                                   kp, flip)
-    figures, start_error, settle = judge(args, run_dir, edges, stop, preset,
-                                         preset_word, kp, flip)
+    closing = time.time()
+    first, shift, trim = live.close(preset_word, kp, flip, args.start_error)
+    stop = live.track(first, args.track_cycles)
+    figures, start_error, settle = judge(args, live.run_dir, live.reference.edges,
+                                         stop, preset, preset_word, kp, flip)
     figures["preset_rounds"] = preset["rounds"]
+    figures["preset_segments"] = live.segments
     figures["preset_weight"] = preset["weight"]
     figures["kp_counts"] = kp
+    figures["reference_step_ns"] = shift * 1e9
+    figures["reference_trim_ps"] = trim * 1e12
+    figures["model_stage_wait_s"] = live.waited
     figures["preset_wall_s"] = preset["wall"]
-    figures["closed_wall_s"] = closed_wall
+    figures["closed_wall_s"] = time.time() - closing
+    figures["simulated_ns"] = stop * 1e9
+    fit, model_preset = model if model is not None else (None, None)
 
     # Model against transistors from the same start
     if fit is not None:
@@ -974,8 +1352,10 @@ def main():
             figures["model_settle_cycles"] = model_settle
             figures["step_error_pct"] = abs(model_settle - settle) / settle * 100
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["bench_cpu_s"] = used.ru_utime + used.ru_stime
+    figures["bench_cpu_s"] = sum(
+        use.ru_utime + use.ru_stime
+        for use in (resource.getrusage(resource.RUSAGE_SELF),
+                    resource.getrusage(resource.RUSAGE_CHILDREN)))
     figures["bench_wall_s"] = time.time() - started
     for name, value in figures.items():
         if isinstance(value, int):

@@ -17,10 +17,10 @@ iref   vdd    iref  20u
 riref  vdd    iref  10meg
 
 * ============================================================================
-* Reference through 50 ohm with 100 ps edges, with a phase step in the
-* closed run
+* Reference through 50 ohm with 100 ps edges. In the loop run the bench
+* drives it as an external source and moves its phase between halts.
 * ============================================================================
-vref   ref_source  0  pwl(${ref_points})
+${ref_source}
 rref   ref_source  ref_in  50
 vrst   rst_source  0  pwl(0 0 15n 0 15.1n ${vdd})
 
@@ -54,8 +54,7 @@ ${kick}
 ato_logic [ref_clk rst_source early div_clk div_q] [ref_d rst_d early_d div_clk_d div_q_d] to_logic
 .model to_logic adc_bridge in_low=${half} in_high=${half} rise_delay=1p fall_delay=1p
 * Register writes, timed between reference edges
-aregisters [${register_nodes}] register_source
-.model register_source d_source input_file="registers.txt"
+${register_source}
 alogic [${logic_inputs}] [${logic_outputs}] logic_model
 .model logic_model d_cosim simulation="${cosim}"
 
@@ -70,13 +69,5 @@ ${driver_resistors}
 * ============================================================================
 .save v(ref_clk) v(xanalog.div_p) v(xanalog.div_n) v(clk_out) i(vdd) v(early)
 .tran 1p ${stop} 0 {dco_tmax}
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-set numdgt=15
-wrdata waves.txt v(ref_clk) v(xanalog.div_p) v(xanalog.div_n) v(clk_out) i(vdd)
-eprvcd ${trace_nodes} > trace.vcd
-.endc
+${control}
 .end

@@ -194,6 +194,36 @@ Outcome preset_error(const Fit& fit, const GainCode& code) {
     return o;
 }
 
+// Open-loop hold with the fine override: the code follows FINE and FRACTION
+// writes without a restart, and a finite hold count then starts tracking
+// from the code written last
+Outcome hold_follows(const Fit& fit) {
+    Outcome o;
+    auto loop = new_loop(fit, kSeed + 20);
+    write_field(*loop, reg::kCoarse, 0x1F, 16);
+    write_field(*loop, reg::kFine, 0x7FF, 1000);
+    loop->write_register(reg::kHoldCycles, 0xFFFF);
+    start_sequence(*loop, reg::kRun | reg::kStoredGain | reg::kBandOverride |
+                              reg::kFineOverride | reg::kTrackOnly);
+    run_to_state(*loop, State::hold, 5000, "hold_follows");
+    run_until(*loop, 20, [](const Cycle&) { return false; });
+    bool held = is(loop->last(), State::hold) && loop->last().codes.fine == 1000;
+
+    write_field(*loop, reg::kFine, 0x7FF, 1100);
+    long followed = run_until(*loop, 8, [](const Cycle& c) { return c.codes.fine == 1100; });
+    bool stayed = is(loop->last(), State::hold);
+
+    loop->write_register(reg::kHoldCycles, 2);
+    long tracked = run_until(*loop, 8, [](const Cycle& c) { return is(c, State::track); });
+    bool from_code = tracked > 0 && std::abs(loop->last().codes.fine - 1100) <= 1;
+    o.measured << " code followed after " << followed << " cycle(s), TRACK after " << tracked
+               << " cycle(s) at fine " << loop->last().codes.fine;
+    o.expect(held, "holds fine 1000 in HOLD");
+    o.expect(followed > 0 && stayed, "follows the FINE write and stays in HOLD");
+    o.expect(from_code, "tracks from the code written last");
+    return o;
+}
+
 // Locked loop with the stored gain; null if the flag never came
 std::unique_ptr<Loop> locked_loop(const Fit& fit, const GainCode& code, std::uint64_t seed,
                                   Outcome& o) {
@@ -434,6 +464,7 @@ int main(int argc, char** argv) {
         report("zero_crossing", [&] { return zero_crossing(fit); });
         report("unreachable", [&] { return unreachable(fit, code); });
         report("decision_latency", [&] { return decision_latency(fit, code); });
+        report("hold_follows", [&] { return hold_follows(fit); });
 
         std::cout << "failures = " << failures << "\n" << "cases = " << cases << "\n";
         return 0;

@@ -53,7 +53,7 @@ the preset count, which is how the transistor loop bench starts its runs.
 | 5 | NORMALISE | counts at fine 256 and 1792 over N cycles, which set GAIN and PRESET_GAIN | two counts and two divisions |
 | 4 | PRESET | 1024-cycle count at fine 1024; a preset outside fine 512 to 1535 moves the band by one and counts again, once | count done, or FAILED |
 | 6 | RESTART | divider released on a reference edge, bypass opened | two cycles |
-| 7 | HOLD | codes held open loop, the fraction through the sigma-delta | HOLD_CYCLES |
+| 7 | HOLD | codes held open loop, the fraction through the sigma-delta; with the fine override the code follows each FINE and FRACTION write | HOLD_CYCLES |
 | 8 | ACQUIRE | gears 0 to 3 | gear 3 passed |
 | 9 | TRACK | tracking gear, lock detection | loss of lock |
 | 10 | FAILED | cal_failed asserted, bands held | run cleared |
@@ -143,28 +143,37 @@ tolerances of every deck that runs the DCO.
 
 ### 4.1 Loop bench
 
-The bench `loop` (`benches/loop/loop_bench.py`) first runs the model stage of
-section 4.2 at the corner. `gondo_model search` then gives the band and the
-fine code from which the transistor runs start, so no start code is kept in
-the bench. The transistor runs use the analog top with the logic in d_cosim
+The bench `loop` (`benches/loop/loop_bench.py`) simulates the whole loop on
+transistors in one ngspice transient, run through libngspice so that the
+bench can halt it, read the waves, write registers and move the reference's
+phase before it goes on. The analog top runs with the logic in d_cosim
 (Verilated by `ngspice vlnggen`), and the sequencer drives pd, dco_en, bypass
-and div_rst, so the bypass stays closed through START_CYCLES. Every bank input
-and control is driven through the output resistance and edge of a
-sky130_fd_sc_hd__buf_2, and the logic's pins load ref_clk, div_clk, div_q and
-early. The tank is kicked with 200 fC once the tail gate is within 150 mV of
-the mirror diode, on the next tick of a 1 ns grid, so the kick follows the
-corner.
+and div_rst, so the bypass stays closed through START_CYCLES (32 cycles,
+twice the slowest corner's start-up). Every bank input and control is driven
+through the output resistance and edge of a sky130_fd_sc_hd__buf_2, and the
+logic's pins load ref_clk, div_clk, div_q and early. The tank is kicked with
+200 fC once the tail gate is within 150 mV of the mirror diode, on the next
+tick of a 1 ns grid, so the kick follows the corner. The register port is a
+set of sources that the bench alters at a halt at each write, and the
+reference is an external source whose edges the bench lays out, with a
+time point at each corner.
 
-1. Open-loop runs of the top netlist hold the band and a fine code, with the
-   dither bank at its centre or one unit above it. The drift of the time error
-   in each gives its frequency. A first pair 32 codes apart brackets the
-   zero-drift code and a pair one dither unit apart refines it, three pairs
-   at most. The proportional step is set to 9.5 kHz from the measured unit.
-2. The closed run repeats the preset runs until one cycle into the hold. The
-   reference then takes a phase step that puts the divided edge 10 ps later
-   than the sampler's flip point, and the loop tracks for 230 reference
-   cycles.
-3. `gondo_model step` runs the same preset, Kp and start error, and
+1. The DCO starts at the reset codes while the model stage of section 4.2
+   runs beside it at the corner; `gondo_model search` then gives the band
+   and the fine code to start from, so no start code is kept in the bench.
+2. In HOLD with the fine override the code follows each FINE and FRACTION
+   write, so the preset is found in open-loop segments of the same run: the
+   fine code with the dither bank at its centre, one dither unit above it,
+   and in the first round 32 codes above. The drift of the time error over
+   8 cycles of each segment gives its frequency; the unit pair that brackets
+   the zero-drift code gives the preset, three rounds at most. The
+   proportional step is set to 9.5 kHz from the measured unit.
+3. At the preset, the reference takes a phase step that puts the divided
+   edge 4 ps later than the sampler's flip point. The sampler loads the
+   divider more while it evaluates, so the step moves the divided edge by
+   more than the shift; the bench measures the next edges and trims the
+   phase, then ends the hold, and the loop tracks for 220 reference cycles.
+4. `gondo_model step` runs the same preset, Kp and start error, and
    `step_error_pct` compares the cycles each loop takes to settle within 10%
    of the step.
 
@@ -240,9 +249,11 @@ it. Figures from the loop bench and the block benches are from the
 schematic, because no layout exists yet. Runs named "working tree" were made
 on the uncommitted tree that the commit "Full logic, loop model, logic bench,
 model stage, stress bench and loop bench repairs" records. The transistor loop
-has not been shown locked: the whole tt bench needs about 150 minutes of CPU
-on this machine and is cut at 60 minutes in CI, so its rows stand in
-`signoff/pending`.
+has not been shown locked. The rows marked "batch bench" came from the
+earlier loop bench of six separate ngspice runs; the bench is now one live
+run (section 4.1), and no live transistor run had finished on the tree of
+the commit "Loop bench as one live ngspice run" when it was made, so the
+loop's rows stand in `signoff/pending`.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -259,13 +270,17 @@ on this machine and is cut at 60 minutes in CI, so its rows stand in
 | Bank junction forward bias (`bank_forward_v`) | 0.032 V at tt and ss, 0.030 at ff | 0.3 V | same runs |
 | Same two figures with the previous coarse bank | 2.241 V and 0.441 V at tt, 2.320 V and 0.433 V at ff | must fail | stress bench on a copy of the previous coarse bank |
 | Logic size | 2,854 sky130_fd_sc_hd cells, 419 flops | about 2,500 (plan) | yosys with read_slang and the tt Liberty |
-| Transistor loop, whole bench at tt | no figures, stopped at its 110-minute limit during the closed run (model stage 8.9 min, preset rounds 20.6 and 18.2 min) | 30 min (plan) | `signoff sim signoff/gondo.toml loop --corner tt -j 3`, working tree |
-| Transistor loop, whole bench at tt with the machine otherwise idle | no figures, stopped at its 60-minute limit in the closed run (model stage 8.3 min wall; preset rounds 19.0 min for three runs of 950 ns side by side and 16.5 min for two of 940 ns; start band 12, fine 1526, preset fine 1550 at unit weight 0.130) | 30 min (plan) | `make` (runs `signoff sim signoff/gondo.toml loop --corner tt`), commit 17b971f |
-| Wall time a simulated ns of the loop deck, one thread a run, machine otherwise idle | about 1.05 s (940 ns in 16.5 min; CPU time not read); a 3092 ns closed run would take about 54 min | none | preset runs of that `make` run |
-| Transistor loop, 230-cycle closed run from that preset (`locked`) | 0: fitted drift -0.0024 ps a cycle against 0.002; peak 0.74 ps, mean 0.05 ps from the flip point, integral moved 0.02 LSB, preset error 0.127 LSB | 1 | closed run of the loop bench outside signoff, same preset, working tree, 105.9 min |
-| Same run: start error, settling, supply drift | -7.24 ps, 168 cycles, 8.09 uA | 10 ps intended, none, 2 uA | same run |
-| Forced-alternation copy, 230-cycle closed run (`locked`) | 0: peak 1.27 ps, mean -4.8 ps from the flip point, drift -0.018 ps a cycle | must be 0 | same preset on a copy with `tests/faults/alternate_decisions.patch`, 104.7 min |
-| Behavioural loop, 300 cycles (`locked`) | 1, settled in 115 cycles, preset error 0.02 LSB | none | loop bench with the phase-domain stand-in, working tree |
+| Batch bench: transistor loop, whole bench at tt | no figures, stopped at its 110-minute limit during the closed run (model stage 8.9 min, preset rounds 20.6 and 18.2 min) | 30 min (plan) | `signoff sim signoff/gondo.toml loop --corner tt -j 3`, working tree |
+| Batch bench: transistor loop, whole bench at tt with the machine otherwise idle | no figures, stopped at its 60-minute limit in the closed run (model stage 8.3 min wall; preset rounds 19.0 min for three runs of 950 ns side by side and 16.5 min for two of 940 ns; start band 12, fine 1526, preset fine 1550 at unit weight 0.130) | 30 min (plan) | `make` (runs `signoff sim signoff/gondo.toml loop --corner tt`), commit 17b971f |
+| Batch bench: wall time a simulated ns of the loop deck, one thread a run, machine otherwise idle | about 1.05 s (940 ns in 16.5 min; CPU time not read); a 3092 ns closed run would take about 54 min | none | preset runs of that `make` run |
+| Batch bench: transistor loop, 230-cycle closed run from that preset (`locked`) | 0: fitted drift -0.0024 ps a cycle against 0.002; peak 0.74 ps, mean 0.05 ps from the flip point, integral moved 0.02 LSB, preset error 0.127 LSB | 1 | closed run of the loop bench outside signoff, same preset, working tree, 105.9 min |
+| Batch bench: same run: start error, settling, supply drift | -7.24 ps, 168 cycles, 8.09 uA | 10 ps intended, none, 2 uA | same run |
+| Batch bench: forced-alternation copy, 230-cycle closed run (`locked`) | 0: peak 1.27 ps, mean -4.8 ps from the flip point, drift -0.018 ps a cycle | must be 0 | same preset on a copy with `tests/faults/alternate_decisions.patch`, 104.7 min |
+| Batch bench: behavioural loop, 300 cycles (`locked`) | 1, settled in 115 cycles, preset error 0.02 LSB | none | loop bench with the phase-domain stand-in, working tree |
+| Live bench, transistor loop at tt: start codes and preset | band 12, fine 1526 from the model; preset 1550.115 after two rounds (five segments of 8 fitted cycles; unit weight 20.7 at 1526, wide weight 0.760, unit weight 0.115 at 1550) | none | `loop_bench.py --track-cycles 300` run by hand on the working tree of commit "Loop bench as one live ngspice run", tt header and netlist of a signoff run |
+| Live bench, wall time | model stage 4.7 to 5.8 min; tracking about 1 s a simulated ns (about 8 min for the first 50 cycles), with two loop runs on the machine | 25 min for the whole bench (plan) | same run |
+| Analog top open loop, CPU a simulated ns (`cpu_s_per_ns`, `cpu_s_per_dco_cycle`) | 0.495 s and 0.309 s, 467 devices | none | `signoff sim signoff/gondo.toml timing --corner tt` on commit 2b1d02f, machine otherwise idle |
+| Live bench, behavioural loop, 220 cycles from a 4 ps start (`locked`) | 0: mean -4.09 ps from the stand-in's nominal flip point of 0, peak 1.74 ps, drift -0.0186 ps a cycle | none | `make behavioural`, same tree |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
 | CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
 
