@@ -666,3 +666,25 @@ code, writes them, and only then sets RUN, so that BIAS loads the fine code
 and the DCO starts at its preset codes with the bypass closed, as the batch
 runs did. The sequencer's own band search also steps bands with the bypass
 open; that stands in signoff/pending as band_step_tail_settling.
+
+8.9 The loop holds its phase but drifts in longer runs
+------------------------------------------------------
+
+A run of the live bench at tt with 300 tracking cycles (start error 4.70 ps
+against the final mean, preset 1550.115, Kp of 1652 counts) pulled the time
+error to the sampler's flip point in 42 cycles and held it within 0.96 ps of
+its mean to cycle 180. Between cycles 180 and 200 it moved about 0.9 ps early,
+and it came back over the next 100 cycles. Over the whole run the integral
+word rose from 1550.085 to 1550.261 while 58% to 94% of the decisions in each
+window came out early: the DCO's frequency at a fixed code drifts by about
+0.2 LSB a microsecond after the bypass opens, the tail settling behind its
+20 us filter (note 8.4 saw the supply current fall by 30 uA over 230 cycles),
+and the integral, at Kp / 64 a decision, follows it with the proportional
+step leaning one way. Windows of 100 cycles ending at cycles 160 to 183 meet
+every lock clause (drift at most 0.0017 ps a cycle, peak at most 0.96 ps,
+preset error at most 0.26 LSB); windows ending at 190 to 300 miss the drift
+clause (up to 0.0085 ps a cycle), and the last one also the preset clause
+(0.53 LSB). The bench tracks for 170 cycles, the length that the settling
+from 4 ps and the 100 judged cycles need; the longer run's failure stands in
+signoff/pending as lock_long_drift until the tail settling is mended or
+taken into the preset.

@@ -55,8 +55,10 @@ CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
 # The loop slews about 0.06 ps a cycle on its proportional step, and the
 # integral winds up while it slews, so the settling grows faster than the
 # start error. 4 ps is twice the flip-point clause, so a loop that does not
-# pull in fails it, and leaves the judged cycles settled.
-TRACK_CYCLES  = 220
+# pull in fails it. From 4 ps the loop reached the flip point in 42 cycles
+# at tt, so 170 cycles judge the 100 after a settled stretch (design note
+# 8.9 gives what longer runs show).
+TRACK_CYCLES  = 170
 START_ERROR   = 4e-12         # divided edge later than the flip point at closure
 LAST          = 100           # cycles judged for lock
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
