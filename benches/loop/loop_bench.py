@@ -76,7 +76,7 @@ DRIFT_LIMIT   = 0.002e-12     # fitted drift, s a cycle
 # Wall seconds a simulated nanosecond of the live loop run at tt, for the
 # progress lines only: about 1 s in tracking, where the bank codes switch
 # every cycle, and about 0.45 s open loop, on an otherwise quiet machine.
-CPU_PER_NS    = 1.0
+WALL_PER_NS   = 1.0
 
 # sky130_fd_sc_hd__buf_2 driving a bank input, from the tt Liberty tables
 # (slope of the 20-80% transition against load, and the unloaded edge). The
@@ -268,8 +268,9 @@ def kick_ticks(path, stop):
 def write_deck(run_dir, args, edges, stop, live=False):
     """The loop deck. A batch deck (the timing run) has the reference as a
     PWL source, the register port as a d_source file and its own .control
-    block; a live deck takes both from external sources that the bench drives
-    through libngspice, and no .control block."""
+    block; in a live deck the reference is an external source and the
+    register port a set of sources that the bench alters between halts of
+    the libngspice run, with no .control block."""
     vdd = args.vdd
     half = vdd / 2
     logic_outputs = [output_node(name, bit)
@@ -562,10 +563,9 @@ class Spice:
                 written = row[0]
                 handle.write(" ".join(f"{x:.15e}" for x in row) + "\n")
 
-    def finish(self, traced):
-        """The whole run's waves and logic trace, as the batch deck writes them."""
+    def finish(self):
+        """The whole run's waves, as the batch deck writes them."""
         self.window(self.run_dir / "waves.txt", 0.0, self.now())
-        self.command(f"eprvcd {' '.join(traced)} > {self.run_dir / 'trace.vcd'}")
         self.check("writing the results")
         self.log.close()
 
@@ -582,7 +582,7 @@ class VectorInfo(ctypes.Structure):
 # ----------------------------------------------------------------------------
 def run_ngspice(run_dir, stop):
     """One ngspice run of the loop deck, announced with its expected time."""
-    expected = stop * 1e9 * CPU_PER_NS / 60
+    expected = stop * 1e9 * WALL_PER_NS / 60
     progress(f"start {run_dir.name}, about {expected:.0f} min")
     wall = time.time()
     result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
@@ -893,7 +893,7 @@ def timing(args, base):
     run_dir = base / "timing"
     run_dir.mkdir(parents=True, exist_ok=True)
     coarse, fine = TIMING_CODES
-    writes = register_writes(coarse, fine * FRAC_ONE, 0xffff, 0)
+    writes = register_writes(coarse, fine * FRAC_ONE, HOLD_FOREVER, 0)
     dco_start, _ = schedule(writes)
     stop = (dco_start + TIMING_CYCLES) * REF_PERIOD
     edges = reference_edges(stop)
@@ -1108,11 +1108,12 @@ class LiveLoop:
             self.run_to(self.reference.edges[first + done])
             progress(f"tracking cycle {done} of {cycles}")
         self.run_to(stop)
-        self.spice.finish(self.traced)
+        self.trace()
+        self.spice.finish()
         return stop
 
     def minutes(self, seconds):
-        return seconds * 1e9 * CPU_PER_NS / 60
+        return seconds * 1e9 * WALL_PER_NS / 60
 
 
 def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
@@ -1290,12 +1291,11 @@ def main():
         timing(args, base)
         return
 
-    # The live run starts the DCO at the reset codes while the model stage
-    # runs beside it; the start codes then come from the model's band search
-    # and the sampler's flip point from the same stage. Hand-set codes skip
-    # the stage, so the flip point is then measured beside the run.
+    # The model stage runs while the live run waits with the logic idle; the
+    # start codes come from the model's band search and the sampler's flip
+    # point from the same stage. Hand-set codes skip the stage, so the flip
+    # point is then measured by the sampler sweep alone.
     pool = concurrent.futures.ThreadPoolExecutor(1)
-    fit = None
     if args.behavioural:
         stage_future = pool.submit(lambda: ((args.coarse, args.fine)
                                             if args.coarse is not None

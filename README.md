@@ -158,9 +158,10 @@ set of sources that the bench alters at a halt at each write, and the
 reference is an external source whose edges the bench lays out, with a
 time point at each corner.
 
-1. The DCO starts at the reset codes while the model stage of section 4.2
-   runs beside it at the corner; `gondo_model search` then gives the band
-   and the fine code to start from, so no start code is kept in the bench.
+1. The model stage of section 4.2 runs at the corner while the run halts
+   with the logic idle; `gondo_model search` then gives the band and the
+   fine code, which the bench writes before RUN, so the DCO starts at them
+   with the bypass closed and no start code is kept in the bench.
 2. In HOLD with the fine override the code follows each FINE and FRACTION
    write, so the preset is found in open-loop segments of the same run: the
    fine code with the dither bank at its centre, one dither unit above it,
@@ -248,13 +249,12 @@ The table below gives every figure measured so far, with the run that made
 it. Figures from the loop bench and the block benches are from the
 schematic, because no layout exists yet. Runs named "working tree" were made
 on the uncommitted tree that the commit "Full logic, loop model, logic bench,
-model stage, stress bench and loop bench repairs" records. The transistor loop
-has not been shown locked. The rows marked "batch bench" came from the
-earlier loop bench of six separate ngspice runs; the bench is now one live
-run (section 4.1), and the rows marked "live bench" came from it. `lock_typical` is judged by
-the live bench of 170 tracking cycles that CI runs; the runs below were made
-by hand on the working tree of the commit "Loop bench tracks for 170 cycles"
-(the same bench with other cycle counts).
+model stage, stress bench and loop bench repairs" records. The rows marked
+"batch bench" came from the earlier loop bench of six separate ngspice runs,
+which never locked within its limit; the bench is now one live run (section
+4.1). The transistor loop at tt locked in the live bench of 170 tracking
+cycles that CI runs (the row that names `.ci/run` on commit cb6653a); the
+other live-bench rows name their own runs.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -288,7 +288,7 @@ by hand on the working tree of the commit "Loop bench tracks for 170 cycles"
 | Same run, 100-cycle windows | every clause met for windows ending at cycles 160 to 183 (drift at most 0.0017 ps a cycle, peak at most 0.96 ps, preset error at most 0.26 LSB); the window ending at 170 has drift -0.0004 ps a cycle, peak 0.93 ps and a supply drift near 1.7 uA; windows ending at 190 to 300 miss the drift clause | none | the same run's time_error.csv, trace and waves, read by a script outside the project |
 | Same run: wall time | 9.0 min from the start to HOLD (model stage 4.7 min), 8.2 min of preset segments, 8.6 s a tracking cycle | 25 min for the whole bench (plan) | same run |
 | Forced-alternation copy, 220 tracking cycles (`locked`) | 0: peak 3.18 ps, drift -0.0587 ps a cycle (mean 0.81 ps from the flip point, integral moved 0.0015 LSB, supply drift 16.3 uA) | must be 0 | `make loop-alternate` on the tree of commit 77edae7 (220 cycles then), 50 min; the target then stopped on signoff's exit status before its own check, which it now reaches |
-| Live bench, behavioural loop, 220 cycles from a 4 ps start (`locked`) | 0: mean -4.09 ps from the stand-in's nominal flip point of 0, peak 1.74 ps, drift -0.0186 ps a cycle | none | `make behavioural`, same tree |
+| Behavioural loop, 220 cycles from a 4 ps start (`locked`) | 0: mean -4.09 ps from the stand-in's nominal flip point of 0, peak 1.74 ps, drift -0.0186 ps a cycle | none | `loop_bench.py --behavioural` (as `make behavioural`) on the tree of commit 77edae7, 220 cycles then |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
 | CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
 
