@@ -26,7 +26,8 @@
 * are 0.84 to 2.1 um of gate, one cell's load already, and take the input
 * directly.
 
-.subckt fine_bank xp xn b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd vss
+.subckt fine_bank xp xn b0 b1 b2 b3 b4 b5 b6
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 vdd vss
 
 * ----------------------------------------------------------------------------
 * Binary bits, 1 to 16 LSB
@@ -145,81 +146,280 @@ XMvb6_p     sdb6 xp sdb6 vss  sky130_fd_pr__nfet_01v8  w=26.96 l=0.26 nf=2
 XMvb6_n     sdb6 xn sdb6 vss  sky130_fd_pr__nfet_01v8  w=26.96 l=0.26 nf=2
 + ad=7.818 as=7.818 pd=55.08 ps=55.08
 
-* b7, 4 units
+* ----------------------------------------------------------------------------
+* Unary segments, 128 LSB (4 units) a segment
+* ----------------------------------------------------------------------------
+
+* s0
 * input buffer, second stage near the mean of 1.26 and 55.44 um
-XMib7_n     nb7 b7 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
+XMis0_n     ns0 s0 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMib7_p     nb7 b7 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
+XMis0_p     ns0 s0 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMgb7_n     gb7 nb7 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
+XMgs0_n     gs0 ns0 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
 + ad=0.812 as=0.812 pd=6.18 ps=6.18
-XMgb7_p     gb7 nb7 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
+XMgs0_p     gs0 ns0 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
 + ad=1.624 as=1.624 pd=11.78 ps=11.78
-XMdb7_n     sdb7 gb7 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
+XMds0_n     sds0 gs0 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
 + ad=15.59 as=15.59 pd=109.8 ps=109.8
-XMdb7_p     sdb7 gb7 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
+XMds0_p     sds0 gs0 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
 + ad=0.4872 as=0.4872 pd=5.68 ps=5.68
-XMvb7_p     sdb7 xp sdb7 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
+XMvs0_p     sds0 xp sds0 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
 + ad=15.64 as=15.64 pd=110.2 ps=110.2
-XMvb7_n     sdb7 xn sdb7 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
+XMvs0_n     sds0 xn sds0 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
 + ad=15.64 as=15.64 pd=110.2 ps=110.2
 
-* b8, 8 units
-* input buffer, second stage near the mean of 1.26 and 110.9 um
-XMib8_n     nb8 b8 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
+* s1
+XMis1_n     ns1 s1 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMib8_p     nb8 b8 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
+XMis1_p     ns1 s1 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMgb8_n     gb8 nb8 vss vss  sky130_fd_pr__nfet_01v8  w=4 l=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgb8_p     gb8 nb8 vdd vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.15 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMdb8_n     sdb8 gb8 vss vss  sky130_fd_pr__nfet_01v8  w=107.52 l=0.15 nf=8
-+ ad=31.18 as=31.18 pd=219.7 ps=219.7
-XMdb8_p     sdb8 gb8 vdd vdd  sky130_fd_pr__pfet_01v8  w=3.36 l=0.15 nf=8
-+ ad=0.9744 as=0.9744 pd=11.36 ps=11.36
-XMvb8_p     sdb8 xp sdb8 vss  sky130_fd_pr__nfet_01v8  w=107.84 l=0.26 nf=8
-+ ad=31.27 as=31.27 pd=220.3 ps=220.3
-XMvb8_n     sdb8 xn sdb8 vss  sky130_fd_pr__nfet_01v8  w=107.84 l=0.26 nf=8
-+ ad=31.27 as=31.27 pd=220.3 ps=220.3
-
-* b9, 16 units
-* input buffer, second stage near the mean of 1.26 and 221.8 um
-XMib9_n     nb9 b9 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMib9_p     nb9 b9 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
-+ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMgb9_n     gb9 nb9 vss vss  sky130_fd_pr__nfet_01v8  w=5.6 l=0.15 nf=1
+XMgs1_n     gs1 ns1 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs1_p     gs1 ns1 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
 + ad=1.624 as=1.624 pd=11.78 ps=11.78
-XMgb9_p     gb9 nb9 vdd vdd  sky130_fd_pr__pfet_01v8  w=11.2 l=0.15 nf=1
-+ ad=3.248 as=3.248 pd=22.98 ps=22.98
-XMdb9_n     sdb9 gb9 vss vss  sky130_fd_pr__nfet_01v8  w=215.04 l=0.15 nf=16
-+ ad=62.36 as=62.36 pd=439.4 ps=439.4
-XMdb9_p     sdb9 gb9 vdd vdd  sky130_fd_pr__pfet_01v8  w=6.72 l=0.15 nf=16
-+ ad=1.949 as=1.949 pd=22.72 ps=22.72
-XMvb9_p     sdb9 xp sdb9 vss  sky130_fd_pr__nfet_01v8  w=215.68 l=0.26 nf=16
-+ ad=62.55 as=62.55 pd=440.6 ps=440.6
-XMvb9_n     sdb9 xn sdb9 vss  sky130_fd_pr__nfet_01v8  w=215.68 l=0.26 nf=16
-+ ad=62.55 as=62.55 pd=440.6 ps=440.6
+XMds1_n     sds1 gs1 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds1_p     sds1 gs1 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs1_p     sds1 xp sds1 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs1_n     sds1 xn sds1 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
 
-* b10, 32 units
-* input buffer, second stage near the mean of 1.26 and 443.5 um
-XMib10_n    nb10 b10 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
+* s2
+XMis2_n     ns2 s2 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMib10_p    nb10 b10 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
+XMis2_p     ns2 s2 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMgb10_n    gb10 nb10 vss vss  sky130_fd_pr__nfet_01v8  w=8 l=0.15 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMgb10_p    gb10 nb10 vdd vdd  sky130_fd_pr__pfet_01v8  w=16 l=0.15 nf=1
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMdb10_n    sdb10 gb10 vss vss  sky130_fd_pr__nfet_01v8  w=430.08 l=0.15 nf=32
-+ ad=124.7 as=124.7 pd=878.7 ps=878.7
-XMdb10_p    sdb10 gb10 vdd vdd  sky130_fd_pr__pfet_01v8  w=13.44 l=0.15 nf=32
-+ ad=3.898 as=3.898 pd=45.44 ps=45.44
-XMvb10_p    sdb10 xp sdb10 vss  sky130_fd_pr__nfet_01v8  w=431.36 l=0.26 nf=32
-+ ad=125.1 as=125.1 pd=881.3 ps=881.3
-XMvb10_n    sdb10 xn sdb10 vss  sky130_fd_pr__nfet_01v8  w=431.36 l=0.26 nf=32
-+ ad=125.1 as=125.1 pd=881.3 ps=881.3
+XMgs2_n     gs2 ns2 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs2_p     gs2 ns2 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds2_n     sds2 gs2 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds2_p     sds2 gs2 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs2_p     sds2 xp sds2 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs2_n     sds2 xn sds2 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s3
+XMis3_n     ns3 s3 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis3_p     ns3 s3 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs3_n     gs3 ns3 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs3_p     gs3 ns3 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds3_n     sds3 gs3 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds3_p     sds3 gs3 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs3_p     sds3 xp sds3 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs3_n     sds3 xn sds3 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s4
+XMis4_n     ns4 s4 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis4_p     ns4 s4 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs4_n     gs4 ns4 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs4_p     gs4 ns4 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds4_n     sds4 gs4 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds4_p     sds4 gs4 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs4_p     sds4 xp sds4 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs4_n     sds4 xn sds4 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s5
+XMis5_n     ns5 s5 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis5_p     ns5 s5 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs5_n     gs5 ns5 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs5_p     gs5 ns5 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds5_n     sds5 gs5 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds5_p     sds5 gs5 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs5_p     sds5 xp sds5 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs5_n     sds5 xn sds5 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s6
+XMis6_n     ns6 s6 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis6_p     ns6 s6 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs6_n     gs6 ns6 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs6_p     gs6 ns6 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds6_n     sds6 gs6 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds6_p     sds6 gs6 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs6_p     sds6 xp sds6 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs6_n     sds6 xn sds6 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s7
+XMis7_n     ns7 s7 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis7_p     ns7 s7 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs7_n     gs7 ns7 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs7_p     gs7 ns7 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds7_n     sds7 gs7 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds7_p     sds7 gs7 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs7_p     sds7 xp sds7 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs7_n     sds7 xn sds7 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s8
+XMis8_n     ns8 s8 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis8_p     ns8 s8 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs8_n     gs8 ns8 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs8_p     gs8 ns8 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds8_n     sds8 gs8 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds8_p     sds8 gs8 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs8_p     sds8 xp sds8 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs8_n     sds8 xn sds8 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s9
+XMis9_n     ns9 s9 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis9_p     ns9 s9 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs9_n     gs9 ns9 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs9_p     gs9 ns9 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds9_n     sds9 gs9 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds9_p     sds9 gs9 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs9_p     sds9 xp sds9 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs9_n     sds9 xn sds9 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s10
+XMis10_n     ns10 s10 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis10_p     ns10 s10 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs10_n     gs10 ns10 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs10_p     gs10 ns10 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds10_n     sds10 gs10 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds10_p     sds10 gs10 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs10_p     sds10 xp sds10 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs10_n     sds10 xn sds10 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s11
+XMis11_n     ns11 s11 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis11_p     ns11 s11 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs11_n     gs11 ns11 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs11_p     gs11 ns11 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds11_n     sds11 gs11 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds11_p     sds11 gs11 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs11_p     sds11 xp sds11 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs11_n     sds11 xn sds11 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s12
+XMis12_n     ns12 s12 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis12_p     ns12 s12 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs12_n     gs12 ns12 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs12_p     gs12 ns12 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds12_n     sds12 gs12 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds12_p     sds12 gs12 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs12_p     sds12 xp sds12 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs12_n     sds12 xn sds12 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s13
+XMis13_n     ns13 s13 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis13_p     ns13 s13 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs13_n     gs13 ns13 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs13_p     gs13 ns13 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds13_n     sds13 gs13 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds13_p     sds13 gs13 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs13_p     sds13 xp sds13 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs13_n     sds13 xn sds13 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+
+* s14
+XMis14_n     ns14 s14 vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMis14_p     ns14 s14 vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgs14_n     gs14 ns14 vss vss  sky130_fd_pr__nfet_01v8  w=2.8 l=0.15 nf=1
++ ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMgs14_p     gs14 ns14 vdd vdd  sky130_fd_pr__pfet_01v8  w=5.6 l=0.15 nf=1
++ ad=1.624 as=1.624 pd=11.78 ps=11.78
+XMds14_n     sds14 gs14 vss vss  sky130_fd_pr__nfet_01v8  w=53.76 l=0.15 nf=4
++ ad=15.59 as=15.59 pd=109.8 ps=109.8
+XMds14_p     sds14 gs14 vdd vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 nf=4
++ ad=0.4872 as=0.4872 pd=5.68 ps=5.68
+XMvs14_p     sds14 xp sds14 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
+XMvs14_n     sds14 xn sds14 vss  sky130_fd_pr__nfet_01v8  w=53.92 l=0.26 nf=4
++ ad=15.64 as=15.64 pd=110.2 ps=110.2
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -8,8 +8,9 @@
 
 module loop_cosim (
   input  logic [25:0]  pins_in,     // write data, address, write, div_q, div_clk, early, rst_n, ref_clk
-  output logic [27:0]  codes_0,     // bank codes, controls and flags, 56 bits in all
+  output logic [27:0]  codes_0,     // bank codes, controls and flags, 66 bits in all
   output logic [27:0]  codes_1,
+  output logic [9:0]   codes_2,
   output logic [26:0]  trace_0,     // integral word and state
   output logic [24:0]  trace_1      // read port, dither count, early as captured, gear
 );
@@ -21,6 +22,7 @@ module loop_cosim (
   logic        div_reset;
   logic [4:0]  coarse;
   logic [10:0] fine;
+  logic [14:0] fine_segments;
   logic [31:0] dither;
   logic        tracking;
   logic        locked;
@@ -42,15 +44,17 @@ module loop_cosim (
     .div_reset      (div_reset),
     .coarse         (coarse),
     .fine           (fine),
+    .fine_segments  (fine_segments),
     .dither         (dither),
     .tracking       (tracking),
     .locked         (locked),
     .cal_failed     (cal_failed)
   );
 
-  assign {codes_1, codes_0} = {1'b0, cal_failed, locked, tracking,
-                               div_reset, bypass, dco_enable, power_down,
-                               dither, fine, coarse};
+  // The bank takes fine bits 0 to 6 and the segments
+  assign {codes_2, codes_1, codes_0} = {1'b0, cal_failed, locked, tracking,
+                                        div_reset, bypass, dco_enable, power_down,
+                                        dither, fine_segments, fine[6:0], coarse};
 
   assign trace_0 = {logic_top.integral, logic_top.state};
   assign trace_1 = {reg_read_data, logic_top.dither_count,

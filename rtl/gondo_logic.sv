@@ -20,6 +20,7 @@ module gondo_logic (
   output logic        div_reset,
   output logic [4:0]  coarse,
   output logic [10:0] fine,
+  output logic [14:0] fine_segments,
   output logic [31:0] dither,
   output logic        tracking,
   output logic        locked,
@@ -235,6 +236,12 @@ module gondo_logic (
     .fraction     (next_fraction),
     .proportional (proportional),
     .units_on     (dither_count)
+  );
+
+  // Fine bits 7 to 10 drive 128-LSB segments, so a carry toggles one of them
+  gondo_thermometer #(.COUNT_BITS(4), .UNITS(15)) fine_decoder (
+    .count (fine[10:7]),
+    .units (fine_segments)
   );
 
   gondo_thermometer #(.COUNT_BITS(6), .UNITS(32)) dither_decoder (

@@ -464,7 +464,10 @@ module gondo_sequencer (
       // Registered so that a state change cannot glitch the divider reset
       power_down <= next == IDLE;
       dco_enable <= next != IDLE && next != BIAS;
-      bypass     <= next == BIAS || next == START;
+      // Bypassed through every count, so a band or fine step settles
+      // through the switch in nanoseconds and not through the filter
+      bypass     <= next == BIAS || next == START || next == SEARCH ||
+                    next == NORMALISE || next == PRESET;
       div_reset  <= next == IDLE || next == BIAS || next == START || next == RESTART;
       tracking   <= next == TRACK;
       cal_failed <= next == FAILED;

@@ -12,7 +12,8 @@
 
 .subckt analog_behavioural
 + vdd vss ref_in iref pd dco_en bypass div_rst co0 co1 co2 co3
-+ co4 fb0 fb1 fb2 fb3 fb4 fb5 fb6 fb7 fb8 fb9 fb10
++ co4 fb0 fb1 fb2 fb3 fb4 fb5 fb6
++ fs0 fs1 fs2 fs3 fs4 fs5 fs6 fs7 fs8 fs9 fs10 fs11 fs12 fs13 fs14
 + du0 du1 du2 du3 du4 du5 du6 du7 du8 du9 du10 du11
 + du12 du13 du14 du15 du16 du17 du18 du19 du20 du21 du22 du23
 + du24 du25 du26 du27 du28 du29 du30 du31 ref_clk early clk_out div_clk
@@ -22,7 +23,8 @@
 * Codes in LSB
 bcoarse coarse 0 v = (1*v(co0) + 2*v(co1) + 4*v(co2) + 8*v(co3) + 16*v(co4)) / v(vdd)
 bfine fine 0 v = (1*v(fb0) + 2*v(fb1) + 4*v(fb2) + 8*v(fb3) + 16*v(fb4) + 32*v(fb5)
-+ + 64*v(fb6) + 128*v(fb7) + 256*v(fb8) + 512*v(fb9) + 1024*v(fb10)
++ + 64*v(fb6) + 128*(v(fs0) + v(fs1) + v(fs2) + v(fs3) + v(fs4) + v(fs5) + v(fs6) + v(fs7)
++ + v(fs8) + v(fs9) + v(fs10) + v(fs11) + v(fs12) + v(fs13) + v(fs14))
 + + v(du0) + v(du1) + v(du2) + v(du3) + v(du4) + v(du5) + v(du6) + v(du7) + v(du8) + v(du9)
 + + v(du10) + v(du11) + v(du12) + v(du13) + v(du14) + v(du15) + v(du16) + v(du17) + v(du18) + v(du19)
 + + v(du20) + v(du21) + v(du22) + v(du23) + v(du24) + v(du25) + v(du26) + v(du27) + v(du28) + v(du29) + v(du30) + v(du31)) / v(vdd)

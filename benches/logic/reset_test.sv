@@ -21,6 +21,7 @@ module reset_test;
   logic        div_reset;
   logic [4:0]  coarse;
   logic [10:0] fine;
+  logic [14:0] fine_segments;
   logic [31:0] dither;
   logic        tracking;
   logic        locked;
@@ -44,6 +45,7 @@ module reset_test;
     .div_reset      (div_reset),
     .coarse         (coarse),
     .fine           (fine),
+    .fine_segments  (fine_segments),
     .dither         (dither),
     .tracking       (tracking),
     .locked         (locked),
@@ -73,6 +75,7 @@ module reset_test;
     check({"div_reset ", moment},  {31'd0, div_reset}, 1);
     check({"coarse ", moment},     {27'd0, coarse}, 5);
     check({"fine ", moment},       {21'd0, fine}, 11);
+    check({"fine_segments ", moment}, {17'd0, fine_segments}, 15);
     check({"dither ", moment},     dither, 32);
     check({"tracking ", moment},   {31'd0, tracking}, 1);
     check({"locked ", moment},     {31'd0, locked}, 1);

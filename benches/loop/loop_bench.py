@@ -25,6 +25,8 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import bank_codes  # noqa: E402
 DECK = ROOT / "benches" / "loop" / "loop_deck.sp"
 MODEL_STAGE = ROOT / "benches" / "model" / "model_stage.py"
 MEAS = ROOT / "build" / "meas" / "gondo_meas"
@@ -102,8 +104,7 @@ SLIP_SEEN = 1 << 11
 LOCKED_FLAG = 1 << 7
 
 # Logic outputs in d_cosim bit order
-CODE_NODES = ([f"co{i}" for i in range(5)] + [f"fb{i}" for i in range(11)]
-              + [f"du{i}" for i in range(32)])
+CODE_NODES = bank_codes.CODE_PINS
 CONTROL_NODES = ["pd", "dco_en", "bypass", "div_rst"]
 DRIVEN_NODES = CODE_NODES + CONTROL_NODES
 REGISTER_NODES = (["reg_write"] + [f"reg_address{k}" for k in range(4)]
@@ -856,7 +857,7 @@ def preset_search(live, fine):
     tried = []
     started = time.time()
     for attempt in range(PRESET_ROUNDS):
-        if fine < 0 or fine + WIDE_STEP > 2047:
+        if fine < 0 or fine + WIDE_STEP > bank_codes.FINE_MAX:
             fail(f"preset round at fine {fine} lies outside the fine bank")
         low = fine * FRAC_ONE
         words = [low, low + unit] + ([low + wide] if attempt == 0 else [])

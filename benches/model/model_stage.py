@@ -15,6 +15,9 @@ import sys
 import time
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import bank_codes  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 DCO_DECK = HERE / "dco_deck.sp"
@@ -30,11 +33,11 @@ CELL_LIBRARY = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 REF_PERIOD = 10e-9
 F_TARGET = 1.6e9
 DIVIDE_RATIO = 16
-FINE_FULL = 2047
+FINE_FULL = bank_codes.FINE_MAX
 FINE_GRID = list(range(0, 2048, 128)) + [FINE_FULL]
 BANDS = 32
-DITHER_UNITS = 32
-DITHER_CENTRE = 16
+DITHER_UNITS = bank_codes.DITHER_UNITS
+DITHER_CENTRE = bank_codes.DITHER_CENTRE
 BOLTZMANN = 1.380649e-23
 
 # ----------------------------------------------------------------------------
@@ -53,7 +56,7 @@ BAND_MEASURE = 2.5e-9
 CURVE_MEASURE = 3e-9
 CODE_EDGE = 60e-12
 # Fine codes of the target band's curve. Code 1023 sits just below the carry
-# of bits 0 to 9.
+# of bits 0 to 6 into the eighth segment.
 FINE_CURVE = [0, 256, 512, 768, 1023, 1024, 1280, 1536, 1792, 2047]
 DITHER_CODE = 1024
 TAIL_SETTLED = 5e-3          # tail gate move over the bypass window, volts
@@ -75,10 +78,11 @@ NOISE_DROP = 0.4             # output fall that ends integration, about |Vtp|
 # ----------------------------------------------------------------------------
 # Code delay settings
 # ----------------------------------------------------------------------------
-CODE_BITS = [("fine", "fb10"), ("fine", "fb0"), ("dither", "du0"), ("coarse", "co4")]
+CODE_BITS = [("fine", "fs0"), ("fine", "fb0"), ("dither", "du0"), ("coarse", "co4")]
 # Standard cell class that drives the bank pins from the logic
 DRIVER_CELL = "sky130_fd_sc_hd__buf_2"
-BANK_PINS = {"coarse": "co", "fine": "fb", "dither": "du"}
+BANK_PINS = {"coarse": bank_codes.COARSE_PINS, "fine": bank_codes.FINE_PINS,
+             "dither": bank_codes.DITHER_PINS}
 CODE_STEP_AT = 2e-9
 # The large bits take several nanoseconds to turn off
 CODE_WINDOW = 6e-9
@@ -191,8 +195,7 @@ def fit_line(points):
 # ----------------------------------------------------------------------------
 # DCO table bench
 # ----------------------------------------------------------------------------
-CODE_NODES = ([f"co{i}" for i in range(5)] + [f"fb{i}" for i in range(11)]
-              + [f"du{i}" for i in range(DITHER_UNITS)])
+CODE_NODES = bank_codes.CODE_PINS
 
 
 def wrap(items, prefix="+ ", width=12):
@@ -200,11 +203,7 @@ def wrap(items, prefix="+ ", width=12):
                      for i in range(0, len(items), width))
 
 
-def code_levels(coarse, fine, dither):
-    """Bank pin levels (0 or 1) in CODE_NODES order."""
-    return ([(coarse >> i) & 1 for i in range(5)]
-            + [(fine >> i) & 1 for i in range(11)]
-            + [1 if i < dither else 0 for i in range(DITHER_UNITS)])
+code_levels = bank_codes.code_levels
 
 
 def code_sources(segments, vdd):
@@ -570,7 +569,7 @@ def code_delay_bench(setup, run_dir, tank_level):
     for bank, node in CODE_BITS:
         tank = f"tank_{node}"
         pins = [name if name == node else "vss" for name in CODE_NODES
-                if name.startswith(BANK_PINS[bank])]
+                if name in BANK_PINS[bank]]
         ports = [f"xp_{tank}", f"xn_{tank}"] + (["m"] if bank == "coarse" else [])
         banks += [f"v{tank}_p xp_{tank} 0 {tank_level:.4f}",
                   f"v{tank}_n xn_{tank} 0 {tank_level:.4f}",

@@ -17,6 +17,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+import bank_codes  # noqa: E402
 DECK = ROOT / "benches" / "stress" / "stress_deck.sp"
 BANKS = ("coarse_bank", "fine_bank", "dither_bank")
 MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
@@ -33,7 +35,7 @@ MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
 # against 0.030 V at coarse 31). The DCO alone took about 0.16 s of CPU a
 # DCO cycle at tt, so a corner takes about five minutes.
 CODES = ((0, 0), (12, 1024), (31, 2047))
-DITHER_ON = 16
+DITHER_ON = bank_codes.DITHER_CENTRE
 ENABLE = 20e-9
 START_STOP = 500e-9          # start run with the tank shorted
 START_STEP = 1e-9            # nothing oscillates in the start run
@@ -120,15 +122,11 @@ def bank_devices(circuits):
 
 
 def code_nodes():
-    return ([f"co{i}" for i in range(5)] + [f"fb{i}" for i in range(11)]
-            + [f"du{i}" for i in range(32)])
+    return bank_codes.CODE_PINS
 
 
 def code_levels(coarse, fine, vdd):
-    bits = ([(coarse >> i) & 1 for i in range(5)]
-            + [(fine >> i) & 1 for i in range(11)]
-            + [1 if i < DITHER_ON else 0 for i in range(32)])
-    return {node: vdd * bit for node, bit in zip(code_nodes(), bits)}
+    return bank_codes.code_voltages(coarse, fine, DITHER_ON, vdd)
 
 
 def write_spiceinit(run_dir):
