@@ -1117,6 +1117,35 @@ class LiveLoop:
         return seconds * 1e9 * WALL_PER_NS / 60
 
 
+def window_clauses(errors, tracking, back, preset_word, kp, flip):
+    """Lock clauses of the LAST cycles that end back cycles before the last
+    edge; time errors and tracking rows are aligned at the end."""
+    end = len(errors) - back
+    last = errors[end - LAST:end]
+    rows = tracking[len(tracking) - back - LAST:len(tracking) - back]
+    lock_point = sum(last) / len(last)
+    peak = max(abs(e - lock_point) for e in last)
+    rms = math.sqrt(sum((e - lock_point) ** 2 for e in last) / len(last))
+    drift, _ = fit_line(list(enumerate(last)))
+    words = [row["word"] for row in rows]
+    word_move = (max(words) - min(words)) / FRAC_ONE
+    decisions = [1 if row["early"] else -1 for row in rows]
+    mean_word = sum(words) / len(words) / FRAC_ONE
+    balance = sum(decisions) / len(decisions)
+    preset_error = mean_word + kp / FRAC_ONE * balance - preset_word / FRAC_ONE
+    clauses = {
+        "te_peak": peak <= TE_BAND,
+        "integral_move": word_move <= WORD_MOVE,
+        "preset_error": abs(preset_error) <= PRESET_BAND,
+        "flip_offset": abs(lock_point - flip) <= FLIP_BAND,
+        "te_drift": abs(drift) <= DRIFT_LIMIT,
+    }
+    values = {"lock_point": lock_point, "peak": peak, "rms": rms,
+              "drift": drift, "preset_error": preset_error,
+              "word_move": word_move, "balance": balance}
+    return clauses, values
+
+
 def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     """Lock clauses and figures of the closed run."""
     trace, kick = read_trace(run_dir, edges, stop)
@@ -1134,32 +1163,25 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     errors = [e for _, _, e in rows]
     if len(errors) < LAST + 10:
         fail(f"only {len(errors)} divided edges after closure")
-    last = errors[-LAST:]
-    lock_point = sum(last) / len(last)
-    peak = max(abs(e - lock_point) for e in last)
-    rms = math.sqrt(sum((e - lock_point) ** 2 for e in last) / len(last))
-    drift, _ = fit_line(list(enumerate(last)))
+    clauses, values = window_clauses(errors, tracking, 0, preset_word, kp, flip)
+    lock_point, peak, rms, drift, preset_error, word_move = (
+        values[name] for name in ("lock_point", "peak", "rms", "drift",
+                                  "preset_error", "word_move"))
     start_error = errors[0] - lock_point
     band = 0.1 * abs(start_error)
     settle = next((i for i in range(len(errors))
                    if all(abs(e - lock_point) <= band for e in errors[i:])), -1)
+    balance = values["balance"]
+    clauses["tracking_stayed"] = stayed
+    clauses["slip_free"] = slip_free
 
-    words = [row["word"] for row in tracking[-LAST:]]
-    word_move = (max(words) - min(words)) / FRAC_ONE
-    decisions = [1 if row["early"] else -1 for row in tracking[-LAST:]]
-    mean_word = sum(words) / len(words) / FRAC_ONE
-    balance = sum(decisions) / len(decisions)
-    preset_error = mean_word + kp / FRAC_ONE * balance - preset_word / FRAC_ONE
-
-    clauses = {
-        "tracking_stayed": stayed,
-        "slip_free": slip_free,
-        "te_peak": peak <= TE_BAND,
-        "integral_move": word_move <= WORD_MOVE,
-        "preset_error": abs(preset_error) <= PRESET_BAND,
-        "flip_offset": abs(lock_point - flip) <= FLIP_BAND,
-        "te_drift": abs(drift) <= DRIFT_LIMIT,
-    }
+    # Every window that lies wholly after the settling, so that the verdict
+    # can be read against where the run stops
+    late = [back for back in range(min(len(errors), len(tracking)) - LAST + 1)
+            if len(errors) - back - LAST >= max(settle, 0)]
+    missed = [back for back in late
+              if not all(window_clauses(errors, tracking, back, preset_word,
+                                        kp, flip)[0].values())]
     locked = all(clauses.values())
 
     # Supply current over the last LAST whole reference cycles
@@ -1193,7 +1215,11 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         "decision_balance": balance,
         "supply_drift_ua": supply_drift * 1e6,
         "logic_locked": int(bool(trace[-1]["status"] & LOCKED_FLAG)),
+        "late_windows": len(late),
+        "late_windows_missed": len(missed),
     }
+    if missed:
+        figures["last_missed_window_end"] = len(errors) - min(missed)
     if kicked:
         figures["kick_after_enable_ns"] = (kicked[0] - enable) * 1e9
 

@@ -616,6 +616,30 @@ def code_delay_bench(setup, run_dir, tank_level):
     return delays
 
 
+def bank_delays(code_delays):
+    """(delay, bit, still moving) for each bank and direction (True: on).
+
+    A rising pin turns its unit on. The fine keys take the later of segment
+    fs0 and bit fb0 in each direction, so one pair of keys covers both kinds
+    of fine unit at the slower one's pace. A coarse
+    edge whose charge still moves at the end of its window is given the
+    window, because the band settles for SETTLE_CYCLES before any count and
+    a later moment moves no loop figure."""
+    chosen = {}
+    for bank, node in CODE_BITS:
+        for rising in (True, False):
+            delay, _, tail = code_delays[node, rising]
+            moving = tail > CODE_SETTLED
+            if moving and bank != "coarse":
+                fail(f"bank bit {node} still moved charge at the end of its "
+                     "window")
+            if moving:
+                delay = CODE_WINDOW
+            if (bank, rising) not in chosen or delay > chosen[bank, rising][0]:
+                chosen[bank, rising] = (delay, node, moving)
+    return chosen
+
+
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
@@ -699,8 +723,13 @@ def write_fit(path, corner, command, values, table):
         "decision unresolved at the capturing edge, from the regeneration fit")
     key("meta_delay_s", f"{values['meta_delay']:.4e}",
         "resolve delay past the nominal at the window edge")
-    key("code_delay_s", f"{values['code_delay']:.4e}",
-        f"logic edge through {DRIVER_CELL} to half the bank charge, worst bit")
+    for bank in ("coarse", "fine", "dither"):
+        for rising, direction in ((True, "on"), (False, "off")):
+            delay, node, moving = values["switching"][bank, rising]
+            source = (f"{node} still moving, the window" if moving
+                      else f"{node} turning {direction}")
+            key(f"{bank}_delay_{direction}_s", f"{delay:.4e}",
+                f"logic edge through {DRIVER_CELL} to half the charge, {source}")
     key("dither_unit_lsb", f"{values['dither_unit']:.4f}",
         f"at band {values['band']}, fine {DITHER_CODE}")
     key("dco_white_fm_dbc_1mhz", "none",
@@ -827,17 +856,12 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
     precharge_delay = sum(row[0] for row in delays) / len(delays)
     unsettled = [(node, rising) for (node, rising), row in code_delays.items()
                  if row[2] > CODE_SETTLED]
-    tracking_unsettled = [key for key in unsettled if key[0].startswith(("fb", "du"))]
-    if tracking_unsettled:
-        fail(f"bank bits {tracking_unsettled} still moved charge at the end "
-             "of their window")
-    code_delay = max(delays_[0] for (node, _), delays_ in code_delays.items()
-                     if node.startswith(("fb", "du")))
+    switching = bank_delays(code_delays)
 
     values = {"divider_delay": precharge_delay + sampler["load_shift"],
               "flip": sampler["flip"], "noise_s": sampler["noise_s"],
               "meta_window": sampler["meta_window"],
-              "meta_delay": sampler["meta_delay"], "code_delay": code_delay,
+              "meta_delay": sampler["meta_delay"], "switching": switching,
               "dither_unit": unit_c / lsb_c, "band": band}
     fit_path = base / "gondo.fit"
     write_fit(fit_path, corner,
@@ -877,7 +901,8 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
         "fit_meta_tau_ps": sampler["tau"] * 1e12,
         "fit_meta_window_log10_s": math.log10(sampler["meta_window"]),
         "fit_meta_delay_ps": sampler["meta_delay"] * 1e12,
-        "fit_code_delay_ps": code_delay * 1e12,
+        **{f"fit_{bank}_delay_{'on' if rising else 'off'}_ps": delay * 1e12
+           for (bank, rising), (delay, *_) in sorted(switching.items())},
         "fit_divider_load_khz": (load_ratio - 1) * F_TARGET / 1e3,
         "table_error_khz": abs(worst[2]) / 1e3,
         "table_shared_error_khz": shared_error / 1e3,

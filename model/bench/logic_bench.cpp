@@ -21,6 +21,7 @@ using namespace gondo::model;
 namespace {
 
 constexpr long kLockWait = 30000;       // cycles allowed for the lock flag
+constexpr long kCarryHold = 2000;       // tracking cycles held at the carry
 constexpr std::uint64_t kSeed = 7001;
 
 // ============================================================================
@@ -100,6 +101,9 @@ Outcome reset_to_lock(const Fit& fit) {
     std::vector<double> error, time;
     long bias = 0, start = 0, flag = -1;
     bool outputs_right = true;
+    auto counting = [](const Cycle& c) {
+        return is(c, State::search) || is(c, State::normalise) || is(c, State::preset);
+    };
     for (long n = 0; n < kLockWait && (flag < 0 || n < flag + 1500); ++n) {
         const Cycle& c = loop->step();
         if (c.status.state != states.back()) states.push_back(c.status.state);
@@ -111,7 +115,8 @@ Outcome reset_to_lock(const Fit& fit) {
             ++start;
             outputs_right &= c.codes.dco_enable && c.codes.bypass && c.codes.div_reset;
         }
-        if (c.status.state >= static_cast<int>(State::search)) outputs_right &= !c.codes.bypass;
+        if (c.status.state >= static_cast<int>(State::search))
+            outputs_right &= c.codes.bypass == counting(c);
         error.push_back(c.error);
         time.push_back(c.t_ref);
         if (flag < 0 && c.status.locked) flag = n;
@@ -221,6 +226,62 @@ Outcome hold_follows(const Fit& fit) {
     o.expect(held, "holds fine 1000 in HOLD");
     o.expect(followed > 0 && stayed, "follows the FINE write and stays in HOLD");
     o.expect(from_code, "tracks from the code written last");
+    return o;
+}
+
+// The zero-drift code at kCarryCode, just above the middle segment carry.
+// The band is written, because the search drops a band whose zero-drift code
+// lies just above fine 1024.
+Outcome carry_zero_drift(const Fit& base, const GainCode& code) {
+    Outcome o;
+    int band = nearest_band(base, kCarryCode);
+    Fit fit = zero_drift_at(base, kCarryCode, 0);
+    auto loop = new_loop(fit, kSeed + 100, 3.3);
+    write_field(*loop, reg::kCoarse, 0x1F, band);
+    start_sequence(*loop, reg::kRun | reg::kStoredGain | reg::kBandOverride, &code);
+
+    // Carries counted from ACQUIRE on
+    std::vector<double> error, time, held;
+    long flag = -1, carries = 0;
+    int fine = -1;
+    auto record = [&](const Cycle& c) {
+        error.push_back(c.error);
+        time.push_back(c.t_ref);
+        if (c.status.state >= static_cast<int>(State::acquire)) {
+            if (fine >= 0 && (fine >= 1024) != (c.codes.fine >= 1024)) ++carries;
+            fine = c.codes.fine;
+        }
+    };
+    for (long n = 0; n < kLockWait && flag < 0; ++n) {
+        const Cycle& c = loop->step();
+        record(c);
+        if (c.status.locked) flag = n;
+    }
+    o.expect(flag >= 0, "lock flag within " + std::to_string(kLockWait) + " cycles");
+    if (flag < 0) return o;
+    long carries_to_flag = carries;
+
+    // Held in tracking
+    Status at_flag = loop->last().status;
+    bool kept = true;
+    for (long n = 0; n < kCarryHold; ++n) {
+        const Cycle& c = loop->step();
+        record(c);
+        kept &= is(c, State::track) && c.status.locked && c.status.restarts == at_flag.restarts &&
+                c.status.slip == at_flag.slip;
+        held.push_back(c.codes.fine + (c.codes.dither_units - kDitherCentre) * fit.dither_unit_lsb);
+    }
+    double e_lock = mean(error, 1000);
+    std::size_t from = settle_index(error, e_lock, kLockBand);
+    double lock_s = from < time.size() ? time[from] : time.back();
+    o.measured << " band " << loop->last().codes.coarse << ", true lock " << us(lock_s)
+               << " us, flag " << us(time[static_cast<std::size_t>(flag)]) << " us, mean code held "
+               << num(std::round(mean(held, held.size()) * 100) / 100) << ", carries "
+               << carries_to_flag << " to the flag and " << carries - carries_to_flag << " held";
+    o.expect(loop->last().codes.coarse == band, "band " + std::to_string(band));
+    o.expect(lock_s < 40e-6, "true lock within 40 us, held to the end");
+    o.expect(kept, "TRACK and the lock flag held for " + std::to_string(kCarryHold) +
+                       " cycles without a restart or slip");
     return o;
 }
 
@@ -465,6 +526,7 @@ int main(int argc, char** argv) {
         report("unreachable", [&] { return unreachable(fit, code); });
         report("decision_latency", [&] { return decision_latency(fit, code); });
         report("hold_follows", [&] { return hold_follows(fit); });
+        report("carry_zero_drift", [&] { return carry_zero_drift(fit, code); });
 
         std::cout << "failures = " << failures << "\n" << "cases = " << cases << "\n";
         return 0;

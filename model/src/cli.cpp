@@ -18,6 +18,7 @@ namespace gondo::model {
 namespace {
 
 constexpr std::uint64_t kDefaultSeed = 20261;
+constexpr double kCarrySpread = 4.0;    // LSB, mean code at lock from kCarryCode
 
 const char* const kUsage =
     "usage: gondo_model SUBCOMMAND --fit FILE [--seed N] [options]\n"
@@ -91,34 +92,54 @@ Results run_lock_command(const Options& o, std::ostream& err) {
     // Stored gain code from one normalisation at this corner
     GainCode code = calibrate(c.fit, c.seed);
 
-    double worst = 0, total = 0, worst_flag = 0;
+    // Every start on the fit as measured, then again with the zero-drift code
+    // at kCarryCode once the preset error is added. Carry starts write the
+    // band, because the search keeps a band only while its 128-cycle count at
+    // fine 1024 exceeds 128, so it drops the band whose zero-drift code is
+    // 1024.2 and locks one band faster, a band step above 1024.
+    int carry_band = nearest_band(c.fit, kCarryCode);
+    double worst = 0, total = 0, worst_flag = 0, worst_carry = 0;
     long runs = 0, unsettled = 0, unflagged = 0, false_locks = 0;
-    for (int counts = -1; counts <= 1; ++counts) {
-        for (long p = 0; p < phases; ++p) {
-            double start = c.fit.divide_ratio * static_cast<double>(p) / static_cast<double>(phases);
-            LockRun run = run_lock(c.fit, code, start, counts, c.seed + 100 + static_cast<std::uint64_t>(runs), cycles);
-            ++runs;
-            if (!run.settled) {
-                ++unsettled;
-                c.err << "note: start phase " << p << "/" << phases << ", preset error " << counts
-                      << " count did not settle in " << cycles << " cycles (state "
-                      << state_name(run.final_state) << "); its lock time is the run length\n";
+    for (bool carry : {false, true}) {
+        for (int counts = -1; counts <= 1; ++counts) {
+            double offset_hz = counts * preset_count_hz(c.fit);
+            Fit fit = carry ? zero_drift_at(c.fit, kCarryCode, offset_hz) : c.fit;
+            for (long p = 0; p < phases; ++p) {
+                double start = fit.divide_ratio * static_cast<double>(p) / static_cast<double>(phases);
+                std::uint64_t seed = c.seed + 100 + static_cast<std::uint64_t>(runs);
+                LockRun run = run_lock(fit, code, start, counts, seed, cycles, carry ? carry_band : -1);
+                ++runs;
+                std::string name = std::string(carry ? "carry start" : "start") + " phase " +
+                                   std::to_string(p) + "/" + std::to_string(phases) +
+                                   ", preset error " + std::to_string(counts) + " count";
+                if (!run.settled) {
+                    ++unsettled;
+                    c.err << "note: " << name << " did not settle in " << cycles << " cycles (state "
+                          << state_name(run.final_state) << "); its lock time is the run length\n";
+                }
+                if (!run.flagged) {
+                    ++unflagged;
+                    c.err << "note: " << name << " ends without the lock flag (state "
+                          << state_name(run.final_state) << ")\n";
+                }
+                // A carry start that settles elsewhere would not test the carry
+                if (carry && run.settled &&
+                    (run.band != carry_band || std::fabs(run.mean_code - kCarryCode) > kCarrySpread))
+                    throw ModelError(name + " settled at band " + std::to_string(run.band) +
+                                     ", code " + num(run.mean_code) + " instead of band " +
+                                     std::to_string(carry_band) + ", code " + num(kCarryCode));
+                worst = std::max(worst, run.lock_s);
+                if (carry) worst_carry = std::max(worst_carry, run.lock_s);
+                worst_flag = std::max(worst_flag, run.flag_s);
+                total += run.lock_s;
+                false_locks += run.false_lock_cycles;
             }
-            if (!run.flagged) {
-                ++unflagged;
-                c.err << "note: start phase " << p << "/" << phases << ", preset error " << counts
-                      << " count ends without the lock flag (state " << state_name(run.final_state)
-                      << ")\n";
-            }
-            worst = std::max(worst, run.lock_s);
-            worst_flag = std::max(worst_flag, run.flag_s);
-            total += run.lock_s;
-            false_locks += run.false_lock_cycles;
         }
     }
     Results r;
     r.add("lock_us", worst * 1e6);
     r.add("lock_us_mean", total / static_cast<double>(runs) * 1e6);
+    r.add("lock_us_carry", worst_carry * 1e6);
     r.add("runs", static_cast<double>(runs));
     r.add("unsettled_runs", static_cast<double>(unsettled));
     r.add("lock_flag_us", worst_flag * 1e6);

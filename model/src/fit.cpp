@@ -46,10 +46,12 @@ struct Row {
     int line;
 };
 
-const char* const kKeys[] = {"corner",          "fref_hz",         "divide_ratio",
-                             "divider_delay_s", "sampler_flip_s",  "sampler_noise_s",
-                             "meta_window_s",   "meta_delay_s",    "code_delay_s",
-                             "dither_unit_lsb", "dco_white_fm_dbc_1mhz"};
+const char* const kKeys[] = {"corner",             "fref_hz",            "divide_ratio",
+                             "divider_delay_s",    "sampler_flip_s",     "sampler_noise_s",
+                             "meta_window_s",      "meta_delay_s",       "coarse_delay_on_s",
+                             "coarse_delay_off_s", "fine_delay_on_s",    "fine_delay_off_s",
+                             "dither_delay_on_s",  "dither_delay_off_s", "dither_unit_lsb",
+                             "dco_white_fm_dbc_1mhz"};
 
 }  // namespace
 
@@ -136,7 +138,12 @@ Fit parse_fit(const std::string& text, const std::string& name) {
     fit.sampler_noise_s = at_least("sampler_noise_s", number_of("sampler_noise_s"), 0);
     fit.meta_window_s = at_least("meta_window_s", number_of("meta_window_s"), 0);
     fit.meta_delay_s = at_least("meta_delay_s", number_of("meta_delay_s"), 0);
-    fit.code_delay_s = at_least("code_delay_s", number_of("code_delay_s"), 0);
+    auto delays = [&](const char* on, const char* off) {
+        return BankDelays{at_least(on, number_of(on), 0), at_least(off, number_of(off), 0)};
+    };
+    fit.coarse_delay = delays("coarse_delay_on_s", "coarse_delay_off_s");
+    fit.fine_delay = delays("fine_delay_on_s", "fine_delay_off_s");
+    fit.dither_delay = delays("dither_delay_on_s", "dither_delay_off_s");
     fit.dither_unit_lsb = number_of("dither_unit_lsb");
     if (!(fit.dither_unit_lsb > 0))
         fail(value_of("dither_unit_lsb").second, "dither_unit_lsb must be positive");

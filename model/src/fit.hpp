@@ -14,6 +14,12 @@ constexpr int kBands = 32;
 constexpr int kFineMax = 2047;
 constexpr int kDitherCentre = 16;
 
+// Logic edge to half of a unit's charge moved, for units turning on and off
+struct BankDelays {
+    double on_s = 0;
+    double off_s = 0;
+};
+
 struct Fit {
     std::string corner;
     double fref_hz = 0;
@@ -23,7 +29,9 @@ struct Fit {
     double sampler_noise_s = 0;
     double meta_window_s = 0;
     double meta_delay_s = 0;
-    double code_delay_s = 0;
+    BankDelays coarse_delay;
+    BankDelays fine_delay;
+    BankDelays dither_delay;
     double dither_unit_lsb = 0;
     std::optional<double> dco_white_fm_dbc_1mhz;  // empty when the file says none
 

@@ -82,6 +82,8 @@ Codes Logic::codes() const {
     c.div_reset = t.div_reset;
     c.coarse = t.coarse;
     c.fine = t.fine;
+    c.fine_segments = t.fine_segments;
+    c.dither = t.dither;
     c.dither_units = static_cast<int>(std::bitset<32>(t.dither).count());
     c.tracking = t.tracking;
     c.locked = t.locked;

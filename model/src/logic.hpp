@@ -69,15 +69,12 @@ struct Codes {
     bool div_reset = true;
     int coarse = 0;
     int fine = 0;
+    int fine_segments = 0;       // thermometer of fine[10:7], one bit a segment
+    std::uint32_t dither = 0;    // one bit a unit
     int dither_units = 0;
     bool tracking = false;
     bool locked = false;
     bool cal_failed = false;
-
-    bool same_drive(const Codes& o) const {
-        return dco_enable == o.dco_enable && div_reset == o.div_reset && coarse == o.coarse &&
-               fine == o.fine && dither_units == o.dither_units;
-    }
 };
 
 class Logic {

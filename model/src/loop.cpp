@@ -24,6 +24,11 @@ std::uint64_t derived_seed(std::uint64_t seed, std::uint64_t source) {
     return z ^ (z >> 31);
 }
 
+Codes reset_codes(Logic& logic) {
+    logic.reset();
+    return logic.codes();
+}
+
 }  // namespace
 
 Loop::Loop(const Fit& fit, const LoopSettings& settings)
@@ -34,7 +39,11 @@ Loop::Loop(const Fit& fit, const LoopSettings& settings)
       ratio_(fit.divide_ratio),
       reference_random_(derived_seed(settings.seed, 0)),
       dco_random_(derived_seed(settings.seed, 1)),
-      sampler_random_(derived_seed(settings.seed, 2)) {
+      sampler_random_(derived_seed(settings.seed, 2)),
+      seen_(reset_codes(logic_)),
+      coarse_(coarse_weights(), fit.coarse_delay, static_cast<std::uint32_t>(seen_.coarse)),
+      fine_(fine_weights(), fit.fine_delay, fine_word(seen_.fine, seen_.fine_segments)),
+      dither_(dither_weights(), fit.dither_delay, seen_.dither) {
     // White FM: a phase random walk of variance fm^2 L(fm) dt cycles^2,
     // drawn as one frequency deviation a reference cycle.
     if (settings.dco_noise && fit.dco_white_fm_dbc_1mhz) {
@@ -42,9 +51,9 @@ Loop::Loop(const Fit& fit, const LoopSettings& settings)
         dco_sigma_hz_ = 1e6 * std::sqrt(level / period_);
     }
 
-    logic_.reset();
-    seen_ = applied_ = logic_.codes();
-    epochs_.push_back({0.0, !applied_.div_reset, 0.0});
+    if (settings.keep_bank_history)
+        bank_history_.push_back({0.0, coarse_.code(), fine_.code(), dither_.code()});
+    epochs_.push_back({0.0, !seen_.div_reset, 0.0});
     div_boundary_ = ratio_;
     cycle_.status = Status::decode(logic_.read_data());
     cycle_.codes = seen_;
@@ -109,18 +118,17 @@ const Cycle& Loop::step() {
 
 void Loop::run_until(double limit) {
     for (;;) {
-        double t_change = changes_.empty() ? kInf : changes_.front().time;
+        double t_bank =
+            std::min({coarse_.next_moment(), fine_.next_moment(), dither_.next_moment()});
         double t_divider = next_divider_time();
         double t_sample = sample_pending_ ? std::max(t_sample_, now_) : kInf;
-        double t = std::min({t_change, t_divider, t_sample});
+        double t = std::min({t_bank, t_divider, t_sample});
         if (!(t < limit)) return;
         now_ = std::max(now_, t);
         if (t == t_sample) {
             sample();
-        } else if (t == t_change) {
-            Codes codes = changes_.front().codes;
-            changes_.pop_front();
-            apply(codes, t);
+        } else if (t == t_bank) {
+            switch_banks(t);
         } else {
             divider_event();
         }
@@ -130,24 +138,35 @@ void Loop::run_until(double limit) {
 // ============================================================================
 // DCO and bank codes
 // ============================================================================
+// Bank units switch at their own delays. The divider reset and the DCO
+// enable act at the logic's edge, because the fit has no delay for them.
 void Loop::after_eval(double time) {
     Codes codes = logic_.codes();
-    if (!codes.same_drive(seen_)) changes_.push_back({time + fit_.code_delay_s, codes});
+    if (codes.div_reset != seen_.div_reset)
+        epochs_.push_back({time, !codes.div_reset, std::floor(phase_.theta_at(time))});
+    bool enable_changed = codes.dco_enable != seen_.dco_enable;
     seen_ = codes;
+
+    coarse_.drive(static_cast<std::uint32_t>(codes.coarse), time);
+    fine_.drive(fine_word(codes.fine, codes.fine_segments), time);
+    dither_.drive(codes.dither, time);
+    if (enable_changed) update_frequency(time);
 }
 
-void Loop::apply(const Codes& codes, double time) {
-    if (codes.div_reset != applied_.div_reset)
-        epochs_.push_back({time, !codes.div_reset, std::floor(phase_.theta_at(time))});
-    applied_ = codes;
+void Loop::switch_banks(double time) {
+    coarse_.advance(time);
+    fine_.advance(time);
+    dither_.advance(time);
+    if (settings_.keep_bank_history)
+        bank_history_.push_back({time, coarse_.code(), fine_.code(), dither_.code()});
     update_frequency(time);
 }
 
+// f = f(coarse, fine + (u - 16) dither_unit_lsb) with the codes in effect
 void Loop::update_frequency(double time) {
     double hz = 0;
-    if (applied_.dco_enable)
-        hz = fit_.dco_hz(applied_.coarse, applied_.fine, applied_.dither_units) + offset_hz_ +
-             noise_hz_;
+    if (seen_.dco_enable)
+        hz = fit_.dco_hz(coarse_.code(), fine_.code(), dither_.code()) + offset_hz_ + noise_hz_;
     phase_.set_frequency(time, std::max(hz, 0.0));
 }
 

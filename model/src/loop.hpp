@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include "bank.hpp"
 #include "fit.hpp"
 #include "logic.hpp"
 #include "phase.hpp"
@@ -19,6 +20,15 @@ struct LoopSettings {
     double ref_jitter_s = 0.8e-12;     // rms, white
     double start_phase_cycles = 0;     // DCO phase when it is enabled
     bool dco_noise = true;             // white FM from the fit, when it has one
+    bool keep_bank_history = false;    // every change of the codes in effect
+};
+
+// Bank codes in effect at the DCO from `time` on
+struct BankCodes {
+    double time = 0;
+    int coarse = 0;
+    int fine = 0;
+    int dither_units = 0;
 };
 
 // One reference cycle, recorded at its falling edge
@@ -55,12 +65,9 @@ public:
     double now() const { return now_; }
     double dco_hz() const { return phase_.frequency(); }
     double reference_period() const { return period_; }
+    const std::vector<BankCodes>& bank_history() const { return bank_history_; }
 
 private:
-    struct Change {
-        double time;
-        Codes codes;
-    };
     struct Epoch {
         double time;
         bool running;
@@ -70,7 +77,7 @@ private:
     void run_until(double limit);
     double next_divider_time();
     void divider_event();
-    void apply(const Codes& codes, double time);
+    void switch_banks(double time);
     void update_frequency(double time);
     void after_eval(double time);
     bool divided_level(double time, bool quarter) const;
@@ -100,8 +107,10 @@ private:
 
     // Drive of the analog blocks
     Codes seen_;
-    Codes applied_;
-    std::deque<Change> changes_;
+    Bank coarse_;
+    Bank fine_;
+    Bank dither_;
+    std::vector<BankCodes> bank_history_;
     double offset_hz_ = 0;
     double noise_hz_ = 0;
 

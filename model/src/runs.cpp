@@ -48,6 +48,11 @@ double target_fine(const Fit& fit, int band) {
 
 double preset_count_hz(const Fit& fit) { return fit.divide_ratio * fit.fref_hz / 1024.0; }
 
+Fit zero_drift_at(const Fit& fit, double code, double offset_hz) {
+    double target = fit.divide_ratio * fit.fref_hz;
+    return fit.scaled((target - offset_hz) / fit.dco_hz(nearest_band(fit, code), code));
+}
+
 std::size_t settle_index(const std::vector<double>& values, double reference, double band) {
     std::size_t k = values.size();
     while (k > 0 && std::fabs(values[k - 1] - reference) < band) --k;
@@ -87,15 +92,20 @@ GainCode calibrate(const Fit& fit, std::uint64_t seed) {
 // Lock time
 // ============================================================================
 LockRun run_lock(const Fit& fit, const GainCode& code, double start_phase_cycles,
-                 int preset_error_counts, std::uint64_t seed, long cycles) {
+                 int preset_error_counts, std::uint64_t seed, long cycles, int band) {
     if (cycles < 2 * kLockPointCycles) throw ModelError("lock run shorter than its lock window");
     LoopSettings settings;
     settings.seed = seed;
     settings.start_phase_cycles = start_phase_cycles;
     Loop loop(fit, settings);
-    start_sequence(loop, reg::kRun | reg::kStoredGain, &code);
+    int control = reg::kRun | reg::kStoredGain;
+    if (band >= 0) {
+        write_field(loop, reg::kCoarse, 0x1F, band);
+        control |= reg::kBandOverride;
+    }
+    start_sequence(loop, control, &code);
 
-    std::vector<double> error, time;
+    std::vector<double> error, time, held_code;
     std::vector<char> locked;
     bool preset_seen = false, offset_applied = false;
     for (long n = 0; n < cycles; ++n) {
@@ -103,6 +113,7 @@ LockRun run_lock(const Fit& fit, const GainCode& code, double start_phase_cycles
         error.push_back(c.error);
         time.push_back(c.t_ref);
         locked.push_back(c.status.locked);
+        held_code.push_back(c.codes.fine + (c.codes.dither_units - kDitherCentre) * fit.dither_unit_lsb);
 
         // Preset error as a DCO offset once the preset count is over
         if (c.status.state == static_cast<int>(State::preset)) preset_seen = true;
@@ -114,10 +125,15 @@ LockRun run_lock(const Fit& fit, const GainCode& code, double start_phase_cycles
 
     LockRun run;
     run.final_state = loop.last().status.state;
+    run.band = loop.last().codes.coarse;
     std::size_t n = error.size();
-    double sum = 0;
-    for (std::size_t k = n - kLockPointCycles; k < n; ++k) sum += error[k];
+    double sum = 0, code_sum = 0;
+    for (std::size_t k = n - kLockPointCycles; k < n; ++k) {
+        sum += error[k];
+        code_sum += held_code[k];
+    }
     run.e_lock_s = sum / kLockPointCycles;
+    run.mean_code = code_sum / kLockPointCycles;
     std::size_t from = settle_index(error, run.e_lock_s, kLockBand);
     run.settled = std::isfinite(run.e_lock_s) && from + kLockPointCycles <= n;
     run.lock_s = run.settled ? time[from] : time.back();

@@ -36,6 +36,14 @@ double target_fine(const Fit& fit, int band);
 // Frequency of one count of the 1024-cycle preset count
 double preset_count_hz(const Fit& fit);
 
+// Zero-drift code just above the middle segment carry (1023 to 1024), where
+// b0..b6 and one 128-LSB segment switch together, the largest fine step
+constexpr double kCarryCode = 1024.2;
+
+// The fit scaled so that the band nearest the target at `code` reaches the
+// target there once `offset_hz` is added to the DCO
+Fit zero_drift_at(const Fit& fit, double code, double offset_hz);
+
 // Index from which |value - reference| < band holds to the end; size() when
 // the last value is outside, and a NaN counts as outside.
 std::size_t settle_index(const std::vector<double>& values, double reference, double band);
@@ -54,10 +62,13 @@ struct LockRun {
     double flag_s = 0;         // time from which the lock flag stays set
     long false_lock_cycles = 0;
     int final_state = 0;
+    int band = 0;              // coarse code at the end
+    double mean_code = 0;      // fine + (u - 16) dither_unit_lsb over the last kLockPointCycles
 };
 
+// A band of 0 or more is written with the band override, which skips the search
 LockRun run_lock(const Fit& fit, const GainCode& code, double start_phase_cycles,
-                 int preset_error_counts, std::uint64_t seed, long cycles);
+                 int preset_error_counts, std::uint64_t seed, long cycles, int band = -1);
 
 struct TransferRun {
     TransferFigures figures;

@@ -24,7 +24,12 @@ inline std::string fit_keys(double dither_unit = 1.0, const std::string& noise =
       << "sampler_noise_s = 0.1e-12   # estimate\n"
       << "meta_window_s = 1e-15\n"
       << "meta_delay_s = 1e-9\n"
-      << "code_delay_s = 0.5e-9\n"
+      << "coarse_delay_on_s = 0.9e-9\n"
+      << "coarse_delay_off_s = 2e-9\n"
+      << "fine_delay_on_s = 0.5e-9\n"
+      << "fine_delay_off_s = 1.4e-9\n"
+      << "dither_delay_on_s = 0.08e-9\n"
+      << "dither_delay_off_s = 0.13e-9\n"
       << "dither_unit_lsb = " << dither_unit << "\n"
       << "dco_white_fm_dbc_1mhz = " << noise << "\n";
     return s.str();

@@ -84,15 +84,17 @@ TEST(garbled_file_fails) {
     std::filesystem::create_directories(GONDO_MODEL_SCRATCH);
     std::string path = GONDO_MODEL_SCRATCH "/garbled.fit";
     std::ofstream(path) << fit_keys() << "dco 4 128 1.6e9 extra\n" << fit_rows();
-    CHECK_THROWS(ModelError, read_fit(path), "garbled.fit:13: unparsed line");
+    CHECK_THROWS(ModelError, read_fit(path), "garbled.fit:18: unparsed line");
     std::ofstream(path) << "\x01\x02 binary \xff\n";
     CHECK_THROWS(ModelError, read_fit(path), "garbled.fit:1:");
 }
 
 TEST(every_key_is_required) {
     for (const char* key : {"corner", "fref_hz", "divide_ratio", "divider_delay_s", "sampler_flip_s",
-                            "sampler_noise_s", "meta_window_s", "meta_delay_s", "code_delay_s",
-                            "dither_unit_lsb", "dco_white_fm_dbc_1mhz"}) {
+                            "sampler_noise_s", "meta_window_s", "meta_delay_s", "coarse_delay_on_s",
+                            "coarse_delay_off_s", "fine_delay_on_s", "fine_delay_off_s",
+                            "dither_delay_on_s", "dither_delay_off_s", "dither_unit_lsb",
+                            "dco_white_fm_dbc_1mhz"}) {
         std::string keys = fit_keys();
         auto start = keys.find(std::string("\n") + key + " =");
         CHECK(start != std::string::npos);
@@ -105,8 +107,14 @@ TEST(every_key_is_required) {
 
 TEST(bad_lines_fail_with_their_reason) {
     std::string keys = fit_keys(), rows = fit_rows();
-    CHECK_THROWS(ModelError, parse_fit(keys + "code_delay_s = 1e-9\n" + rows, "dup.fit"),
+    CHECK_THROWS(ModelError, parse_fit(keys + "fine_delay_off_s = 1e-9\n" + rows, "dup.fit"),
                  "given twice");
+    CHECK_THROWS(ModelError, parse_fit(keys + "code_delay_s = 1e-9\n" + rows, "old.fit"),
+                 "unknown key 'code_delay_s'");
+    CHECK_THROWS(ModelError,
+                 parse_fit(replaced(keys, "fine_delay_on_s = 0.5e-9", "fine_delay_on_s = -1e-12") + rows,
+                           "late.fit"),
+                 "fine_delay_on_s = -1e-12 is below 0");
     CHECK_THROWS(ModelError, parse_fit(keys + "loop_gain = 3\n" + rows, "key.fit"), "unknown key");
     CHECK_THROWS(ModelError, parse_fit(replaced(keys, "fref_hz = 1e8", "fref_hz = fast") + rows, "n.fit"),
                  "is not a number");

@@ -74,6 +74,21 @@ TEST(garbled_fit_fails) {
     CHECK(has(r.err, "band 16 has no dco rows"));
 }
 
+TEST(fit_without_a_delay_key_fails) {
+    std::filesystem::create_directories(kScratch);
+    std::string path = kScratch + "/short.fit";
+    std::string text = slurp(kFit);
+    auto start = text.find("\nfine_delay_off_s");
+    CHECK(start != std::string::npos);
+    if (start == std::string::npos) return;
+    text.erase(start, text.find('\n', start + 1) - start);
+    std::ofstream(path) << text;
+    Run r = tool("lock --fit '" + path + "'");
+    CHECK(r.rc == 1);
+    CHECK(r.out.empty());
+    CHECK(has(r.err, "missing key 'fine_delay_off_s'"));
+}
+
 TEST(usage_errors) {
     CHECK(tool("").rc == 2);
     CHECK(tool("lock").rc == 2);
@@ -81,6 +96,14 @@ TEST(usage_errors) {
     CHECK(tool("lock --fit '" + kFit + "' --phases 8").rc == 2);
     CHECK(tool("step --fit '" + kFit + "' --step-ps 10 --kp 1556").rc == 2);
     CHECK(tool("lock --fit '" + kFit + "' --fit '" + kFit + "'").rc == 2);
+}
+
+// Both sets of starts: every phase and preset error, as measured and at the carry
+TEST(lock_runs_the_carry_starts) {
+    Run r = tool("lock --fit '" + kFit + "' --phases 16 --cycles 4000");
+    CHECK(r.rc == 0);
+    CHECK(has(r.out, "runs = 96\n"));
+    CHECK(has(r.out, "lock_us_carry = "));
 }
 
 TEST(speed_prints_one_figure) {

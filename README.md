@@ -116,20 +116,24 @@ random source seeded.
 | Block | Model |
 |---|---|
 | Reference | edge n at n Tref + j[n], with j white and 0.8 ps rms, the stated input condition |
-| DCO | phase accumulator at f(coarse, fine + (u - 16) x dither_unit_lsb), linear in fine between the fitted grid points; codes take effect code_delay_s after the logic's edge |
+| DCO | phase accumulator at f(coarse, fine + (u - 16) x dither_unit_lsb) with the units in effect, linear in fine between the fitted grid points; a unit that turns on takes effect its bank's on delay after the logic's edge and a unit that turns off its off delay, so a carry from fine 1023 to 1024 passes through 1151 or 896; the divider reset and the DCO enable act at the edge |
 | Divider | divided edge m where the phase crosses 16 m, plus divider_delay_s; div_q a quarter period later |
 | Sampler | early when e + v < sampler_flip_s, with e = t_div - t_ref and v Gaussian of sampler_noise_s rms; inside meta_window_s the decision is random and resolves meta_delay_s late |
 | Logic | clocked on both edges of ref_clk and on div_clk, other inputs changed between edges |
 
 The model reads a fit file of `key = value` lines and `dco BAND FINE FREQ_HZ`
 rows, in which every key is required. The model stage of the loop bench writes
-it at the corner from the block benches of section 4.2. Its subcommands are
-listed below.
+it at the corner from the block benches of section 4.2. The bank delays are
+the keys `coarse_delay_on_s`, `coarse_delay_off_s`, `fine_delay_on_s`,
+`fine_delay_off_s`, `dither_delay_on_s` and `dither_delay_off_s`, each timed
+from the logic's edge through a sky130_fd_sc_hd__buf_2 to half of the unit's
+charge. The fine pair takes the later of segment fs0 and bit fb0. Its
+subcommands are listed below.
 
 | Subcommand | Figures |
 |---|---|
 | `search` | band and fine preset reached from reset with a stored gain code |
-| `lock` | `lock_us`, the worst lock time over 17 start phases across one reference period and a preset error of -1, 0 and +1 count, band search included, from the true time error (the time from which it stays within 10 ps of its final mean) |
+| `lock` | `lock_us`, the worst lock time over 17 start phases across one reference period and a preset error of -1, 0 and +1 count, band search included, and over the same 51 starts with the zero-drift code at fine 1024.2, just above the middle segment carry (`lock_us_carry`), all from the true time error (the time from which it stays within 10 ps of its final mean). The search drops a band whose zero-drift code lies just above fine 1024, because its count at fine 1024 is 128, so the carry starts write their band with the band override and skip the search |
 | `transfer` | `bandwidth_mhz` and `peaking_db` of the jitter transfer H = Sxy / Sxx from the reference jitter to the divided edge, Welch-averaged over one long seeded run in tracking |
 | `step` | `settle_cycles` of a phase step in tracking from a given preset word and Kp, for the comparison with the transistor loop |
 | `speed` | reference cycles simulated a second on one core |
@@ -204,7 +208,9 @@ transient: every band at fine 0 and 2047, and the fine curve at ten codes in
 the target band. The fit is C = C_band + k_band x C_fine(code) with
 f = 1 / (2 pi sqrt(L C)). Further decks give the divider delay from the tank's
 zero crossing to the divided edge, the sampler's flip point, metastability
-window and noise estimate, and the delay from a logic edge to a bank code.
+window and noise estimate, and the delays from a logic edge to a bank unit
+turning on and off (fine segment fs0, fine bit fb0, dither unit du0 and coarse
+bit co4).
 
 ### 4.3 Logic bench
 
@@ -226,6 +232,8 @@ an output after reset. Its cases are listed below.
 | zero_crossing | one zero crossing at speed neither leaves gear 0 nor declares lock |
 | unreachable | an unreachable target ends in FAILED after three restarts with the bands held |
 | decision_latency | a decision reaches the integral word on the next rising edge |
+| hold_follows | in HOLD with the fine override the code follows each FINE and FRACTION write |
+| carry_zero_drift | the zero-drift code at fine 1024.2 with the band written locks within 40 us from reset with a stored gain code, then holds TRACK and the lock flag for 2000 cycles |
 
 ### 4.4 Stress bench
 
@@ -281,12 +289,12 @@ other live-bench rows name their own runs.
 | Live bench, transistor loop at tt: start codes and preset | band 12, fine 1526 from the model; preset 1550.115 after two rounds (five segments of 8 fitted cycles; unit weight 20.7 at 1526, wide weight 0.760, unit weight 0.115 at 1550) | none | `loop_bench.py --track-cycles 300` run by hand on the working tree of commit "Loop bench as one live ngspice run", tt header and netlist of a signoff run |
 | Analog top open loop, CPU a simulated ns (`cpu_s_per_ns`, `cpu_s_per_dco_cycle`) | 0.495 s and 0.309 s, 467 devices | none | `signoff sim signoff/gondo.toml timing --corner tt` on commit 2b1d02f, machine otherwise idle |
 | Live bench, transistor loop at tt, 300 tracking cycles from a 4 ps start (`locked`) | 0 at cycle 300: preset error 0.53 LSB, drift 0.0059 ps a cycle; peak 0.80 ps, mean -0.36 ps from the flip point of 39.54 ps, integral moved 0.14 LSB, supply drift 3.46 uA; settled at the flip point by cycle 42 | 1 | `loop_bench.py --track-cycles 300` by hand, tt header and netlist of a signoff run, 61 min with another loop run beside it |
+| 300-cycle run by hand, 100-cycle windows | every clause met for windows ending at cycles 160 to 183 (drift at most 0.0017 ps a cycle, peak at most 0.96 ps, preset error at most 0.26 LSB); the window ending at 170 has drift -0.0004 ps a cycle, peak 0.93 ps and a supply drift near 1.7 uA; windows ending at 190 to 300 miss the drift clause | none | the 300-cycle run's time_error.csv, trace and waves, read by a script outside the project |
+| 300-cycle run by hand: wall time | 9.0 min from the start to HOLD (model stage 4.7 min), 8.2 min of preset segments, 8.6 s a tracking cycle | 25 min for the whole bench (plan) | the 300-cycle run above |
 | Transistor loop at tt, bench `loop` with 170 tracking cycles (`locked`) | 1: peak 0.93 ps, mean -0.05 ps from the flip point of 39.54 ps, drift -0.0008 ps a cycle, integral moved 0.084 LSB, preset error 0.22 LSB; start error 4.40 ps | 1 | `.ci/run` on a fresh clone of commit cb6653a |
 | Same run: power, spur, supply drift | 26.10 mW, -74.55 dBc, 2.01 uA | 40 mW, spur at ss and ff not run, 2 uA (missed) | same run |
 | Same run: wall time of the bench | 41.5 min (model stage 7.1 min beside the model bench, preset segments 8.2 min, closure and 170 tracking cycles 21.9 min) | 25 min (plan) | same run |
 | Forced-alternation copy, 170 tracking cycles (`locked`) | 0: peak 2.69 ps, mean 2.83 ps from the flip point, drift -0.0213 ps a cycle | must be 0 | `make loop-alternate` on the tree of commit cb6653a, 42 min |
-| Same run, 100-cycle windows | every clause met for windows ending at cycles 160 to 183 (drift at most 0.0017 ps a cycle, peak at most 0.96 ps, preset error at most 0.26 LSB); the window ending at 170 has drift -0.0004 ps a cycle, peak 0.93 ps and a supply drift near 1.7 uA; windows ending at 190 to 300 miss the drift clause | none | the same run's time_error.csv, trace and waves, read by a script outside the project |
-| Same run: wall time | 9.0 min from the start to HOLD (model stage 4.7 min), 8.2 min of preset segments, 8.6 s a tracking cycle | 25 min for the whole bench (plan) | same run |
 | Forced-alternation copy, 220 tracking cycles (`locked`) | 0: peak 3.18 ps, drift -0.0587 ps a cycle (mean 0.81 ps from the flip point, integral moved 0.0015 LSB, supply drift 16.3 uA) | must be 0 | `make loop-alternate` on the tree of commit 77edae7 (220 cycles then), 50 min; the target then stopped on signoff's exit status before its own check, which it now reaches |
 | Behavioural loop, 220 cycles from a 4 ps start (`locked`) | 0: mean -4.09 ps from the stand-in's nominal flip point of 0, peak 1.74 ps, drift -0.0186 ps a cycle | none | `loop_bench.py --behavioural` (as `make behavioural`) on the tree of commit 77edae7, 220 cycles then |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
