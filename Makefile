@@ -110,6 +110,16 @@ loop-alternate: build
 .PHONY: loop-long loop-alternate
 
 # ============================================================================
+# Tuning curves
+# ============================================================================
+# The tuning bench at tt, plotted to doc/tuning_curves.png. The plot needs
+# matplotlib, which CI does not use.
+.PHONY: tuning-plot
+tuning-plot: build
+	signoff sim signoff/gondo.toml tuning --corner tt --out $(BUILD)/signoff/tuning_plot
+	python3 benches/tuning/plot_tuning.py $(BUILD)/signoff/tuning_plot/spec/tuning/tt/tuning_curves.csv
+
+# ============================================================================
 # Whole check
 # ============================================================================
 check: build test
