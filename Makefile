@@ -119,6 +119,19 @@ tuning-plot: build
 	signoff sim signoff/gondo.toml tuning --corner tt --out $(BUILD)/signoff/tuning_plot
 	python3 benches/tuning/plot_tuning.py $(BUILD)/signoff/tuning_plot/spec/tuning/tt/tuning_curves.csv
 
+# The drift bench at tt on a copy whose tail filter is the earlier 1 Mohm and
+# 20 pF (tests/faults/tail_filter_slow.patch), outside CI. Row tail_drift
+# must fail there.
+SLOW_TAIL := $(BUILD)/slow_tail
+drift-broken: build
+	rm -rf $(SLOW_TAIL) && mkdir -p $(SLOW_TAIL)
+	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(SLOW_TAIL)
+	cd $(SLOW_TAIL) && patch -p1 < tests/faults/tail_filter_slow.patch
+	$(MAKE) -C $(SLOW_TAIL) meas JOBS=$(JOBS)
+	cd $(SLOW_TAIL) && ! signoff sim signoff/gondo.toml drift --corner tt
+
+.PHONY: drift-broken
+
 # ============================================================================
 # Whole check
 # ============================================================================

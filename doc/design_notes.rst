@@ -688,3 +688,40 @@ clause (up to 0.0085 ps a cycle), and the last one also the preset clause
 from 4 ps and the 100 judged cycles need; the longer run's failure stands in
 signoff/pending as lock_long_drift until the tail settling is mended or
 taken into the preset.
+
+9 Tail filter, fine bank and tuning
+===================================
+
+9.1 Band settling needed longer dwells
+--------------------------------------
+
+The first tuning bench dwelt 60 ns after each band step and could not show the
+band settling. When a coarse bit turns off, its switch nodes rise to vdd/2
+through the off-node dividers with a time constant of about 26 ns at tt and
+41 ns at ss, so the frequency keeps rising for over 100 ns. The bench now
+dwells 250 ns on five band steps, waits 20 ns more for each bit index after a
+coarse bit turns off in its sweep, and stops with an error when the last
+50 ns of a dwell are not within 100 kHz of the final value. With the bypass
+closed, band steps settle in 136 ns at tt, 166 ns at ss and 111 ns at ff, set
+by the step from band 16 to 8, inside the 300 ns of SETTLE_CYCLES. The model
+stage's DCO table still measures 5 ns after each band step, so bands entered
+by turning a coarse bit off read low by up to a few MHz there.
+
+9.2 The band search drops a band whose zero-drift code is just above 1024
+--------------------------------------------------------------------------
+
+A band keeps its search bit only while its 128-cycle count at fine 1024
+exceeds 128. A band whose zero-drift code is 1024.2 counts exactly 128, so the
+search takes the next band and the loop locks near fine 1416 there. The
+model's carry starts and the logic-bench case carry_zero_drift therefore write
+the band with the band override, and skip the search.
+
+9.3 The model is sensitive to the fine bank's off delay
+-------------------------------------------------------
+
+With the fine on delay at 0.52 ns, the model's lock_us at tt was 23.8 us with
+an off delay of 1.6 ns, but 68.9 us at 1.8 ns and 55.7 us at 2.2 ns, with
+many runs left without the lock flag, because every carry then holds the code
+127 or 128 LSB away for the difference. The first-cut segments took 264 ps to
+turn on and 1050 ps to turn off. The loop figures hold only while the bank's
+two directions stay close, which the carry bench's kick row guards.

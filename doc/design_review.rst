@@ -244,7 +244,80 @@ same form as section 2.
        and supply_drift_ua is the row supply_settled (pending, 8.1 uA in the
        one run).
 
-4 Checked and found consistent
+4 Review of the landed loop
+===========================
+
+The landed netlists, logic, model and benches were read against the
+architecture, and operating points of the tail filter and two runs of the DCO
+alone across fine-bank carries were simulated. The table below lists each
+finding in the same form as section 2. R23 and R24 are repaired with the
+corner loops and stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The tail gate sat behind 1 Mohm and 20 pF (20 us). With the bypass
+       open, leakage into the gate node moved it by 0.06 mV at tt 27 C,
+       8.6 mV at tt 125 C, 0.7 mV at ss 125 C and 36 mV at ff 125 C and
+       1.8 V, where the tail current fell by 28%. The tt loop's DCO drifted
+       about 0.2 LSB a microsecond at fixed codes, so every 100-cycle window
+       ending after cycle 190 of a 300-cycle run missed the drift clause.
+     - major, critical at the fast-hot crossing
+     - The filter is 36 kohm with 22 pF (0.8 us, corner 200 kHz). The
+       enable pull-up sits before the resistor, and the bypass is one nfet
+       in an isolated p-well tied to the filter input, with a half-charge
+       dummy. The sequencer keeps the bypass closed through every count.
+     - Bench drift and the row tail_drift: 0.0035 LSB a microsecond at tt
+       and ss and 0.0052 at ff against 0.02. The tt loop still drifted in
+       the one 300-cycle run (pending: lock_typical, loop_deck_drift).
+   * - R22
+     - A fine unit turned on in about 0.5 ns and off in up to 1.4 ns, and
+       the 1023 to 1024 carry swapped 31 units for 32. In the DCO alone at
+       tt the round trip 1023 to 1024 and back after 40 ns left 14.9 ps
+       against a held run (0.7 ps ideal), and the step was 5.6 LSB.
+     - critical
+     - Seven binary bits and 15 thermometer segments of 128 LSB, every
+       capacitor and driver in 0.42 um fingers, and each pull-up sized
+       against its nfet so that a unit's capacitance moves as long after
+       a falling edge as after a rising one.
+     - Benches carry and fine_mismatch, the rows carry_step, carry_kick
+       and fine_carry_mismatch, and the model's carry starts and logic-bench
+       case carry_zero_drift. Pending: the carry bench does not yet run to
+       its figures, and the mismatch row reads 0.28 to 0.51 LSB.
+   * - R23
+     - The loop bench took Kp from two 8-cycle segments one dither unit
+       apart, and the same tt code gave 26.0 and 23.6 kHz a unit in two
+       runs, so the model's step ran at 11.2 kHz against 9.5 kHz.
+     - major
+     - Open. The unit is to be measured over a longer baseline, and the
+       model's step is to take the transistor loop's beta and zero-drift
+       code.
+     - Pending: model_agreement.
+   * - R24
+     - CI took 42.4 minutes, 41.5 of them the loop bench, which waited
+       7.1 minutes for a whole model stage only for its start codes and
+       flip point.
+     - major
+     - Open. The start codes and flip point are to come off the live run's
+       critical path.
+     - Pending: loop_cpu_budget.
+   * - R25
+     - Two README rows of the 300-cycle run's window analysis stood under
+       the forced-alternation run and read as if the planted fault met
+       every clause, and the pending list held a sampler pin-load entry that
+       the sampler deck had already met.
+     - minor
+     - Each row stands under the run that made it, and the entry is gone.
+     - Read against the runs and the sampler deck.
+
+5 Checked and found consistent
 ==============================
 
 The reviewers found the centre frequency, band step, fine LSB, range against

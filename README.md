@@ -49,9 +49,9 @@ the preset count, which is how the transistor loop bench starts its runs.
 | 0 | IDLE | bias, DCO and divider off | run |
 | 1 | BIAS | bias up, filter bypass closed | BIAS_CYCLES |
 | 2 | START | DCO enabled, bypass still closed while the tail settles | START_CYCLES |
-| 3 | SEARCH | binary band search, five steps of settling and a 128-cycle count at fine 1024 | band found |
-| 5 | NORMALISE | counts at fine 256 and 1792 over N cycles, which set GAIN and PRESET_GAIN | two counts and two divisions |
-| 4 | PRESET | 1024-cycle count at fine 1024; a preset outside fine 512 to 1535 moves the band by one and counts again, once | count done, or FAILED |
+| 3 | SEARCH | binary band search, five steps of settling and a 128-cycle count at fine 1024, bypass closed | band found |
+| 5 | NORMALISE | counts at fine 256 and 1792 over N cycles, which set GAIN and PRESET_GAIN, bypass closed | two counts and two divisions |
+| 4 | PRESET | 1024-cycle count at fine 1024, bypass closed; a preset outside fine 512 to 1535 moves the band by one and counts again, once | count done, or FAILED |
 | 6 | RESTART | divider released on a reference edge, bypass opened | two cycles |
 | 7 | HOLD | codes held open loop, the fraction through the sigma-delta; with the fine override the code follows each FINE and FRACTION write | HOLD_CYCLES |
 | 8 | ACQUIRE | gears 0 to 3 | gear 3 passed |
@@ -64,6 +64,17 @@ a 256-decision window is balanced within +-8 and no slip occurred. A slip in
 TRACK, or a fine code within 32 LSB of either end, is a loss of lock and
 restarts the calibration from the band search. The fourth loss without a lock
 in between ends in FAILED.
+
+The tail filter stays bypassed through every count, so a band or fine step
+settles through the switch and the coarse bank's off-node bias, not through
+the filter. SETTLE_CYCLES (30 cycles, 300 ns at reset) must cover that
+settling at every corner, which the row band_settling checks (section 4.6).
+The filter then only has to absorb the small step at RESTART, which the row
+tail_drift checks (section 4.7).
+
+The fine code drives the bank as seven binary bits (1 to 64 LSB) and, through
+a thermometer decoder, 15 segments of 128 LSB (`fine_segments`), so a carry
+into bit 7 or above toggles one segment against the binary bits.
 
 The gear table below holds the register defaults, with the step sizes at a
 GAIN of 1556 (beta of 9.5 kHz at a 25 kHz fine LSB). Steps of 15 LSB or more
@@ -250,6 +261,47 @@ documentation, device details).
 The bench `timing` runs the analog top open loop for 20 reference cycles at tt
 and prints its device count and CPU seconds a DCO cycle, from which the loop
 bench's runs are sized.
+
+### 4.6 Tuning bench
+
+The bench `tuning` (`benches/tuning/tuning_bench.py`) runs the DCO with its
+bias from the operating point with the bypass closed, kicks it at 1 ns and
+steps every band at fine 0 and 2047 in Gray order in one transient, 5 ns of
+settling and 2.5 ns of measurement a code, with 20 ns more for each bit index
+after a coarse bit turns off. Five band steps at fine 1024 (16 to 24, 24 to
+16, 16 to 15, 15 to 16 and 16 to 8) then dwell 250 ns each. Its figures are
+listed below.
+
+| Figure | Meaning |
+|---|---|
+| `fmin_ghz`, `fmax_ghz` | lowest and highest settled frequency over every code |
+| `overlap_pct` | least common part of two adjacent bands' fine ranges, as a share of the wider range |
+| `band_settle_ns` | worst time from a band step until the frequency stays within 100 kHz of its final value, about a sixteenth of the preset count's resolution |
+| `step_check_khz` | frequency at 100 steps a DCO cycle less that at 50, at the band nearest 1.6 GHz at fine 1024, from two short runs that differ only in the maximum step |
+
+`make tuning-plot` runs the bench at tt and draws `doc/tuning_curves.png`
+with `benches/tuning/plot_tuning.py`.
+
+### 4.7 Drift bench
+
+The bench `drift` (`benches/drift/drift_bench.py`) runs the DCO with its bias
+at the band nearest 1.6 GHz, fine 1024 and the dither centred, from the
+operating point with the bypass closed. It opens the bypass once the tank has
+settled and fits the zero-crossing times over 2 us from 20 ns after the
+opening, the earliest that tracking meets the DCO. `drift_lsb_per_us` is the
+worst fitted frequency slope over 1 us windows sliding through that span, in
+fine LSB measured by a code step in the same run. `make drift-broken` runs it
+on a copy with the earlier 1 Mohm filter (`tests/faults/tail_filter_slow.patch`),
+where the row tail_drift must fail.
+
+### 4.8 Carry benches
+
+The bench `carry` (`benches/carry/carry_bench.py`) measures the fine bank's
+steps at every binary carry and segment boundary (`carry_step_error_lsb`, the
+worst |step - 1 LSB|) and the phase error of a round trip across the worst
+carry in the running DCO against the ideal step (`carry_kick_ps`). The bench
+`fine_mismatch` (`benches/carry/fine_mismatch.py`) measures the same steps on
+the bank alone, once for each of 20 mismatch samples at tt.
 
 ## 5 Results
 
