@@ -120,15 +120,21 @@ tuning-plot: build
 	python3 benches/tuning/plot_tuning.py $(BUILD)/signoff/tuning_plot/spec/tuning/tt/tuning_curves.csv
 
 # The drift bench at tt on a copy whose tail filter is the earlier 1 Mohm and
-# 20 pF (tests/faults/tail_filter_slow.patch), outside CI. Row tail_drift
-# must fail there.
+# 20 pF (tests/faults/tail_filter_slow.patch), outside CI. It must miss
+# tail_drift.
 SLOW_TAIL := $(BUILD)/slow_tail
-drift-broken: build
+drift-broken: meas
 	rm -rf $(SLOW_TAIL) && mkdir -p $(SLOW_TAIL)
 	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(SLOW_TAIL)
 	cd $(SLOW_TAIL) && patch -p1 < tests/faults/tail_filter_slow.patch
-	$(MAKE) -C $(SLOW_TAIL) meas JOBS=$(JOBS)
-	cd $(SLOW_TAIL) && ! signoff sim signoff/gondo.toml drift --corner tt
+	mkdir -p $(SLOW_TAIL)/$(BUILD)/meas && cp $(BUILD)/meas/gondo_meas $(SLOW_TAIL)/$(BUILD)/meas/
+	# signoff sim exits 1 on the row this copy misses; the figure below decides
+	cd $(SLOW_TAIL) && { signoff sim signoff/gondo.toml \
+	  drift --corner tt --out $(BUILD)/signoff/drift || true; }
+	cat $(SLOW_TAIL)/$(BUILD)/signoff/drift/spec/drift/tt/command.log
+	awk '$$1 == "drift_lsb_per_us" { found = 1; missed = ($$3 > 0.02) } \
+	  END { exit !(found && missed) }' \
+	  $(SLOW_TAIL)/$(BUILD)/signoff/drift/spec/drift/tt/command.log
 
 .PHONY: drift-broken
 

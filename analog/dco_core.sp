@@ -62,7 +62,7 @@ XRgate    hold gate vss  sky130_fd_pr__res_high_po_1p41  l=1.0
 * start-up bypass across the resistor
 * One nfet serves: once dco_en rises the bias sink pulls filter_in low while
 * the filter node is still near vdd, so the switch conducts over the whole
-* slew. The tank reaches 90% of its swing 254 ns after dco_en at ss (264 ns
+* slew. The tank reaches 90% of its swing 264 ns after dco_en at ss (274 ns
 * at coarse 31), inside the 320 ns of START. The dummy turns on after the
 * switch turns off and takes back the charge that the switch leaves on the
 * node. It is 0.54 of the switch, not half, because more than half of the

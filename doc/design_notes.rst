@@ -725,3 +725,31 @@ many runs left without the lock flag, because every carry then holds the code
 127 or 128 LSB away for the difference. The first-cut segments took 264 ps to
 turn on and 1050 ps to turn off. The loop figures hold only while the bank's
 two directions stay close, which the carry bench's kick row guards.
+
+9.4 The tail filter leaked and settled for tens of microseconds
+---------------------------------------------------------------
+
+The tail gate sat behind 1 Mohm and about 20 pF (20 us). The enable pull-up
+and the bypass switches' junctions on the gate leaked through the resistor,
+so with the bypass open the gate stood 12.4 mV above the filter input at tt
+and 125 C and 43 mV at ff and 125 C, where the supply fell by 32%, and
+whatever moved the gate at the opening settled over tens of microseconds. The
+drift bench gives 0.143 LSB a microsecond at tt on that filter. The filter is
+now 36 kohm with 21 pF (0.76 us, 210 kHz). The pull-up drives the filter
+input, and the bypass is one nfet with a 0.54 dummy, both in an isolated
+p-well tied to the filter input, so no biased junction sits on the gate node
+and the offset is below 1 pV at every corner and crossing. A switch opening
+while the tail gate's ripple at twice the DCO frequency flowed through it
+left up to 2 uV, depending on the phase of the opening, so 500 ohm now
+separates the tail gate from the switch node.
+
+9.5 The drift deck holds its step
+---------------------------------
+
+With the shared step control, 1 us fits of the crossing times wandered by up
+to 0.025 LSB a microsecond at tt from the step profile alone. The drift deck
+adds ``trtol=1000``, which holds every step at the 12.5 ps maximum, and cuts
+that wander about five times at no CPU cost. Its absolute frequency moves by
+about 0.1 MHz, which no drift figure sees. A tight-tolerance run at tt gave
++0.0024 against -0.0027 LSB a microsecond, so the bench resolves about
+0.003 LSB a microsecond.

@@ -313,8 +313,11 @@ model stage, stress bench and loop bench repairs" records. The rows marked
 "batch bench" came from the earlier loop bench of six separate ngspice runs,
 which never locked within its limit; the bench is now one live run (section
 4.1). The transistor loop at tt locked in the live bench of 170 tracking
-cycles that CI runs (the row that names `.ci/run` on commit cb6653a); the
-other live-bench rows name their own runs.
+cycles that CI runs on commit cb6653a, with the earlier tail filter and fine
+bank. The rows from "Tail gate offset" on come from the mended tail filter
+and the segmented fine bank, and the "interim tree" named there is the
+uncommitted tree between commit 569c71b and commit 6814655, whose filter and
+bank were edited further before 6814655.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -349,6 +352,18 @@ other live-bench rows name their own runs.
 | Forced-alternation copy, 170 tracking cycles (`locked`) | 0: peak 2.69 ps, mean 2.83 ps from the flip point, drift -0.0213 ps a cycle | must be 0 | `make loop-alternate` on the tree of commit cb6653a, 42 min |
 | Forced-alternation copy, 220 tracking cycles (`locked`) | 0: peak 3.18 ps, drift -0.0587 ps a cycle (mean 0.81 ps from the flip point, integral moved 0.0015 LSB, supply drift 16.3 uA) | must be 0 | `make loop-alternate` on the tree of commit 77edae7 (220 cycles then), 50 min; the target then stopped on signoff's exit status before its own check, which it now reaches |
 | Behavioural loop, 220 cycles from a 4 ps start (`locked`) | 0: mean -4.09 ps from the stand-in's nominal flip point of 0, peak 1.74 ps, drift -0.0186 ps a cycle | none | `loop_bench.py --behavioural` (as `make behavioural`) on the tree of commit 77edae7, 220 cycles then |
+| Tail gate offset, bypass open against closed, operating point of dco_core with bias and L1 (earlier 1 Mohm filter) | 0.076 mV at tt 27 C, 12.4 mV at tt 125 C, 3.0 mV at ss 125 C, 0.006 mV at ff -40 C, 0.002 mV at ss -40 C 1.71 V, 43.0 mV at ff 125 C 1.71 V and 1.8 V (supply 8.50 to 5.80 mA) | well under 1 mV | operating points with the kit's corner models, earlier dco_core; the review gave 8.6, 0.7 and 36 mV at tt, ss and ff 125 C from a setup not recorded |
+| Same, mended filter (36 kohm, 21 pF, 0.76 us at tt) | below 1 pV at all seven points, supply unchanged to 0.11 uA | well under 1 mV | same decks on the dco_core of commit 6814655 |
+| DCO drift at fixed codes from tracking (`drift_lsb_per_us`) | 0.0035 at tt (band 13), 0.0035 at ss (band 7), 0.0052 at ff (band 20); total over 2 us -0.14, -0.14 and +0.16 kHz | 0.02 LSB/us | `signoff sim signoff/gondo.toml drift --corner tt,ss,ff`, filter of commit 6814655, about 1,350 s of CPU a corner; 0.143 at tt on the copy of `make drift-broken` (run by hand) |
+| Range (`fmin_ghz`, `fmax_ghz`) | 1.414 and 1.807 GHz at tt, 1.344 and 1.737 at ss, 1.489 and 1.880 at ff | 1.56 and 1.64 GHz | `signoff sim signoff/gondo.toml tuning --corner X`, interim tree (first-cut segments, tt and ff with the earlier filter), 600 to 740 s of CPU a corner |
+| Band overlap (`overlap_pct`) | 77.6% at tt, 78.1% at ss, 77.4% at ff; -238.8% at tt with every segment held off | 25% | same runs; the last with `TUNING_SEGMENTS_OFF=1` |
+| Band settling with the bypass closed (`band_settle_ns`) | 136 ns at tt, 166 at ss, 111 at ff, each the step from band 16 to 8 | 300 ns | same runs |
+| 100 against 50 steps a DCO cycle (`step_check_khz`) | +1518 kHz at tt, +1492 at ss, +1525 at ff | none | same runs |
+| Fine carry step with mismatch (`carry_step_error_lsb`, bank alone) | 0.398, 0.334, 0.285, 0.468 and 0.509 LSB in samples 1, 2, 3, 5 and 6 of 20 | 0.3 LSB | `signoff sim signoff/gondo.toml fine_mismatch --corner tt`, bank of commit 6814655, stopped after 10 minutes, about 265 s of CPU a sample |
+| Analog top open loop with the segmented bank | 625 devices, 0.322 s of CPU a DCO cycle | within 30% of 0.309 s | `signoff sim signoff/gondo.toml timing --corner tt`, interim tree |
+| Model at tt (`lock_us`, `bandwidth_mhz`, `peaking_db`) with per-direction delays and the carry starts | 23.38 us, 1.012 MHz, 0.526 dB | 40 us, 0.7 to 1.3 MHz, 1 dB | model stage of the 300-cycle run below |
+| Logic bench (`failures`, `cases`, `unknown_outputs`) | 0, 12, 0 | 0, at least 7, 0 | `bash benches/logic/logic_bench.sh` on commit 59a2913 |
+| Transistor loop at tt, 300 tracking cycles (`locked`) | 0: decisions all early over the last 100 cycles, time error walking early at 0.036 ps a cycle to 7.2 ps before the flip point of 39.54 ps, integral moved 0.048 LSB, preset 1540.99 after two rounds, dither unit measured at 51.1 kHz (fit 27 kHz), supply drift 6.07 uA, none of 202 late windows met every clause | 1 | `LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt` on a copy of the interim tree, 4,576 s of wall time, 4,899 s of CPU |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
 | CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
 
