@@ -753,3 +753,28 @@ that wander about five times at no CPU cost. Its absolute frequency moves by
 about 0.1 MHz, which no drift figure sees. A tight-tolerance run at tt gave
 +0.0024 against -0.0027 LSB a microsecond, so the bench resolves about
 0.003 LSB a microsecond.
+
+9.6 Fine carries kicked the phase
+---------------------------------
+
+In the earlier bank a unit turned on in about 0.5 ns and off in up to 1.4 ns,
+because the channel driver's pull-up stayed minimum, and the 1023 to 1024
+carry swapped 31 units for 32. The bank now has seven binary bits and 15
+thermometer segments of 128 LSB, and each pull-up is sized against its nfet
+(0.75 of its width) so that a unit's capacitance moves as long after a
+falling logic edge as after a rising one. Single fingers of trimmed width
+missed 1 LSB by 0.4 at a segment boundary at ss, because the model bins and
+evaluates each finger at its own width, so every capacitor and driver nfet
+is now made of 0.42 um fingers, one finger an LSB. Behind two input stages
+at fan-out 10 the segment's turn-on fell 83 ps behind its turn-off at ss, so
+bit b6 and the segments take four stages. The model stage's code deck gives
+296 ps on and 337 ps off for a segment at tt (first cut of this bank).
+
+9.7 The segmented bank misses the carry row with mismatch
+---------------------------------------------------------
+
+Over 20 mismatch samples at tt the bank alone misses 0.3 LSB in 16, worst
+0.956 LSB. The boundary from 127 to 128 swaps the seven binary bits, 127
+fingers, for one segment of 128, and the fingers' mismatch does not average
+down far enough. Finer segmentation (the plan's 63 units of 32 LSB) or larger
+fingers are the repairs still to try, and the row stands in the pending list.
