@@ -18,8 +18,8 @@ import carry_sim  # noqa: E402
 # ----------------------------------------------------------------------------
 # The bench holds only the bank, so the tank is the one the carry bench read
 # from the DCO at tt (band 12, fine 1023).
-TANK = {"level": 0.6111, "amplitude": 0.5877, "freq": 1.6139e9,
-        "second": 0.0031, "second_phase": 79.1}
+TANK = {"level": 0.6137, "amplitude": 0.5928, "freq": 1.6156e9,
+        "second": 0.0030, "second_phase": 78.5}
 
 # Devices whose threshold is printed, to show each sample's own draw
 PROBES = ("xfine.xmvb0_p", "xfine.xmvs0_p", "xfine.xmvs14_p")
