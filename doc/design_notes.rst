@@ -762,19 +762,37 @@ because the channel driver's pull-up stayed minimum, and the 1023 to 1024
 carry swapped 31 units for 32. The bank now has seven binary bits and 15
 thermometer segments of 128 LSB, and each pull-up is sized against its nfet
 (0.75 of its width) so that a unit's capacitance moves as long after a
-falling logic edge as after a rising one. Single fingers of trimmed width
+falling logic edge as after a rising one. Balanced drivers were not enough,
+because bits behind chains of different depth moved 20 to 40 ps apart and
+their charge landed at different tank phases, which kicked a round trip by up
+to 0.19 ps at tt. Every input now passes the same four inverters into the
+same gate load, the binary bits topped up by dummy gate pairs, and the round
+trip across the worst carry leaves at most 0.156 ps at any corner. With the
+pull-ups back at minimum width it leaves 1.92 ps at tt. Single fingers of trimmed width
 missed 1 LSB by 0.4 at a segment boundary at ss, because the model bins and
 evaluates each finger at its own width, so every capacitor and driver nfet
-is now made of 0.42 um fingers, one finger an LSB. Behind two input stages
-at fan-out 10 the segment's turn-on fell 83 ps behind its turn-off at ss, so
-bit b6 and the segments take four stages. The model stage's code deck gives
+is now made of 0.42 um fingers, one finger an LSB. The model stage's code deck gives
 296 ps on and 337 ps off for a segment at tt (first cut of this bank).
 
 9.7 The segmented bank misses the carry row with mismatch
 ---------------------------------------------------------
 
 Over 20 mismatch samples at tt the bank alone misses 0.3 LSB in 16, worst
-0.956 LSB. The boundary from 127 to 128 swaps the seven binary bits, 127
-fingers, for one segment of 128, and the fingers' mismatch does not average
-down far enough. Finer segmentation (the plan's 63 units of 32 LSB) or larger
-fingers are the repairs still to try, and the row stands in the pending list.
+0.956 LSB. The tank's common mode (0.61 V) sits at the nfet_01v8 capacitor's
+threshold (about 0.64 V), so its capacitance moves 1.7% for 10 mV of
+threshold, and the kit's threshold mismatch gives about 0.24 LSB of sigma at
+each segment boundary. Finer segmentation would not mend it: 63 units of
+32 LSB would still leave about 0.13 LSB. A native nfet_03v3_nvt capacitor
+(w=0.42, l=0.5) moves only 0.1% for 10 mV and gave a worst carry of
+0.056 LSB in one scratch sample, but the dither bank and the stress bench's
+device table must follow it, so the row stands in the pending list.
+
+9.8 A code step leaves an integration error at the shared step
+--------------------------------------------------------------
+
+At the shared 12.5 ps maximum step a round trip across a carry showed
+-0.33 ps of pure integration error, because the trapezoidal error moves when
+the steps shorten at a code change. At 3.125 ps the same trip gave 0.084 ps
+and at 1.5625 ps 0.079 ps, so the carry deck runs at 3.125 ps. The loop deck
+still runs at 12.5 ps, where each code change may carry 0.1 to 0.2 ps of
+this error.

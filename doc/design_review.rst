@@ -290,8 +290,9 @@ corner loops and stand in ``signoff/pending`` until then.
      - Benches carry and fine_mismatch, the rows carry_step, carry_kick
        and fine_carry_mismatch, and the model's carry starts and logic-bench
        case carry_zero_drift. Carry steps of at most 0.295 LSB and kicks of
-       at most 0.156 ps at the three corners. Pending: the mismatch row, worst
-       0.956 LSB over 20 samples, and the fine-bank fault.
+       at most 0.156 ps at the three corners, and the fault
+       fine_unit_pullup_minimum (1.92 ps at tt). Pending: the mismatch row,
+       worst 0.956 LSB over 20 samples.
    * - R23
      - The loop bench took Kp from two 8-cycle segments one dither unit
        apart, and the same tt code gave 26.0 and 23.6 kHz a unit in two
