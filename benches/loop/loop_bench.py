@@ -41,9 +41,9 @@ F_TARGET      = 1.6e9
 FRAC_ONE      = 4096          # integral word LSB in fraction counts
 BETA          = 9.5e3         # tracking proportional step, Hz
 BIAS_CYCLES   = 13
-# START lasts twice the slowest corner's start-up to 90% of the final level
-# (160 ns at ss), so the bypass opens on a settled tail at every corner; the
-# register's reset value of 50 would repeat 180 ns in every run.
+# START lasts about twice the tt start-up to 90% of the final level (152 ns).
+# With the mended tail filter ss takes 264 ns, so a loop at ss needs the
+# register's reset value of 50 cycles.
 START_CYCLES  = 32
 PRESET_HOLD   = 8             # open-loop cycles fitted in each preset segment
 PRESET_SKIP   = 20e-9         # tank settling after a code step, before the fit

@@ -164,7 +164,8 @@ bench can halt it, read the waves, write registers and move the reference's
 phase before it goes on. The analog top runs with the logic in d_cosim
 (Verilated by `ngspice vlnggen`), and the sequencer drives pd, dco_en, bypass
 and div_rst, so the bypass stays closed through START_CYCLES (32 cycles,
-twice the slowest corner's start-up). Every bank input and control is driven
+about twice the start-up at tt, 152 ns to 90% of the tank's swing; ss takes
+264 ns with the mended tail filter). Every bank input and control is driven
 through the output resistance and edge of a sky130_fd_sc_hd__buf_2, and the
 logic's pins load ref_clk, div_clk, div_q and early. The tank is kicked with
 200 fC once the tail gate is within 150 mV of the mirror diode, on the next
