@@ -270,10 +270,11 @@ corner loops and stand in ``signoff/pending`` until then.
        about 0.2 LSB a microsecond at fixed codes, so every 100-cycle window
        ending after cycle 190 of a 300-cycle run missed the drift clause.
      - major, critical at the fast-hot crossing
-     - The filter is 36 kohm with 22 pF (0.8 us, corner 200 kHz). The
-       enable pull-up sits before the resistor, and the bypass is one nfet
-       in an isolated p-well tied to the filter input, with a half-charge
-       dummy. The sequencer keeps the bypass closed through every count.
+     - The filter is 36 kohm with 21 pF (0.76 us at tt, corner 210 kHz).
+       The enable pull-up sits before the resistor, the bypass is one nfet
+       with a 0.54 dummy in an isolated p-well tied to the filter input, and
+       500 ohm keeps the tail gate's ripple out of the switch. The sequencer
+       keeps the bypass closed through every count.
      - Bench drift and the row tail_drift: 0.0035 LSB a microsecond at tt
        and ss and 0.0052 at ff against 0.02. The tt loop still drifted in
        the one 300-cycle run (pending: lock_typical, loop_deck_drift).
