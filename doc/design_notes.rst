@@ -796,3 +796,19 @@ the steps shorten at a code change. At 3.125 ps the same trip gave 0.084 ps
 and at 1.5625 ps 0.079 ps, so the carry deck runs at 3.125 ps. The loop deck
 still runs at 12.5 ps, where each code change may carry 0.1 to 0.2 ps of
 this error.
+
+9.9 The carry bench stopped where its fault should fail a row
+-------------------------------------------------------------
+
+CI's fault run of the copy with minimum-width pull-ups stopped at ss with
+"code 128 still moves by 0.223 LSB over its read": the held-tank read of the
+bank alone ended the whole bench, so carry_kick had no value at ss and the
+fault was not caught, since a crash is no catch. A code that has not settled
+within the read's three periods is now written on stderr, counted in
+`bank_unsettled_reads`, and leaves `carry_step_error_lsb` unprinted, so that
+row has no value and fails; the kick comes from the running DCO and is
+printed either way. The patched copy then gave `carry_kick_ps` = 2.92 at ss
+(`signoff run signoff/gondo.toml --only faults`, stopped by hand after that
+corner). The bench no longer prints the moments of the steps up and down:
+one LSB moves the phase by under 0.02 fs a picosecond, so a femtosecond of
+intercept in the dwell's line moved them by tens of nanoseconds.

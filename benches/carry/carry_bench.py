@@ -95,8 +95,8 @@ def mean_lsb_hz(waves):
 
 def round_trip(held, stepped, lsb_hz, phase):
     """Time error of the stepped run against the held one: the step it
-    makes, its effective delays each way, the kick left after it and the
-    tank phase at the logic edge of the step up."""
+    makes, the kick left after it and the tank phase at the logic edge of
+    the step up."""
     held_edges = carry_sim.rising_crossings(held)
     times, error = carry_sim.time_error(held_edges,
                                         carry_sim.rising_crossings(stepped))
@@ -116,12 +116,11 @@ def round_trip(held, stepped, lsb_hz, phase):
     period = np.mean(np.diff(held_edges[held_edges < up][-16:]))
     last = held_edges[held_edges <= up][-1]
     # The stepped run falls behind at slope -df/f, and an up step adds
-    # capacitance, so a step of +1 LSB has a positive slope
+    # capacitance, so a step of +1 LSB has a positive slope. The moment of
+    # each step is not read from the line: one LSB moves the phase by under
+    # 0.02 fs a picosecond, so a femtosecond of intercept is tens of ns
     step_lsb = slope / period / lsb_hz
-    up_moment = -intercept / slope
-    down_moment = up_moment + final / slope
     return {"step_lsb": step_lsb, "kick": final - slope * DWELL,
-            "delay_up": up_moment - up, "delay_down": down_moment - down,
             "residual": residual.std(), "after_slope_lsb": drift / period / lsb_hz,
             "tank_phase": 2 * np.pi * (up - last) / period}
 
@@ -202,7 +201,7 @@ def run(args, band):
     lsb_hz, f_low, f_high = mean_lsb_hz(held)
 
     # Bank alone on that tank, every carry
-    rows, lsb_f, _ = carry_sim.carry_steps(setup, base / "bank", tank)
+    rows, lsb_f, _, unsettled = carry_sim.carry_steps(setup, base / "bank", tank)
     worst = max(rows, key=lambda row: abs(row["step"] - 1))
     scale = lsb_hz / freq        # phase in seconds per LSB second
 
@@ -212,7 +211,7 @@ def run(args, band):
                "tank_second_mv": tank["second"] * 1e3,
                "fmax_ghz": f_low / 1e9, "fmin_ghz": f_high / 1e9,
                "lsb_khz": lsb_hz / 1e3, "lsb_af": lsb_f * 1e18}
-    for row in rows:
+    for row in rows if not unsettled else []:
         figures[f"step_{row['below']}_{row['above']}_lsb"] = row["step"]
     # Capacitance-time area of each round trip against the ideal step, as
     # phase; it leaves out the kick of the charge each unit moves
@@ -221,7 +220,7 @@ def run(args, band):
     figures["worst_carry_below"] = worst["below"]
 
     # Round trips in the running DCO
-    worst_kick, worst_trip, dco_steps = None, None, []
+    worst_kick, dco_steps = None, []
     for below, above in ROUND_TRIPS:
         tag = f"{below}_{above}"
         trips = [round_trip(waves["held", below], waves[index, below], lsb_hz, phase)
@@ -239,11 +238,16 @@ def run(args, band):
         dco_steps.append(abs(step - 1))
         if worst_kick is None or kick > worst_kick:
             worst_kick = kick
-            worst_trip = max(trips, key=lambda trip: abs(trip["kick"]))
     figures["dco_carry_step_error_lsb"] = max(dco_steps)
-    figures["carry_delay_up_ps"] = worst_trip["delay_up"] * 1e12
-    figures["carry_delay_down_ps"] = worst_trip["delay_down"] * 1e12
-    figures["carry_step_error_lsb"] = abs(worst["step"] - 1)
+    # A bank whose codes have not settled in the held run's settle time
+    # prints no step error, so its row has no value and fails; the kick
+    # comes from the running DCO and is printed either way
+    figures["bank_unsettled_reads"] = len(unsettled)
+    for reason in unsettled:
+        print(f"carry_bench: {reason}; carry_step_error_lsb is not printed",
+              file=sys.stderr)
+    if not unsettled:
+        figures["carry_step_error_lsb"] = abs(worst["step"] - 1)
     figures["carry_kick_ps"] = worst_kick * 1e12
     figures["carry_cpu_s"] = carry_sim.cpu_seconds() - cpu
     figures["carry_wall_s"] = time.time() - started

@@ -250,18 +250,22 @@ def carry_steps(setup, run_dir, tank):
     lsb = (ends[bank_codes.FINE_MAX] - ends[0]) / bank_codes.FINE_MAX
     if lsb <= 0:
         fail(f"the bank's mean LSB is {lsb:.3e} F")
+    # A code that still moves over its read, or reads apart before and
+    # after its carry, has not settled in SETTLE_PERIODS; its step is then
+    # no figure, and the caller says so instead of printing one
+    unsettled = []
     for segment in segments:
         drift = abs(segment["halves"][1] - segment["halves"][0]) / lsb
         if drift > DRIFT_LIMIT:
-            fail(f"code {segment['code']} still moves by {drift:.3f} LSB "
-                 "over its read")
+            unsettled.append(f"code {segment['code']} still moves by "
+                             f"{drift:.3f} LSB over its read")
     rows = []
     for index, (below, above, label) in enumerate(carries()):
         first, middle, last = segments[3 * index:3 * index + 3]
         repeat = abs(last["cap"] - first["cap"]) / lsb
         if repeat > REPEAT_LIMIT:
-            fail(f"code {below} reads {repeat:.3f} LSB apart before and "
-                 "after its carry")
+            unsettled.append(f"code {below} reads {repeat:.3f} LSB apart "
+                             "before and after its carry")
         below_cap = (first["cap"] + last["cap"]) / 2
         rows.append({
             "below": below, "above": above, "label": label,
@@ -269,7 +273,7 @@ def carry_steps(setup, run_dir, tank):
             "repeat": repeat,
             "up": transition_excess(first, middle, integral_at) / lsb,
             "down": transition_excess(middle, last, integral_at) / lsb})
-    return rows, lsb, ends
+    return rows, lsb, ends, unsettled
 
 
 def bit_sequence():

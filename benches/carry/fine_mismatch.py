@@ -46,7 +46,7 @@ def main():
              "vdd": float(args.vdd)}
     started, cpu = time.time(), carry_sim.cpu_seconds()
     try:
-        rows, lsb, _ = carry_sim.carry_steps(
+        rows, lsb, _, unsettled = carry_sim.carry_steps(
             setup, Path(args.dir).resolve() / "bank", TANK)
         draw = carry_sim.thresholds(
             setup, Path(args.dir).resolve() / "draw", PROBES, TANK["level"])
@@ -54,6 +54,11 @@ def main():
         print(f"fine_mismatch: {error}", file=sys.stderr)
         sys.exit(1)
 
+    # An unsettled read is no step figure: the row then has no value
+    for reason in unsettled:
+        print(f"fine_mismatch: {reason}", file=sys.stderr)
+    if unsettled:
+        sys.exit(1)
     worst = max(rows, key=lambda row: abs(row["step"] - 1))
     for row in rows:
         print(f"step_{row['below']}_{row['above']}_lsb = {row['step']:.4f}")

@@ -361,7 +361,7 @@ bank were edited further before 6814655.
 | Band settling with the bypass closed (`band_settle_ns`) | 136 ns at tt, 166 at ss, 111 at ff, each the step from band 16 to 8 | 300 ns | same runs |
 | 100 against 50 steps a DCO cycle (`step_check_khz`) | +1518 kHz at tt, +1492 at ss, +1525 at ff | none | same runs |
 | Fine carry step with mismatch (`carry_step_error_lsb`, bank alone) | worst 0.956 LSB (sample 10), best 0.168; 16 of 20 samples above 0.3 | 0.3 LSB | `signoff sim signoff/gondo.toml fine_mismatch --corner tt`, bank of commit 6814655, with the bench's drive-tank constants of that commit or of commit 8957a22 (the file changed near the run's start), about 265 s of CPU a sample; CI's run of 6814655 gave 0.398, 0.334, 0.285 and 0.595 LSB in samples 1 to 4 |
-| Fine carries in the running DCO (`carry_step_error_lsb`, `carry_kick_ps`) | 0.016 LSB and 0.152 ps at tt, 0.188 and 0.051 at ss, 0.295 and 0.156 at ff | 0.3 LSB, 0.25 ps | bench `carry` in `.ci/run` on a fresh clone of commit 6814655, about 890 s of CPU a corner; 1.92 ps at tt with `tests/faults/fine_unit_pullup_minimum.patch` applied to a copy |
+| Fine carries in the running DCO (`carry_step_error_lsb`, `carry_kick_ps`) | 0.016 LSB and 0.152 ps at tt, 0.188 and 0.051 at ss, 0.295 and 0.156 at ff | 0.3 LSB, 0.25 ps | bench `carry` in `.ci/run` on a fresh clone of commit 6814655, about 890 s of CPU a corner; 1.92 ps at tt with `tests/faults/fine_unit_pullup_minimum.patch` applied to a copy by hand, and 2.92 ps at ss (no step error printed, 42 unsettled reads) in the fault check of `signoff run signoff/gondo.toml --only faults`, stopped by hand after that corner, with the bench of the commit that prints the kick past an unsettled read (design note 9.9) |
 | Model with the segmented bank (`lock_us`, `bandwidth_mhz`, `peaking_db`) | 24.07 us, 1.060 MHz, 0.475 dB at tt; 23.97, 1.026, 0.473 at ss; 33.71, 1.086, 0.518 at ff | 40 us, 0.7 to 1.3 MHz, 1 dB | bench `model` in `.ci/run` on a fresh clone of commit 6814655 |
 | Bank device voltage and forward bias with the segmented bank | 1.817 V and 0.032 V at tt, 1.724 and 0.032 at ss, 1.912 and 0.031 at ff | 1.95 V, 0.3 V | bench `stress` in the same run |
 | Analog top open loop with the segmented bank | 625 devices and 0.322 s of CPU a DCO cycle on the interim tree; 672 devices and 0.391 s (+26%) with the final bank, measured while a whole signoff run loaded the machine | within 30% of 0.309 s | `signoff sim signoff/gondo.toml timing --corner tt` |
