@@ -366,7 +366,7 @@ bank were edited further before 6814655.
 | Bank device voltage and forward bias with the segmented bank | 1.817 V and 0.032 V at tt, 1.724 and 0.032 at ss, 1.912 and 0.031 at ff | 1.95 V, 0.3 V | bench `stress` in the same run |
 | Analog top open loop with the segmented bank | 625 devices and 0.322 s of CPU a DCO cycle on the interim tree; 672 devices and 0.391 s (+26%) with the final bank, measured while a whole signoff run loaded the machine | within 30% of 0.309 s | `signoff sim signoff/gondo.toml timing --corner tt` |
 | Model at tt (`lock_us`, `bandwidth_mhz`, `peaking_db`) with per-direction delays and the carry starts | 23.38 us, 1.012 MHz, 0.526 dB | 40 us, 0.7 to 1.3 MHz, 1 dB | model stage of the 300-cycle run below |
-| Logic bench (`failures`, `cases`, `unknown_outputs`) | 0, 12, 0 | 0, at least 7, 0 | `bash benches/logic/logic_bench.sh` on commit 59a2913 |
+| Logic bench (`failures`, `cases`, `unknown_outputs`) | 0, 12, 0 | 0, at least 7, 0 | `signoff sim signoff/gondo.toml logic --corner tt` with the fit that `make cases` wrote from the segmented bank (bench model at tt, on the tree of commit d94bb3c) |
 | Transistor loop at tt, 300 tracking cycles (`locked`) | 0: decisions all early over the last 100 cycles, time error walking early at 0.036 ps a cycle to 7.2 ps before the flip point of 39.54 ps, integral moved 0.048 LSB, preset 1540.99 after two rounds, dither unit measured at 51.1 kHz (fit 27 kHz), supply drift 6.07 uA, none of 202 late windows met every clause | 1 | `LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt` on a copy of the interim tree, 4,576 s of wall time, 4,899 s of CPU |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
 | CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
