@@ -787,6 +787,18 @@ each segment boundary. Finer segmentation would not mend it: 63 units of
 0.056 LSB in one scratch sample, but the dither bank and the stress bench's
 device table must follow it, so the row stands in the pending list.
 
+A second attempt moved every fine and dither capacitor to nfet_03v3_nvt at
+w=0.42 l=0.5, the kit's smallest native bin, on a scratch copy. Over the same
+20 samples the worst carry was 0.069 LSB, but one finger is then 0.44 fF a
+side, so the LSB rose to 37.7 kHz at tt, and the round-trip kick rose to
+0.72, 0.36 and 0.50 ps at tt, ss and ff, because a native unit moves more
+channel charge and its units turned off about 78 ps after they turned on at
+ss. Pull-ups at twice their nfet brought the kick to 0.225, 0.056 and
+0.202 ps. The stress bench then saw 1 to 4 mV of forward bias on native
+junctions, against the kit's 0 V for that device, and no row judges it, so
+the scratch bank was not taken over (bench `fine_mismatch` and `carry` runs
+of that copy, about 150 s of CPU a sample and 550 s a corner).
+
 9.8 A code step leaves an integration error at the shared step
 --------------------------------------------------------------
 
@@ -812,3 +824,34 @@ printed either way. The patched copy then gave `carry_kick_ps` = 2.92 at ss
 corner). The bench no longer prints the moments of the steps up and down:
 one LSB moves the phase by under 0.02 fs a picosecond, so a femtosecond of
 intercept in the dwell's line moved them by tens of nanoseconds.
+
+9.10 The loop on the segmented bank settles late
+------------------------------------------------
+
+In a 300-cycle run at tt (`LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml
+loop --corner tt`, commit 76f1a7b, 88 minutes) the last window met every
+clause, but from its 4 ps start the loop took about 160 cycles to settle. The
+windows ending at cycles 170 to 179 met every clause in 6 of 10, so a verdict
+on the last window of CI's 170-cycle run could go either way. From cycle 190
+on, 105 of 112 windows met every clause, and the rest missed the drift clause
+by at most 0.0005 ps a cycle. `locked` now asks that every window ending in
+the run's last 30 cycles meets every clause. Judged that way the same run
+gives 1 at cycle 300 and 0 at cycle 170, where 23 of the 30 windows miss.
+
+The pull-in is slow for two reasons. The preset's unit pair is two 8-cycle
+segments one LSB apart (0.17 ps a cycle), and the divided edges of an
+open-loop segment scatter by about 0.25 ps about their line, so the unit read
+20.5 kHz in this run and 51.1 kHz in an earlier one, against 28 kHz. Kp is
+set from that reading. The loop's own zero also lies about 0.2 LSB from the
+open-loop preset (preset error 0.18 to 0.23 LSB in every settled window),
+which uses up that much of Kp while the loop pulls in. The cause of that
+offset was not separated; the codes switch every cycle in tracking and hold
+still in the preset segments (note 9.8). An estimator that takes the unit from
+the 32-LSB pair and the zero from the mean of the unit pair, over 16-cycle
+segments, was tried; its 300-cycle run reached the bench's 90-minute limit
+at cycle 250 on a loaded machine and left no figures.
+
+The supply current of a tracking cycle scatters by 10 uA rms with the code
+activity, so the slope over 100 cycles scatters by about 3.5 uA against the
+2 uA row: windows of the same run gave 0.07 to 6.25 uA. The figure is now the
+worst of the same end windows (5.34 uA at cycle 300).

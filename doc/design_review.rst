@@ -276,8 +276,11 @@ corner loops and stand in ``signoff/pending`` until then.
        500 ohm keeps the tail gate's ripple out of the switch. The sequencer
        keeps the bypass closed through every count.
      - Bench drift and the row tail_drift: 0.0035 LSB a microsecond at tt
-       and ss and 0.0052 at ff against 0.02. The tt loop still drifted in
-       the one 300-cycle run (pending: lock_typical, loop_deck_drift).
+       and ss and 0.0052 at ff against 0.02. In a 300-cycle tt run of the
+       mended DCO the windows from cycle 190 on met the drift clause in 105
+       of 112, and `locked` now asks every window ending in the last 30
+       cycles to meet every clause. The loop settles in about 160 cycles,
+       too late for CI's 170 (pending: lock_typical, lock_long_drift).
    * - R22
      - A fine unit turned on in about 0.5 ns and off in up to 1.4 ns, and
        the 1023 to 1024 carry swapped 31 units for 32. In the DCO alone at
@@ -292,8 +295,8 @@ corner loops and stand in ``signoff/pending`` until then.
        and fine_carry_mismatch, and the model's carry starts and logic-bench
        case carry_zero_drift. Carry steps of at most 0.295 LSB and kicks of
        at most 0.156 ps at the three corners, and the fault
-       fine_unit_pullup_minimum (1.92 ps at tt). Pending: the mismatch row,
-       worst 0.956 LSB over 20 samples.
+       fine_unit_pullup_minimum (1.92 ps at tt, 2.92 ps at ss). Pending:
+       the mismatch row, worst 0.956 LSB over 20 samples.
    * - R23
      - The loop bench took Kp from two 8-cycle segments one dither unit
        apart, and the same tt code gave 26.0 and 23.6 kHz a unit in two

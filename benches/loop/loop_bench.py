@@ -57,12 +57,17 @@ CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
 # The loop slews about 0.06 ps a cycle on its proportional step, and the
 # integral winds up while it slews, so the settling grows faster than the
 # start error. 4 ps is twice the flip-point clause, so a loop that does not
-# pull in fails it. From 4 ps the loop reached the flip point in 42 cycles
-# at tt, so 170 cycles judge the 100 after a settled stretch (design note
-# 8.9 gives what longer runs show).
+# pull in fails it. In a 300-cycle run at tt on the segmented bank the
+# windows met every clause only from about cycle 190, so a 170-cycle run is
+# judged while it still settles (design note 9.10); CI's time allows no more.
 TRACK_CYCLES  = 170
 START_ERROR   = 4e-12         # divided edge later than the flip point at closure
-LAST          = 100           # cycles judged for lock
+LAST          = 100           # cycles of each judged window
+# Every window ending in the run's last END_WINDOWS cycles must meet every
+# clause, so that the verdict does not hang on the cycle at which the run
+# stops; a stationary window's fitted drift scatters by about 0.0009 ps a
+# cycle at tt, under half its clause
+END_WINDOWS   = 30
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
 TIMING_CYCLES = 20
 TIMING_CODES  = (16, 1024)    # register reset values
@@ -1150,7 +1155,7 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     """Lock clauses and figures of the closed run."""
     trace, kick = read_trace(run_dir, edges, stop)
     tracking = [row for row in trace if row["state"] == TRACK_STATE]
-    if len(tracking) < LAST + 10:
+    if len(tracking) < LAST + END_WINDOWS:
         fail(f"the loop tracked for only {len(tracking)} cycles")
     first_track = tracking[0]["cycle"]
     after = [row for row in trace if row["cycle"] >= first_track]
@@ -1177,18 +1182,24 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
 
     # Every window that lies wholly after the settling, so that the verdict
     # can be read against where the run stops
-    late = [back for back in range(min(len(errors), len(tracking)) - LAST + 1)
+    windows = min(len(errors), len(tracking)) - LAST + 1
+    met = [all(window_clauses(errors, tracking, back, preset_word, kp,
+                              flip)[0].values()) for back in range(windows)]
+    late = [back for back in range(windows)
             if len(errors) - back - LAST >= max(settle, 0)]
-    missed = [back for back in late
-              if not all(window_clauses(errors, tracking, back, preset_word,
-                                        kp, flip)[0].values())]
-    locked = all(clauses.values())
+    missed = [back for back in late if not met[back]]
+    ending = range(min(END_WINDOWS, windows))
+    end_missed = [back for back in ending if not met[back]]
+    locked = stayed and slip_free and not end_missed
 
-    # Supply current over the last LAST whole reference cycles
-    starts = [t for _, t, _ in rows if t + REF_PERIOD <= stop][-LAST:]
+    # Supply current drift, the worst of the same end windows
+    starts = [t for _, t, _ in rows if t + REF_PERIOD <= stop][-(LAST + len(ending) - 1):]
     currents = cycle_currents(run_dir / "waves.txt", starts)
-    slope, _ = fit_line(list(enumerate(currents)))
-    supply_drift = abs(slope) * LAST
+    supply_drift = 0.0
+    for back in ending:
+        window = currents[len(currents) - back - LAST:len(currents) - back]
+        slope, _ = fit_line(list(enumerate(window)))
+        supply_drift = max(supply_drift, abs(slope) * LAST)
 
     # Kick against the DCO enable
     enable = edges[state_cycle(trace, START_STATE)]
@@ -1217,6 +1228,8 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         "logic_locked": int(bool(trace[-1]["status"] & LOCKED_FLAG)),
         "late_windows": len(late),
         "late_windows_missed": len(missed),
+        "end_windows": len(ending),
+        "end_windows_missed": len(end_missed),
     }
     if missed:
         figures["last_missed_window_end"] = len(errors) - min(missed)
@@ -1237,8 +1250,10 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         figures["power_mw"] = power["power_mw"]
         figures["spur_dbc"] = spur["spur_dbc"]
     else:
-        failed = [name for name, met in clauses.items() if not met]
-        progress("not locked (" + ", ".join(failed) + "), so power_mw and "
+        failed = [name for name, held in clauses.items() if not held]
+        progress(f"not locked ({len(end_missed)} of {len(ending)} windows ending "
+                 f"in the last {END_WINDOWS} cycles missed; the last window "
+                 f"missed: {', '.join(failed) or 'none'}), so power_mw and "
                  "spur_dbc are not printed")
     return figures, start_error, settle
 

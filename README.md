@@ -195,7 +195,9 @@ time point at each corner.
    of the step.
 
 The loop counts as locked (`locked` = 1) only when every clause below holds
-over the last 100 cycles.
+in every 100-cycle window that ends in the run's last 30 cycles, so the
+verdict does not hang on the cycle at which the run stops. The supply
+current's drift (`supply_drift_ua`) is the worst of the same windows.
 
 | Clause | Limit |
 |---|---|
@@ -367,6 +369,8 @@ bank were edited further before 6814655.
 | Analog top open loop with the segmented bank | 625 devices and 0.322 s of CPU a DCO cycle on the interim tree; 672 devices and 0.391 s (+26%) with the final bank, measured while a whole signoff run loaded the machine | within 30% of 0.309 s | `signoff sim signoff/gondo.toml timing --corner tt` |
 | Model at tt (`lock_us`, `bandwidth_mhz`, `peaking_db`) with per-direction delays and the carry starts | 23.38 us, 1.012 MHz, 0.526 dB | 40 us, 0.7 to 1.3 MHz, 1 dB | model stage of the 300-cycle run below |
 | Logic bench (`failures`, `cases`, `unknown_outputs`) | 0, 12, 0 | 0, at least 7, 0 | `signoff sim signoff/gondo.toml logic --corner tt` with the fit that `make cases` wrote from the segmented bank (bench model at tt, on the tree of commit d94bb3c) |
+| Transistor loop at tt, 300 tracking cycles, bench as committed then (`locked` on the last window) | 1: peak 0.81 ps, mean +0.12 ps from the flip point of 39.54 ps, drift -0.0002 ps a cycle, integral moved 0.021 LSB, preset error 0.176 LSB; preset 1541.40 after two rounds, Kp 1897 counts from a unit read at 20.5 kHz; power 26.06 mW, spur -72.5 dBc, supply drift 5.14 uA; settled (10% of the start error) only at cycle 296 | 1 | `LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt` on commit 76f1a7b, 5,282 s of wall time, 5,463 s of CPU |
+| Same run, rejudged with every window ending in the last 30 cycles | 1 at cycle 300 (0 of 30 windows missed, supply drift 5.34 uA at worst); 0 at cycle 170 (23 of 30 missed); from cycle 190 on 105 of 112 windows meet every clause, the rest miss the drift clause by at most 0.0005 ps a cycle | 1 | the loop bench's judge as changed to judge the end windows, called on that run's waves and trace by a script outside the project |
 | Transistor loop at tt, 300 tracking cycles (`locked`) | 0: decisions all early over the last 100 cycles, time error walking early at 0.036 ps a cycle to 7.2 ps before the flip point of 39.54 ps, integral moved 0.048 LSB, preset 1540.99 after two rounds, dither unit measured at 51.1 kHz (fit 27 kHz), supply drift 6.07 uA, none of 202 late windows met every clause | 1 | `LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt` on a copy of the interim tree, 4,576 s of wall time, 4,899 s of CPU |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
 | CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
@@ -393,7 +397,7 @@ listed below.
 | `make` | Builds the measurement code, the model and the logic for co-simulation, then runs the loop bench at tt and prints its figures |
 | `make check` | What CI runs: builds everything, runs both ctest suites, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make cases` | Runs bench model at tt and writes the logic bench's fit file `tests/cases/model/tt.fit` |
-| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI |
+| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI; it took 88 minutes against the bench's 90-minute limit, so it needs an otherwise quiet machine |
 | `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI; it must print `locked = 0` |
 | `make reset_test` | The Icarus reset test alone |
 | `make timing` | The timing bench at tt |
