@@ -366,6 +366,12 @@ bank were edited further before 6814655.
 | Fine carries in the running DCO (`carry_step_error_lsb`, `carry_kick_ps`) | 0.016 LSB and 0.152 ps at tt, 0.188 and 0.051 at ss, 0.295 and 0.156 at ff | 0.3 LSB, 0.25 ps | bench `carry` in `.ci/run` on a fresh clone of commit 6814655, about 890 s of CPU a corner; 1.92 ps at tt with `tests/faults/fine_unit_pullup_minimum.patch` applied to a copy by hand, and 2.92 ps at ss (no step error printed, 42 unsettled reads) in the fault check of `signoff run signoff/gondo.toml --only faults`, stopped by hand after that corner, with the bench of the commit that prints the kick past an unsettled read (design note 9.9) |
 | Model with the segmented bank (`lock_us`, `bandwidth_mhz`, `peaking_db`) | 24.07 us, 1.060 MHz, 0.475 dB at tt; 23.97, 1.026, 0.473 at ss; 33.71, 1.086, 0.518 at ff | 40 us, 0.7 to 1.3 MHz, 1 dB | bench `model` in `.ci/run` on a fresh clone of commit 6814655 |
 | Bank device voltage and forward bias with the segmented bank | 1.817 V and 0.032 V at tt, 1.724 and 0.032 at ss, 1.912 and 0.031 at ff | 1.95 V, 0.3 V | bench `stress` in the same run |
+| Range, overlap and band settling on the final bank (`fmin_ghz`, `fmax_ghz`, `overlap_pct`, `band_settle_ns`) | 1.413 and 1.809 GHz, 78.65%, 137 ns at tt; 1.343 and 1.737 GHz, 78.77%, 169 ns at ss; 1.488 and 1.884 GHz, 78.71%, 104 ns at ff | 1.56 and 1.64 GHz, 25%, 300 ns | bench `tuning` in `.ci/run` on a fresh clone of commit c2897eb, 800, 740 and 927 s of CPU |
+| Fine carries, same run (`carry_step_error_lsb`, `carry_kick_ps`) | 0.016 LSB and 0.152 ps at tt, 0.188 and 0.051 at ss, 0.295 and 0.156 at ff, no unsettled read | 0.3 LSB, 0.25 ps | bench `carry` in the same run, 659, 647 and 689 s of CPU |
+| Fault fine_unit_pullup_minimum (`carry_kick_ps` on the patched copy) | 1.92 ps at tt, 2.92 at ss (42 unsettled reads, so no step error), 1.18 at ff: caught | must fail | fault check of the same run, 355 s for both faults |
+| DCO drift, model, stress and mismatch, same run | drift 0.0035, 0.0035 and 0.0052 LSB/us; lock 24.07, 23.97 and 33.71 us, bandwidth 1.060, 1.026 and 1.086 MHz, peaking 0.475, 0.473 and 0.518 dB; bank voltage 1.817, 1.724 and 1.912 V, forward bias 0.032, 0.032 and 0.031 V (tt, ss, ff); mismatch worst 0.956 LSB, 16 of 20 samples above 0.3 | as above | benches `drift`, `model`, `stress` and `fine_mismatch` in the same run; drift about 870 to 970 s, model stage 710 to 960 s, stress 215 to 322 s and a mismatch sample about 155 s of CPU |
+| Transistor loop at tt, 170 tracking cycles (`locked`, end windows) | 0: 23 of the 30 windows ending in the last 30 cycles miss, mostly the drift clause; the last window meets every clause (peak 0.94 ps, drift +0.0003 ps a cycle, preset error 0.19 LSB); supply drift 5.16 uA at worst | 1 | bench `loop` in the same run, 3,807 s of wall time; the same figures as the 300-cycle run of commit 76f1a7b cut at cycle 170 |
+| Same run: wall time of `.ci/run` | 4,192 s (69.9 min), SIGNOFF OPEN, 15 of 29 spec items passed, both faults caught | 120 min (hard), 30 min (aim) | the same run, empty HOME, machine otherwise idle |
 | Analog top open loop with the segmented bank | 625 devices and 0.322 s of CPU a DCO cycle on the interim tree; 672 devices and 0.391 s (+26%) with the final bank, measured while a whole signoff run loaded the machine | within 30% of 0.309 s | `signoff sim signoff/gondo.toml timing --corner tt` |
 | Model at tt (`lock_us`, `bandwidth_mhz`, `peaking_db`) with per-direction delays and the carry starts | 23.38 us, 1.012 MHz, 0.526 dB | 40 us, 0.7 to 1.3 MHz, 1 dB | model stage of the 300-cycle run below |
 | Logic bench (`failures`, `cases`, `unknown_outputs`) | 0, 12, 0 | 0, at least 7, 0 | `signoff sim signoff/gondo.toml logic --corner tt` with the fit that `make cases` wrote from the segmented bank (bench model at tt, on the tree of commit d94bb3c) |
