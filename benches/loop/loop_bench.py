@@ -1180,8 +1180,8 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     clauses["tracking_stayed"] = stayed
     clauses["slip_free"] = slip_free
 
-    # Every window that lies wholly after the settling, so that the verdict
-    # can be read against where the run stops
+    # Windows met, those wholly after the settling, and the end windows
+    # that decide the verdict
     windows = min(len(errors), len(tracking)) - LAST + 1
     met = [all(window_clauses(errors, tracking, back, preset_word, kp,
                               flip)[0].values()) for back in range(windows)]
