@@ -1,0 +1,151 @@
+# ----------------------------------------------------------------------------
+# judge.py : lock clauses and figures of the closed run
+# ----------------------------------------------------------------------------
+
+import math
+
+from settings import (DRIFT_LIMIT, END_WINDOWS, FLIP_BAND, FRAC_ONE, LAST,
+                      LOCKED_FLAG, PRESET_BAND, REF_PERIOD, SLIP_SEEN,
+                      START_STATE, TE_BAND, TRACK_STATE, WORD_MOVE, fail,
+                      progress)
+from waves import (cycle_currents, fit_line, measure, read_trace, state_cycle,
+                   time_errors)
+
+
+# ----------------------------------------------------------------------------
+# Lock judge
+# ----------------------------------------------------------------------------
+def window_clauses(errors, tracking, back, preset_word, kp, flip):
+    """Lock clauses of the LAST cycles that end back cycles before the last
+    edge; time errors and tracking rows are aligned at the end."""
+    end = len(errors) - back
+    last = errors[end - LAST:end]
+    rows = tracking[len(tracking) - back - LAST:len(tracking) - back]
+    lock_point = sum(last) / len(last)
+    peak = max(abs(e - lock_point) for e in last)
+    rms = math.sqrt(sum((e - lock_point) ** 2 for e in last) / len(last))
+    drift, _ = fit_line(list(enumerate(last)))
+    words = [row["word"] for row in rows]
+    word_move = (max(words) - min(words)) / FRAC_ONE
+    decisions = [1 if row["early"] else -1 for row in rows]
+    mean_word = sum(words) / len(words) / FRAC_ONE
+    balance = sum(decisions) / len(decisions)
+    preset_error = mean_word + kp / FRAC_ONE * balance - preset_word / FRAC_ONE
+    clauses = {
+        "te_peak": peak <= TE_BAND,
+        "integral_move": word_move <= WORD_MOVE,
+        "preset_error": abs(preset_error) <= PRESET_BAND,
+        "flip_offset": abs(lock_point - flip) <= FLIP_BAND,
+        "te_drift": abs(drift) <= DRIFT_LIMIT,
+    }
+    values = {"lock_point": lock_point, "peak": peak, "rms": rms,
+              "drift": drift, "preset_error": preset_error,
+              "word_move": word_move, "balance": balance}
+    return clauses, values
+
+
+def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
+    """Lock clauses and figures of the closed run."""
+    trace, kick = read_trace(run_dir, edges, stop)
+    tracking = [row for row in trace if row["state"] == TRACK_STATE]
+    if len(tracking) < LAST + END_WINDOWS:
+        fail(f"the loop tracked for only {len(tracking)} cycles")
+    first_track = tracking[0]["cycle"]
+    after = [row for row in trace if row["cycle"] >= first_track]
+    stayed = all(row["state"] == TRACK_STATE for row in after)
+    slip_free = all(row["status"] & SLIP_SEEN == after[0]["status"] & SLIP_SEEN
+                    for row in after)
+
+    # Time error at the sampler input, from closure on
+    rows = time_errors(run_dir, args.vdd, edges[first_track] - 2e-9, 1.0)
+    errors = [e for _, _, e in rows]
+    if len(errors) < LAST + 10:
+        fail(f"only {len(errors)} divided edges after closure")
+    clauses, values = window_clauses(errors, tracking, 0, preset_word, kp, flip)
+    lock_point, peak, rms, drift, preset_error, word_move = (
+        values[name] for name in ("lock_point", "peak", "rms", "drift",
+                                  "preset_error", "word_move"))
+    start_error = errors[0] - lock_point
+    band = 0.1 * abs(start_error)
+    settle = next((i for i in range(len(errors))
+                   if all(abs(e - lock_point) <= band for e in errors[i:])), -1)
+    balance = values["balance"]
+    clauses["tracking_stayed"] = stayed
+    clauses["slip_free"] = slip_free
+
+    # Windows met, those wholly after the settling, and the end windows
+    # that decide the verdict
+    windows = min(len(errors), len(tracking)) - LAST + 1
+    met = [all(window_clauses(errors, tracking, back, preset_word, kp,
+                              flip)[0].values()) for back in range(windows)]
+    late = [back for back in range(windows)
+            if len(errors) - back - LAST >= max(settle, 0)]
+    missed = [back for back in late if not met[back]]
+    ending = range(min(END_WINDOWS, windows))
+    end_missed = [back for back in ending if not met[back]]
+    locked = stayed and slip_free and not end_missed
+
+    # Supply current drift, the worst of the same end windows
+    starts = [t for _, t, _ in rows if t + REF_PERIOD <= stop][-(LAST + len(ending) - 1):]
+    currents = cycle_currents(run_dir / "waves.txt", starts)
+    supply_drift = 0.0
+    for back in ending:
+        window = currents[len(currents) - back - LAST:len(currents) - back]
+        slope, _ = fit_line(list(enumerate(window)))
+        supply_drift = max(supply_drift, abs(slope) * LAST)
+
+    # Kick against the DCO enable
+    enable = edges[state_cycle(trace, START_STATE)]
+    kicked = [moment for moment, level in kick if level == 1]
+    if not kicked and not args.behavioural:
+        fail("the start kick never fired")
+
+    figures = {
+        "locked": int(locked),
+        "tracking_stayed": int(stayed),
+        "slip_free": int(slip_free),
+        "te_peak_ps": peak * 1e12,
+        "integral_move_lsb": word_move,
+        "preset_error_lsb": abs(preset_error),
+        "flip_offset_ps": (lock_point - flip) * 1e12,
+        "te_drift_ps_per_cycle": drift * 1e12,
+        "preset_code": preset["exact"],
+        "fine_lsb_khz": preset["unit_hz"] / 1e3,
+        "sampler_flip_ps": flip * 1e12,
+        "start_error_ps": start_error * 1e12,
+        "static_offset_ps": lock_point * 1e12,
+        "settle_cycles": settle,
+        "te_rms_ps": rms * 1e12,
+        "decision_balance": balance,
+        "supply_drift_ua": supply_drift * 1e6,
+        "logic_locked": int(bool(trace[-1]["status"] & LOCKED_FLAG)),
+        "late_windows": len(late),
+        "late_windows_missed": len(missed),
+        "end_windows": len(ending),
+        "end_windows_missed": len(end_missed),
+    }
+    if missed:
+        figures["last_missed_window_end"] = len(errors) - min(missed)
+    if kicked:
+        figures["kick_after_enable_ns"] = (kicked[0] - enable) * 1e9
+
+    # Spur and power only from a locked loop, because a loop that slews or
+    # runs free makes no periodic correction and looks clean
+    if locked:
+        end = rows[-1][1]
+        start = end - 10 * REF_PERIOD
+        waves = str(run_dir / "waves.txt")
+        power = measure(["power", waves, "--current", "i(vdd)", "--vdd",
+                         f"{args.vdd}", "--from", f"{start:.6e}", "--to",
+                         f"{end:.6e}"])
+        spur = measure(["spur", waves, "--signal", "v(clk_out)", "--from",
+                        f"{start:.6e}", "--cycles", "10", "--fref", "1e8"])
+        figures["power_mw"] = power["power_mw"]
+        figures["spur_dbc"] = spur["spur_dbc"]
+    else:
+        failed = [name for name, held in clauses.items() if not held]
+        progress(f"not locked ({len(end_missed)} of {len(ending)} windows ending "
+                 f"in the last {END_WINDOWS} cycles missed; the last window "
+                 f"missed: {', '.join(failed) or 'none'}), so power_mw and "
+                 "spur_dbc are not printed")
+    return figures, start_error, settle
