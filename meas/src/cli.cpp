@@ -5,18 +5,20 @@
 
 #include "crossings.hpp"
 #include "error.hpp"
-#include "options.hpp"
 #include "power.hpp"
 #include "signal.hpp"
 #include "spur.hpp"
 #include "timeerr.hpp"
 #include "wrdata.hpp"
 
+#include "gondo/cli.hpp"
+#include "gondo/options.hpp"
+
 #include <cstdio>
 #include <fstream>
 #include <limits>
 #include <ostream>
-#include <utility>
+#include <set>
 
 namespace gondo::meas {
 
@@ -41,21 +43,6 @@ const char* const kUsage =
     "          -> carrier_hz, spur_dbc, spur_offset_hz\n"
     "  power   FILE --current NAME --vdd V [--from T0] [--to T1]\n"
     "          -> power_mw, current_ma\n";
-
-// Results in order, printed only once the whole measurement has succeeded.
-class Results {
-public:
-    void add(const std::string& name, double value) { lines_.emplace_back(name, num(value)); }
-    void add_count(const std::string& name, long long value) {
-        lines_.emplace_back(name, std::to_string(value));
-    }
-    void print(std::ostream& out) const {
-        for (const auto& [name, value] : lines_) out << name << " = " << value << '\n';
-    }
-
-private:
-    std::vector<std::pair<std::string, std::string>> lines_;
-};
 
 // Signal column minus an optional second column, both read from `table`.
 std::vector<double> signal_of(const Table& table, const std::string& name,
@@ -170,50 +157,27 @@ Results run_power(const Options& o) {
     return r;
 }
 
-Results run_subcommand(const std::string& name, const std::vector<std::string>& words) {
-    if (name == "freq") return run_freq(Options(words, {"signal", "minus", "level", "from", "to"}));
-    if (name == "timeerr")
-        return run_timeerr(Options(words, {"ref", "ref-level", "div", "div-minus", "div-level",
-                                           "from", "to", "out", "last", "band"}));
-    if (name == "spur")
-        return run_spur(Options(words, {"signal", "minus", "from", "cycles", "fref"}));
-    if (name == "power") return run_power(Options(words, {"current", "vdd", "from", "to"}));
-    throw UsageError("unknown subcommand '" + name + "' (freq, timeerr, spur, power)");
+// Every subcommand reads one data FILE
+Options with_file(const std::vector<std::string>& words, const std::set<std::string>& allowed) {
+    return Options(words, allowed, Options::File::required);
 }
 
-bool wants_help(const std::vector<std::string>& args) {
-    for (const auto& a : args)
-        if (a == "-h" || a == "--help") return true;
-    return false;
+Results run_subcommand(const std::string& name, const std::vector<std::string>& words) {
+    if (name == "freq")
+        return run_freq(with_file(words, {"signal", "minus", "level", "from", "to"}));
+    if (name == "timeerr")
+        return run_timeerr(with_file(words, {"ref", "ref-level", "div", "div-minus", "div-level",
+                                             "from", "to", "out", "last", "band"}));
+    if (name == "spur")
+        return run_spur(with_file(words, {"signal", "minus", "from", "cycles", "fref"}));
+    if (name == "power") return run_power(with_file(words, {"current", "vdd", "from", "to"}));
+    throw UsageError("unknown subcommand '" + name + "' (freq, timeerr, spur, power)");
 }
 
 }  // namespace
 
 int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
-    if (wants_help(args)) {
-        out << kUsage;
-        return 0;
-    }
-    if (args.empty()) {
-        err << kUsage;
-        return 2;
-    }
-    const std::string& sub = args.front();
-    try {
-        std::vector<std::string> words(args.begin() + 1, args.end());
-        run_subcommand(sub, words).print(out);
-        return 0;
-    } catch (const UsageError& e) {
-        err << "gondo_meas " << sub << ": usage error: " << e.what() << "\n"
-            << "run `gondo_meas --help` for the options\n";
-        return 2;
-    } catch (const MeasError& e) {
-        err << "gondo_meas " << sub << ": error: " << e.what() << "\n";
-        return 1;
-    } catch (const std::exception& e) {
-        err << "gondo_meas " << sub << ": internal error: " << e.what() << "\n";
-        return 1;
-    }
+    return run_tool("gondo_meas", kUsage, args, out, err, run_subcommand);
 }
 
 }  // namespace gondo::meas

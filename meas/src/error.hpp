@@ -3,29 +3,17 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
-#include <cstdio>
-#include <stdexcept>
-#include <string>
+#include "gondo/error.hpp"
 
 namespace gondo::meas {
 
+using gondo::num;
+using gondo::UsageError;
+
 // The input data cannot give the asked-for figure (missing file or column,
 // garbled row, no crossings, ...). The tool exits with status 1.
-struct MeasError : std::runtime_error {
-    using std::runtime_error::runtime_error;
+struct MeasError : InputError {
+    using InputError::InputError;
 };
-
-// The command line is wrong (unknown subcommand or option, missing value).
-// The tool exits with status 2.
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-// A number for messages and results: up to 12 significant digits.
-inline std::string num(double x) {
-    char buf[40];
-    std::snprintf(buf, sizeof buf, "%.12g", x);
-    return buf;
-}
 
 }  // namespace gondo::meas

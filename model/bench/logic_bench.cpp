@@ -4,8 +4,9 @@
 #include "error.hpp"
 #include "fit.hpp"
 #include "loop.hpp"
-#include "options.hpp"
 #include "runs.hpp"
+
+#include "gondo/options.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -17,6 +18,7 @@
 #include <vector>
 
 using namespace gondo::model;
+using gondo::Options;
 
 namespace {
 

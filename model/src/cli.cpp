@@ -5,13 +5,14 @@
 
 #include "error.hpp"
 #include "fit.hpp"
-#include "options.hpp"
 #include "runs.hpp"
+
+#include "gondo/cli.hpp"
+#include "gondo/options.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <fstream>
-#include <utility>
 
 namespace gondo::model {
 
@@ -32,20 +33,11 @@ const char* const kUsage =
     "  transfer  [--cycles N]\n"
     "            -> bandwidth_mhz, peaking_db, jitter_est_ps (with DCO noise in the fit),\n"
     "               input_jitter_ps, peaking_error_db\n"
-    "  step      --preset-word W --step-ps S --kp K [--band B] [--cycles N] [--out CSV]\n"
-    "            -> settle_cycles, start_error_ps, final_error_ps\n"
+    "  step      --preset-word W --step-ps S (--kp K | --beta-hz H) [--zero-word Z]\n"
+    "            [--band B] [--cycles N] [--out CSV]\n"
+    "            -> settle_cycles (when settled), first_flip_cycles, pull_in_slew_ps,\n"
+    "               start_error_ps, final_error_ps, band, kp_counts\n"
     "  speed     [--cycles N] -> ref_cycles_per_s\n";
-
-class Results {
-public:
-    void add(const std::string& name, double value) { lines_.emplace_back(name, num(value)); }
-    void print(std::ostream& out) const {
-        for (const auto& [name, value] : lines_) out << name << " = " << value << '\n';
-    }
-
-private:
-    std::vector<std::pair<std::string, std::string>> lines_;
-};
 
 struct Context {
     Fit fit;
@@ -180,22 +172,54 @@ void write_trace(const std::string& path, const StepRun& s, double flip) {
 
 Results run_step_command(const Options& o, std::ostream& err) {
     Context c = context_of(o, err);
-    long word = o.integer("preset-word");
-    double step = o.number("step-ps") * 1e-12;
-    long kp = o.integer("kp");
-    long cycles = positive(o, "cycles", 300);
-    if (step == 0) throw UsageError("--step-ps must not be zero");
-    if (kp < 1 || kp > 4095) throw UsageError("--kp must be 1 .. 4095");
-    int band = o.has("band") ? static_cast<int>(o.integer("band"))
-                             : nearest_band(c.fit, static_cast<double>(word) / 4096.0);
+    StepSetup setup;
+    setup.preset_word = o.integer("preset-word");
+    setup.step_s = o.number("step-ps") * 1e-12;
+    setup.cycles = positive(o, "cycles", 300);
+    if (setup.step_s == 0) throw UsageError("--step-ps must not be zero");
+    if (o.has("kp") == o.has("beta-hz")) throw UsageError("give exactly one of --kp and --beta-hz");
+    if (o.has("zero-word")) {
+        long zero = o.integer("zero-word");
+        if (zero < 0) throw UsageError("--zero-word must not be negative");
+        setup.zero_word = static_cast<double>(zero);
+    }
+    setup.band = o.has("band") ? static_cast<int>(o.integer("band"))
+                               : nearest_band(c.fit, static_cast<double>(setup.preset_word) / kWordOne);
+
+    // Kp from beta around the zero-drift word in use
+    if (o.has("kp")) {
+        long kp = o.integer("kp");
+        if (kp < 1 || kp > 4095) throw UsageError("--kp must be 1 .. 4095");
+        setup.kp = static_cast<int>(kp);
+    } else {
+        double beta = o.number("beta-hz");
+        if (!(beta > 0)) throw UsageError("--beta-hz must be positive");
+        double centre = setup.zero_word >= 0 ? setup.zero_word : zero_drift_word(c.fit, setup.band);
+        setup.kp = kp_counts(c.fit, setup.band, centre, beta);
+    }
+
     err << "note: step runs noiseless, as the transistor loop it is compared with\n";
-    StepRun s = run_step(c.fit, c.seed, band, word, static_cast<int>(kp), step, cycles);
+    StepRun s = run_step(c.fit, c.seed, setup);
+    if (setup.zero_word >= 0)
+        err << "note: band " << setup.band << " is shifted by " << num(s.offset_hz)
+            << " Hz from its table, which moves its zero-drift code by "
+            << num(-s.offset_hz / c.fit.fine_slope_hz(setup.band, setup.zero_word / kWordOne))
+            << " fine LSB to word " << num(setup.zero_word) << "\n";
     if (o.has("out")) write_trace(o.text("out"), s, c.fit.sampler_flip_s);
+
     Results r;
-    r.add("settle_cycles", static_cast<double>(s.settle_cycles));
+    if (s.settled)
+        r.add("settle_cycles", static_cast<double>(s.settle_cycles));
+    else
+        err << "note: no settle_cycles, because the time error did not stay within 10% of the "
+               "step for the last 100 of "
+            << setup.cycles << " cycles\n";
+    r.add("first_flip_cycles", static_cast<double>(s.first_flip_cycles));
+    r.add("pull_in_slew_ps", s.start_error_s * 1e12 / static_cast<double>(s.first_flip_cycles));
     r.add("start_error_ps", s.start_error_s * 1e12);
     r.add("final_error_ps", (s.final_error_s - c.fit.sampler_flip_s) * 1e12);
-    r.add("band", band);
+    r.add("band", setup.band);
+    r.add("kp_counts", setup.kp);
     return r;
 }
 
@@ -215,8 +239,9 @@ Results run_subcommand(const std::string& name, const std::vector<std::string>& 
     if (name == "transfer")
         return run_transfer_command(Options(words, {"fit", "seed", "cycles"}), err);
     if (name == "step")
-        return run_step_command(Options(words, {"fit", "seed", "preset-word", "step-ps", "kp",
-                                                "band", "cycles", "out"}),
+        return run_step_command(Options(words, {"fit", "seed", "preset-word", "zero-word",
+                                                "step-ps", "kp", "beta-hz", "band", "cycles",
+                                                "out"}),
                                 err);
     if (name == "speed") return run_speed_command(Options(words, {"fit", "seed", "cycles"}), err);
     throw UsageError("unknown subcommand '" + name + "' (search, lock, transfer, step, speed)");
@@ -225,31 +250,10 @@ Results run_subcommand(const std::string& name, const std::vector<std::string>& 
 }  // namespace
 
 int run_cli(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
-    for (const auto& a : args)
-        if (a == "-h" || a == "--help") {
-            out << kUsage;
-            return 0;
-        }
-    if (args.empty()) {
-        err << kUsage;
-        return 2;
-    }
-    const std::string& sub = args.front();
-    try {
-        std::vector<std::string> words(args.begin() + 1, args.end());
-        run_subcommand(sub, words, err).print(out);
-        return 0;
-    } catch (const UsageError& e) {
-        err << "gondo_model " << sub << ": usage error: " << e.what() << "\n"
-            << "run `gondo_model --help` for the options\n";
-        return 2;
-    } catch (const ModelError& e) {
-        err << "gondo_model " << sub << ": error: " << e.what() << "\n";
-        return 1;
-    } catch (const std::exception& e) {
-        err << "gondo_model " << sub << ": internal error: " << e.what() << "\n";
-        return 1;
-    }
+    return run_tool("gondo_model", kUsage, args, out, err,
+                    [&err](const std::string& name, const std::vector<std::string>& words) {
+                        return run_subcommand(name, words, err);
+                    });
 }
 
 }  // namespace gondo::model

@@ -3,27 +3,16 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
-#include <cstdio>
-#include <stdexcept>
-#include <string>
+#include "gondo/error.hpp"
 
 namespace gondo::model {
 
+using gondo::num;
+using gondo::UsageError;
+
 // A bad input (fit file, a run that cannot give its figure). Exit status 1.
-struct ModelError : std::runtime_error {
-    using std::runtime_error::runtime_error;
+struct ModelError : InputError {
+    using InputError::InputError;
 };
-
-// A wrong command line. Exit status 2.
-struct UsageError : std::runtime_error {
-    using std::runtime_error::runtime_error;
-};
-
-// Up to 12 significant digits
-inline std::string num(double x) {
-    char buf[40];
-    std::snprintf(buf, sizeof buf, "%.12g", x);
-    return buf;
-}
 
 }  // namespace gondo::model

@@ -18,6 +18,7 @@ constexpr std::size_t kJitterSegment = 16384;    // 6.1 kHz bins, below 10 kHz
 constexpr double kSmoothing = 0.2;               // +-20% in frequency
 constexpr long kSettledTracking = 2000;          // tracking cycles before a transfer record
 constexpr long kFinalCycles = 100;
+constexpr double kWordLimit = 2048.0 * 4096.0;
 
 std::string state_text(int code) { return std::string(state_name(code)); }
 
@@ -215,13 +216,49 @@ int nearest_band(const Fit& fit, double fine) {
     return best;
 }
 
-StepRun run_step(const Fit& fit, std::uint64_t seed, int band, long preset_word, int kp,
-                 double step_s, long cycles) {
-    if (band < 0 || band >= kBands) throw ModelError("step: band outside 0..31");
-    if (preset_word < 0 || preset_word >= (2048L << 12))
+double word_hz(const Fit& fit, int band, double word) {
+    double code = std::floor(word / kWordOne);
+    double fraction = word / kWordOne - code;
+    int fine = static_cast<int>(code);
+    return (1 - fraction) * fit.dco_hz(band, fine, kDitherCentre) +
+           fraction * fit.dco_hz(band, fine, kDitherCentre + 1);
+}
+
+double zero_drift_word(const Fit& fit, int band) {
+    double target = fit.divide_ratio * fit.fref_hz, low = 0, high = kWordLimit - 1;
+    if (word_hz(fit, band, low) < target || word_hz(fit, band, high) > target)
+        throw ModelError("band " + std::to_string(band) + " does not reach the target");
+    for (int i = 0; i < 60; ++i) {
+        double mid = 0.5 * (low + high);
+        (word_hz(fit, band, mid) > target ? low : high) = mid;
+    }
+    return 0.5 * (low + high);
+}
+
+double dither_unit_hz(const Fit& fit, int band, double word) {
+    int fine = static_cast<int>(std::floor(word / kWordOne));
+    return std::fabs(fit.dco_hz(band, fine, kDitherCentre) -
+                     fit.dco_hz(band, fine, kDitherCentre + 1));
+}
+
+int kp_counts(const Fit& fit, int band, double word, double beta_hz) {
+    double unit = dither_unit_hz(fit, band, word);
+    if (!(unit > 0)) throw ModelError("dither unit of band " + std::to_string(band) + " has no gain");
+    double counts = std::round(beta_hz * kWordOne / unit);
+    if (!(counts >= 1 && counts <= 4095))
+        throw ModelError("a step of " + num(beta_hz) + " Hz needs " + num(counts) +
+                         " Kp counts at " + num(unit) + " Hz a dither unit, outside 1..4095");
+    return static_cast<int>(counts);
+}
+
+StepRun run_step(const Fit& fit, std::uint64_t seed, const StepSetup& setup) {
+    if (setup.band < 0 || setup.band >= kBands) throw ModelError("step: band outside 0..31");
+    if (setup.preset_word < 0 || setup.preset_word >= (2048L << 12))
         throw ModelError("step: preset word outside the 23-bit integral word");
-    if (kp < 1 || kp > 4095) throw ModelError("step: Kp outside 1..4095");
-    if (cycles < 2 * kFinalCycles) throw ModelError("step: fewer than 200 cycles");
+    if (setup.zero_word >= kWordLimit)
+        throw ModelError("step: zero-drift word outside the 23-bit integral word");
+    if (setup.kp < 1 || setup.kp > 4095) throw ModelError("step: Kp outside 1..4095");
+    if (setup.cycles < 2 * kFinalCycles) throw ModelError("step: fewer than 200 cycles");
 
     // Noiseless, as the transistor loop it is compared with
     Fit quiet = fit;
@@ -231,10 +268,20 @@ StepRun run_step(const Fit& fit, std::uint64_t seed, int band, long preset_word,
     settings.ref_jitter_s = 0;
     settings.dco_noise = false;
     Loop loop(quiet, settings);
-    write_field(loop, reg::kCoarse, 0x1F, band);
-    write_field(loop, reg::kFine, 0x7FF, static_cast<int>(preset_word >> 12));
-    loop.write_register(reg::kFraction, static_cast<int>(preset_word & 0xFFF));
-    loop.write_register(reg::kGain, kp);
+
+    // A constant offset moves the zero-drift word onto the given one and
+    // keeps the table's own gain at that word. An offset on the code axis
+    // would take the gain from the model's zero-drift code instead.
+    StepRun run;
+    if (setup.zero_word >= 0) {
+        run.offset_hz = fit.divide_ratio * fit.fref_hz - word_hz(fit, setup.band, setup.zero_word);
+        loop.set_frequency_offset(run.offset_hz);
+    }
+
+    write_field(loop, reg::kCoarse, 0x1F, setup.band);
+    write_field(loop, reg::kFine, 0x7FF, static_cast<int>(setup.preset_word >> 12));
+    loop.write_register(reg::kFraction, static_cast<int>(setup.preset_word & 0xFFF));
+    loop.write_register(reg::kGain, setup.kp);
     loop.write_register(reg::kHoldCycles, 0);
     start_sequence(loop, reg::kRun | reg::kStoredGain | reg::kBandOverride |
                              reg::kFineOverride | reg::kTrackOnly);
@@ -245,11 +292,10 @@ StepRun run_step(const Fit& fit, std::uint64_t seed, int band, long preset_word,
     const Cycle& first = loop.last();
     if (!std::isfinite(first.error)) throw ModelError("step: no divided edge after entering TRACK");
     double drift = fit.divide_ratio / loop.dco_hz() - loop.reference_period();
-    loop.shift_reference(first.error + drift - (fit.sampler_flip_s + step_s));
+    loop.shift_reference(first.error + drift - (fit.sampler_flip_s + setup.step_s));
 
-    StepRun run;
     std::vector<double> error;
-    for (long n = 0; n < cycles; ++n) {
+    for (long n = 0; n < setup.cycles; ++n) {
         const Cycle& c = loop.step();
         if (c.status.state != static_cast<int>(State::track))
             throw ModelError("step: the loop left tracking at cycle " + std::to_string(n) +
@@ -261,10 +307,23 @@ StepRun run_step(const Fit& fit, std::uint64_t seed, int band, long preset_word,
     double sum = 0;
     for (std::size_t k = error.size() - kFinalCycles; k < error.size(); ++k) sum += error[k];
     run.final_error_s = sum / kFinalCycles;
-    std::size_t from = settle_index(error, run.final_error_s, 0.1 * std::fabs(step_s));
-    if (from + kFinalCycles > error.size())
-        throw ModelError("step: the time error did not settle within 10% of the step in " +
-                         std::to_string(cycles) + " cycles");
+
+    // First flip, from the side the step starts on. A zero step starts on
+    // the flip point and has neither a flip nor a settling time.
+    if (setup.step_s == 0) return run;
+    double side = setup.step_s > 0 ? 1.0 : -1.0;
+    if (!(side * run.start_error_s > 0))
+        throw ModelError("step: the first error, " + num(run.start_error_s * 1e12) +
+                         " ps, is not on the side of the step");
+    std::size_t flip = 1;
+    while (flip < error.size() && !(side * (error[flip] - fit.sampler_flip_s) <= 0)) ++flip;
+    if (flip == error.size())
+        throw ModelError("step: the time error did not reach the flip point in " +
+                         std::to_string(setup.cycles) + " cycles");
+    run.first_flip_cycles = static_cast<long>(flip);
+
+    std::size_t from = settle_index(error, run.final_error_s, 0.1 * std::fabs(setup.step_s));
+    run.settled = from + kFinalCycles <= error.size();
     run.settle_cycles = static_cast<long>(from);
     return run;
 }

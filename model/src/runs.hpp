@@ -79,15 +79,42 @@ struct TransferRun {
 
 TransferRun run_transfer(const Fit& fit, std::uint64_t seed, long cycles);
 
+// Integral word with 12 fraction bits, as in the GAIN and FRACTION registers
+constexpr double kWordOne = 4096.0;
+
+// Mean DCO frequency of an integral word, its fraction dithered between the
+// centre unit and the one above
+double word_hz(const Fit& fit, int band, double word);
+
+// Word at which `band` runs at the target on average
+double zero_drift_word(const Fit& fit, int band);
+
+// One dither unit above the centre at the word's integer code, in Hz
+double dither_unit_hz(const Fit& fit, int band, double word);
+
+// GAIN counts whose proportional step is `beta_hz` around `word`
+int kp_counts(const Fit& fit, int band, double word, double beta_hz);
+
+struct StepSetup {
+    int band = 0;
+    long preset_word = 0;
+    double zero_word = -1;       // negative: the table as fitted
+    int kp = 0;
+    double step_s = 0;           // divided edge later than the flip point at closure
+    long cycles = 0;
+};
+
 struct StepRun {
+    bool settled = false;        // within 10% of the step for the last 100 cycles at least
     long settle_cycles = 0;
+    long first_flip_cycles = 0;  // first cycle at or past the flip point, from closure
     double start_error_s = 0;    // first tracking decision's error against the flip point
     double final_error_s = 0;    // mean of the last 100 cycles
+    double offset_hz = 0;        // added to the band for the zero-drift word
     std::vector<Cycle> trace;
 };
 
-StepRun run_step(const Fit& fit, std::uint64_t seed, int band, long preset_word, int kp,
-                 double step_s, long cycles);
+StepRun run_step(const Fit& fit, std::uint64_t seed, const StepSetup& setup);
 
 // Band whose frequency at `fine` is nearest the target
 int nearest_band(const Fit& fit, double fine);

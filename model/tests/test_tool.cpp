@@ -6,10 +6,12 @@
 
 #include <sys/wait.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <vector>
 
 using namespace gondo::test;
 
@@ -44,6 +46,33 @@ Run tool(const std::string& words) {
 bool has(const std::string& text, const std::string& part) {
     return text.find(part) != std::string::npos;
 }
+
+// Value of a `name = number` line, NaN when there is none
+double figure(const std::string& out, const std::string& name) {
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0) return std::stod(line.substr(name.size() + 3));
+    return std::nan("");
+}
+
+// error_from_flip_ps, the fourth column of a step trace
+std::vector<double> flip_errors(const std::string& path) {
+    std::istringstream lines(slurp(path));
+    std::string line;
+    std::vector<double> errors;
+    std::getline(lines, line);
+    while (std::getline(lines, line)) {
+        std::istringstream cells(line);
+        std::string cell;
+        for (int k = 0; k < 4; ++k) std::getline(cells, cell, ',');
+        errors.push_back(std::stod(cell));
+    }
+    return errors;
+}
+
+const std::string kStep = "step --fit '" + kFit +
+                          "' --band 12 --preset-word 6313640 --zero-word 6314460 --cycles 1000";
 
 }  // namespace
 
@@ -96,6 +125,42 @@ TEST(usage_errors) {
     CHECK(tool("lock --fit '" + kFit + "' --phases 8").rc == 2);
     CHECK(tool("step --fit '" + kFit + "' --step-ps 10 --kp 1556").rc == 2);
     CHECK(tool("lock --fit '" + kFit + "' --fit '" + kFit + "'").rc == 2);
+    CHECK(tool(kStep + " --step-ps 4").rc == 2);
+    CHECK(tool(kStep + " --step-ps 4 --kp 1386 --beta-hz 9500").rc == 2);
+    CHECK(tool(kStep + " --step-ps 4 --beta-hz -9500").rc == 2);
+}
+
+// Kp counts of 9.5 kHz at the zero-drift word, from the table of band 12
+TEST(step_takes_kp_from_beta) {
+    Run r = tool(kStep + " --step-ps 4 --beta-hz 9500");
+    CHECK(r.rc == 0);
+    CHECK(figure(r.out, "kp_counts") == 1386);
+    Run given = tool(kStep + " --step-ps 4 --kp 1386");
+    CHECK(given.rc == 0);
+    CHECK(given.out == r.out);
+}
+
+// The first flip is the first trace row at or past the flip point, from
+// either side, and the slew is the start error over it
+TEST(step_first_flip_from_both_sides) {
+    for (double step : {4.0, -4.0}) {
+        std::string csv = kScratch + "/step.csv";
+        Run r = tool(kStep + " --beta-hz 9500 --step-ps " + std::to_string(step) + " --out '" +
+                     csv + "'");
+        CHECK(r.rc == 0);
+        double flip = figure(r.out, "first_flip_cycles");
+        double start = figure(r.out, "start_error_ps");
+        CHECK(flip >= 1);
+        CHECK_NEAR(start, step, 0.01);
+        CHECK_NEAR(figure(r.out, "pull_in_slew_ps"), start / flip, 1e-9);
+
+        std::vector<double> errors = flip_errors(csv);
+        CHECK(errors.size() == 1000);
+        if (!(flip >= 1 && flip < static_cast<double>(errors.size()))) continue;
+        std::size_t first = static_cast<std::size_t>(flip);
+        for (std::size_t k = 0; k < first; ++k) CHECK(errors[k] * step > 0);
+        CHECK(errors[first] * step <= 0);
+    }
 }
 
 // Both sets of starts: every phase and preset error, as measured and at the carry

@@ -8,14 +8,17 @@
 #include <string>
 #include <vector>
 
-namespace gondo::meas {
+namespace gondo {
 
 class Options {
 public:
+    enum class File { none, required };
+
     // Parses words such as `FILE --signal v(xp) --level 0.45`. Each option
-    // takes exactly one value and may appear once; names outside `allowed`
-    // and a missing FILE are UsageErrors.
-    Options(const std::vector<std::string>& words, const std::set<std::string>& allowed);
+    // takes exactly one value and may appear once; names outside `allowed`,
+    // and a FILE missing or not wanted, are UsageErrors.
+    Options(const std::vector<std::string>& words, const std::set<std::string>& allowed,
+            File file = File::none);
 
     const std::string& file() const { return file_; }
     bool has(const std::string& name) const { return values_.count(name) != 0; }
@@ -32,4 +35,4 @@ private:
     std::map<std::string, std::string> values_;
 };
 
-}  // namespace gondo::meas
+}  // namespace gondo

@@ -1,21 +1,23 @@
 // ----------------------------------------------------------------------------
 // options.cpp : subcommand options
 // ----------------------------------------------------------------------------
-#include "options.hpp"
+#include "gondo/options.hpp"
 
-#include "error.hpp"
+#include "gondo/error.hpp"
 
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
 
-namespace gondo::meas {
+namespace gondo {
 
-Options::Options(const std::vector<std::string>& words, const std::set<std::string>& allowed) {
+Options::Options(const std::vector<std::string>& words, const std::set<std::string>& allowed,
+                 File file) {
     for (std::size_t i = 0; i < words.size(); ++i) {
         const std::string& word = words[i];
         if (word.rfind("--", 0) != 0) {
-            if (!file_.empty()) throw UsageError("unexpected argument '" + word + "'");
+            if (file == File::none || !file_.empty())
+                throw UsageError("unexpected argument '" + word + "'");
             file_ = word;
             continue;
         }
@@ -25,7 +27,7 @@ Options::Options(const std::vector<std::string>& words, const std::set<std::stri
         if (!values_.emplace(name, words[++i]).second)
             throw UsageError("option '" + word + "' given twice");
     }
-    if (file_.empty()) throw UsageError("no data FILE given");
+    if (file == File::required && file_.empty()) throw UsageError("no data FILE given");
 }
 
 std::string Options::text(const std::string& name) const {
@@ -66,4 +68,4 @@ long Options::integer_or(const std::string& name, long fallback) const {
     return has(name) ? integer(name) : fallback;
 }
 
-}  // namespace gondo::meas
+}  // namespace gondo
