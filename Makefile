@@ -112,7 +112,12 @@ loop-alternate: build
 	cat $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 	grep -qx "locked = 0" $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 
-.PHONY: loop-long loop-alternate
+# The lock transient of the last loop-long run, transistors against the
+# model, plotted to doc/lock_transient.png (needs matplotlib)
+lock-plot:
+	python3 benches/loop/plot_lock.py $(BUILD)/signoff/loop_long/spec/loop/tt
+
+.PHONY: loop-long loop-alternate lock-plot
 
 # ============================================================================
 # Tuning curves

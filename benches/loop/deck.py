@@ -9,6 +9,7 @@ from settings import (CODE_NODES, COSIM, DECK, DRIVEN_NODES, DRIVER_EDGE,
                       KICK_TICK, KICK_WIDTH, REGISTER_NODES, ROOT,
                       TRACE_WIDTHS, WAVES, fail)
 from sources import pwl_points
+from behavioural.fitted import FitError, fitted_top  # benches/ is on the path
 
 
 def wrap(items, prefix="+ ", width=12):
@@ -116,6 +117,16 @@ def write_deck(run_dir, args, edges, stop, live=False):
         else:
             kick = ("vwindow ref_window 0 pwl("
                     + pwl_points([e + 50e-12 for e in edges], 0, 1, 1e-12, 5e-9) + ")")
+        traced = trace_nodes()
+    elif args.fitted:
+        try:
+            fitted_top(args.fitted, args.coarse, run_dir / "analog_fitted.sp")
+        except FitError as error:
+            fail(f"fitted top: {error}")
+        cells = (f".include {args.netlist}\n"
+                 f".include {run_dir / 'analog_fitted.sp'}")
+        top = "analog_fitted"
+        kick = ""
         traced = trace_nodes()
     else:
         cells = (f".include {args.netlist}\n"

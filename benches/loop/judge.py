@@ -4,10 +4,10 @@
 
 import math
 
-from settings import (DRIFT_LIMIT, END_WINDOWS, FLIP_BAND, FRAC_ONE, LAST,
-                      LOCKED_FLAG, PRESET_BAND, REF_PERIOD, SLIP_SEEN,
-                      START_STATE, TE_BAND, TRACK_STATE, WORD_MOVE, fail,
-                      progress)
+from settings import (DIVIDE_RATIO, DRIFT_LIMIT, END_WINDOWS, FLIP_BAND,
+                      FRAC_ONE, LAST, LOCKED_FLAG, PRESET_BAND, REF_PERIOD,
+                      SLIP_SEEN, START_STATE, TE_BAND, TEN_CYCLES, TRACK_STATE,
+                      WORD_MOVE, fail, progress)
 from waves import (cycle_currents, fit_line, measure, read_trace, state_cycle,
                    time_errors)
 
@@ -44,6 +44,14 @@ def window_clauses(errors, tracking, back, preset_word, kp, flip):
     return clauses, values
 
 
+def first_flip(errors, flip):
+    """First cycle at which the time error reaches or passes the flip point
+    from the side it started on, or None."""
+    side = errors[0] > flip
+    return next((n for n, error in enumerate(errors) if (error > flip) != side
+                 or error == flip), None)
+
+
 def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     """Lock clauses and figures of the closed run."""
     trace, kick = read_trace(run_dir, edges, stop)
@@ -67,6 +75,7 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
                                   "preset_error", "word_move"))
     start_error = errors[0] - lock_point
     band = 0.1 * abs(start_error)
+    pull_in = first_flip(errors, flip)
     settle = next((i for i in range(len(errors))
                    if all(abs(e - lock_point) <= band for e in errors[i:])), -1)
     balance = values["balance"]
@@ -97,7 +106,7 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     # Kick against the DCO enable
     enable = edges[state_cycle(trace, START_STATE)]
     kicked = [moment for moment, level in kick if level == 1]
-    if not kicked and not args.behavioural:
+    if not kicked and not (args.behavioural or args.fitted):
         fail("the start kick never fired")
 
     figures = {
@@ -124,6 +133,9 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         "end_windows": len(ending),
         "end_windows_missed": len(end_missed),
     }
+    if pull_in is not None:
+        figures["first_flip_cycles"] = pull_in
+        figures["pull_in_slew_ps"] = (errors[0] - flip) / pull_in * 1e12
     if missed:
         figures["last_missed_window_end"] = len(errors) - min(missed)
     if kicked:
@@ -148,4 +160,85 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
                  f"in the last {END_WINDOWS} cycles missed; the last window "
                  f"missed: {', '.join(failed) or 'none'}), so power_mw and "
                  "spur_dbc are not printed")
-    return figures, start_error, settle
+    zero_word = (values["preset_error"] + preset_word / FRAC_ONE) * FRAC_ONE
+    return figures, zero_word, errors[0] - flip
+
+
+# ----------------------------------------------------------------------------
+# Ten cycles on transistors, started in lock
+# ----------------------------------------------------------------------------
+def dco_counts(path, divided, level):
+    """Rising crossings of clk_out between consecutive divided edges."""
+    counts = [0] * (len(divided) - 1)
+    with open(path) as handle:
+        names = handle.readline().split()
+        if "v(clk_out)" not in names:
+            fail(f"no v(clk_out) column in {path}")
+        column = names.index("v(clk_out)")
+        previous = None
+        window = 0
+        for line in handle:
+            fields = line.split()
+            moment, value = float(fields[0]), float(fields[column])
+            if previous is not None and previous[1] < level <= value:
+                crossing = previous[0] + (level - previous[1]) / (value - previous[1]) \
+                    * (moment - previous[0])
+                while window < len(counts) and crossing >= divided[window + 1]:
+                    window += 1
+                if window == len(counts):
+                    break
+                if crossing >= divided[window]:
+                    counts[window] += 1
+            previous = (moment, value)
+    if previous is None or previous[0] < divided[-1]:
+        fail(f"{path.name} ends before the last divided edge")
+    return counts
+
+
+def judge_ten(args, run_dir, edges, stop, flip):
+    """DCO cycles a reference cycle and the sign of each correction over the
+    tracking cycles of a run closed at the flip point."""
+    trace, _ = read_trace(run_dir, edges, stop)
+    tracking = [row for row in trace if row["state"] == TRACK_STATE]
+    if len(tracking) < TEN_CYCLES:
+        fail(f"the loop tracked for only {len(tracking)} cycles")
+    first_track = tracking[0]["cycle"]
+    after = [row for row in trace if row["cycle"] >= first_track]
+    stayed = all(row["state"] == TRACK_STATE for row in after)
+    slip_free = all(row["status"] & SLIP_SEEN == after[0]["status"] & SLIP_SEEN
+                    for row in after)
+
+    rows = time_errors(run_dir, args.vdd, edges[first_track] - 2e-9, 1.0)
+    rows = [row for row in rows if row[1] + REF_PERIOD <= stop][-(TEN_CYCLES + 1):]
+    if len(rows) < TEN_CYCLES + 1:
+        fail(f"only {len(rows)} divided edges after closure")
+    counts = dco_counts(run_dir / "waves.txt", [t + e for _, t, e in rows], args.vdd / 2)
+
+    # An early decision means a fast DCO, so the word must rise
+    moves = [(row["word"] - before["word"]) * (1 if row["early"] else -1)
+             for before, row in zip(tracking, tracking[1:])][-TEN_CYCLES:]
+    right = sum(1 for move in moves if move > 0)
+    errors = [e for _, _, e in rows]
+    mean = sum(errors) / len(errors)
+    held = (stayed and slip_free and all(count == DIVIDE_RATIO for count in counts)
+            and right == len(moves) and abs(mean - flip) <= FLIP_BAND)
+
+    start, end = rows[0][1], rows[-1][1]
+    waves = str(run_dir / "waves.txt")
+    power = measure(["power", waves, "--current", "i(vdd)", "--vdd",
+                     f"{args.vdd}", "--from", f"{start:.6e}", "--to", f"{end:.6e}"])
+    spur = measure(["spur", waves, "--signal", "v(clk_out)", "--from",
+                    f"{start:.6e}", "--cycles", f"{TEN_CYCLES}", "--fref", "1e8"])
+    return {
+        "ten_held": int(held),
+        "ten_dco_cycles_min": min(counts),
+        "ten_dco_cycles_max": max(counts),
+        "ten_corrections": len(moves),
+        "ten_corrections_right": right,
+        "ten_flip_offset_ps": (mean - flip) * 1e12,
+        "ten_te_peak_ps": max(abs(e - mean) for e in errors) * 1e12,
+        "ten_tracking_stayed": int(stayed),
+        "ten_slip_free": int(slip_free),
+        "power_mw": power["power_mw"],
+        "spur_dbc": spur["spur_dbc"],
+    }

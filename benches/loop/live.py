@@ -12,8 +12,9 @@ from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, CLOSED_HOLD,
                       FRACTION, FRAC_ONE, GAIN, HOLD_FOREVER, HOLD_REGISTER,
                       HOLD_STATE, LIVE_CYCLES, NORM_FIELD, PRESET_HOLD,
                       PRESET_SKIP, PROGRESS_CYCLES, REF_PERIOD, RUN,
-                      SETTLE_FIELD, START_CYCLES, START_REGISTER, STORED_GAIN,
-                      TRACK_ONLY, WALL_PER_NS, fail, progress)
+                      SETTLE_FIELD, START_REGISTER, STORED_GAIN,
+                      TRACK_ONLY, WALL_PER_NS, fail, progress,
+                      start_cycles)
 from sources import Reference, RegisterPort
 from waves import fit_line, read_trace, state_cycle, time_errors
 
@@ -90,24 +91,23 @@ class LiveLoop:
 
     def start(self, codes):
         """Writes the sequencer's counts, halts while the logic is idle until
-        `codes` (a future) gives the start band and fine code, then runs the
-        bias, the DCO start and the restart into an open-loop HOLD at those
-        codes. The codes must be in place before RUN: BIAS loads the fine
-        code, and a band or fine step once the bypass has opened would
-        settle with the tail filter's 20 us time constant. Returns what the
-        future gave."""
-        writes = [(BIAS_REGISTER, BIAS_CYCLES), (START_REGISTER, START_CYCLES),
+        `codes` (a callable) gives the start band and fine code, then runs
+        the bias, the DCO start and the restart into an open-loop HOLD at
+        those codes. The codes must be in place before RUN: BIAS loads the
+        fine code, and a band or fine step once the bypass has opened would
+        settle with the tail filter's 20 us time constant."""
+        starting = start_cycles(self.args.corner)
+        writes = [(BIAS_REGISTER, BIAS_CYCLES), (START_REGISTER, starting),
                   (HOLD_REGISTER, HOLD_FOREVER)]
         self.run_to(self.port.write(self.reference.edges[2] + REF_PERIOD / 2, writes))
         waiting = time.time()
-        result = codes.result()
+        coarse, fine = codes()
         self.waited = time.time() - waiting
-        (coarse, fine), _, _ = result
         self.fine = fine
         control = RUN | STORED_GAIN | BAND_OVERRIDE | FINE_OVERRIDE | TRACK_ONLY
         taken = self.write([(COARSE, SETTLE_FIELD | coarse), (FINE, NORM_FIELD | fine),
                             (FRACTION, 0), (CONTROL, control)])
-        hold = taken + 1 + BIAS_CYCLES + START_CYCLES + 3
+        hold = taken + 1 + BIAS_CYCLES + starting + 3
         progress(f"DCO start at band {coarse}, fine {fine}, about "
                  f"{self.minutes(self.reference.edges[hold] - self.spice.now()):.0f} min to HOLD")
         self.run_to(self.reference.edges[hold] + 1e-9)
@@ -117,7 +117,7 @@ class LiveLoop:
                  f"at cycle {states[-1]['cycle']}")
         self.hold_cycle = state_cycle(states, HOLD_STATE)
         progress(f"HOLD from cycle {self.hold_cycle}")
-        return result
+        return coarse, fine
 
     def set_code(self, word, extra=()):
         """Writes the open-loop code; the time from which it holds."""

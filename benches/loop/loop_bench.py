@@ -9,8 +9,6 @@ Run from the project root with the SIGNOFF_* variables set, or by hand with
 """
 
 import argparse
-import concurrent.futures
-import importlib.util
 import os
 import resource
 import subprocess
@@ -19,16 +17,18 @@ import time
 from pathlib import Path
 
 from deck import write_deck
-from judge import judge
+from judge import judge, judge_ten
 from live import LiveLoop
 from preset import preset_search
 from settings import (BEHAVIOURAL_CODES, BETA, CLOSE_FIT, COSIM, F_TARGET,
-                      FRAC_ONE, HOLD_FOREVER, MEAS, MODEL, MODEL_STAGE,
-                      MODEL_STEP_CYCLES, PRESET_HOLD, PRESET_SKIP, REF_PERIOD,
-                      ROOT, START_ERROR, TIMING_CODES, TIMING_CYCLES,
-                      TRACK_CYCLES, WALL_PER_NS, fail, progress)
+                      FRAC_ONE, HOLD_FOREVER, MEAS, MODEL, MODEL_STEP_CYCLES,
+                      PRESET_HOLD, PRESET_SKIP, REF_PERIOD, ROOT,
+                      SETTLING_CYCLES, START_ERROR, TEN_CYCLES, TIMING_CODES,
+                      TIMING_CYCLES, TRACK_CYCLES, WALL_PER_NS, fail, progress)
+from stage import StageRuns, model_stage, sampler_flip
 from sources import reference_edges, register_source, register_writes, schedule
 from waves import parse_figures
+from behavioural.fitted import FitError, fitted_flip  # benches/ is on the path
 
 
 # ----------------------------------------------------------------------------
@@ -51,77 +51,6 @@ def run_ngspice(run_dir, stop):
     if not (run_dir / "waves.txt").exists():
         fail(f"no waveform written in {run_dir}")
     return wall
-
-
-# ----------------------------------------------------------------------------
-# Model stage
-# ----------------------------------------------------------------------------
-def load_model_stage():
-    if not MODEL_STAGE.exists():
-        fail(f"{MODEL_STAGE.relative_to(ROOT)} is missing")
-    spec = importlib.util.spec_from_file_location("model_stage", MODEL_STAGE)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def model_stage(args, base):
-    """Block benches, fit and model at this corner; prints their figures
-    and returns them with the fit file."""
-    if args.temp is None:
-        fail("no temperature (SIGNOFF_TEMP)")
-    module = load_model_stage()
-    command = "python3 benches/loop/loop_bench.py " + " ".join(sys.argv[1:])
-    progress("start model stage (block benches, fit and model)")
-    started = time.time()
-    try:
-        figures = module.run(args.corner, args.vdd, args.header, args.netlist,
-                             base, temp=args.temp, command=command.strip())
-    except module.StageError as error:
-        fail(f"model stage: {error}")
-    progress(f"end model stage after {(time.time() - started) / 60:.1f} min")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float)
-              else f"{name} = {value}")
-    fit = base / "model" / "gondo.fit"
-    if not fit.exists():
-        fail(f"the model stage wrote no {fit.name}")
-    return figures, fit
-
-
-def sampler_flip(args, base):
-    """Flip point from the model stage's own sampler sweep, seconds."""
-    if args.temp is None:
-        fail("no temperature (SIGNOFF_TEMP)")
-    module = load_model_stage()
-    setup = {"header": args.header, "netlist": args.netlist, "vdd": args.vdd,
-             "temp": args.temp, "cpu": 0.0}
-    progress("start sampler sweep")
-    try:
-        flip = module.sampler_bench(setup, base / "model")["flip"]
-    except module.StageError as error:
-        fail(f"sampler sweep: {error}")
-    progress("end sampler sweep")
-    return flip
-
-
-def run_model(subcommand, arguments):
-    if not MODEL.exists():
-        fail(f"{MODEL.relative_to(ROOT)} is missing; run make first")
-    result = subprocess.run([str(MODEL), subcommand] + arguments,
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        fail(f"gondo_model {subcommand}: {result.stderr.strip()}")
-    return parse_figures(result.stdout, f"gondo_model {subcommand}")
-
-
-def model_search(fit):
-    figures = run_model("search", ["--fit", str(fit)])
-    for name in ("band", "fine_preset", "fraction_preset"):
-        if name not in figures:
-            fail(f"gondo_model search printed no {name}")
-    preset = figures["fine_preset"] + figures["fraction_preset"] / FRAC_ONE
-    return int(figures["band"]), int(figures["fine_preset"]), preset
 
 
 # ----------------------------------------------------------------------------
@@ -152,10 +81,10 @@ def timing(args, base):
     print(f"cpu_s_per_ns = {per_ns:.4f}")
     print(f"timing_wall_s = {wall:.1f}")
 
-    # The live loop run at this rate: the start to HOLD, five preset
-    # segments (two rounds), the closure and the tracking cycles
+    # The live loop run at this rate: the start to HOLD, one preset pair,
+    # the closure and the tracking cycles
     _, hold = schedule(writes)
-    segments = 5 * ((PRESET_HOLD + 6) * REF_PERIOD + PRESET_SKIP)
+    segments = 2 * ((PRESET_HOLD + 6) * REF_PERIOD + PRESET_SKIP)
     closure = (2 * CLOSE_FIT + 10) * REF_PERIOD
     live = hold * REF_PERIOD + segments + closure + TRACK_CYCLES * REF_PERIOD
     print(f"loop_cpu_estimate_min = {per_ns * 1e9 * live / 60:.1f}")
@@ -195,23 +124,73 @@ def device_count(files, top):
 # ----------------------------------------------------------------------------
 # Model against transistors
 # ----------------------------------------------------------------------------
-def compare(fit, base, coarse, preset_word, kp, start_error):
-    """Settling of the model from the same start, or None with the reason
-    on stderr when the model cannot run it."""
+def compare(fit, base, coarse, preset_word, zero_word, beta, start_error):
+    """Pull-in of the model from the same start, with its band shifted to the
+    transistor loop's zero-drift word and the same step in hertz; its
+    figures, or None with the reason on stderr."""
     result = subprocess.run([
         str(MODEL), "step", "--fit", str(fit), "--band", str(coarse),
-        "--preset-word", str(preset_word), "--step-ps",
-        f"{start_error * 1e12:.4f}", "--kp", str(kp), "--cycles",
-        str(MODEL_STEP_CYCLES), "--out", str(base / "model_step.csv")],
+        "--preset-word", str(preset_word), "--zero-word", str(round(zero_word)),
+        "--beta-hz", f"{beta:.1f}", "--step-ps", f"{start_error * 1e12:.4f}",
+        "--cycles", str(MODEL_STEP_CYCLES), "--out", str(base / "model_step.csv")],
         capture_output=True, text=True)
     if result.returncode != 0:
         progress(f"gondo_model step failed, so step_error_pct is not printed: "
                  f"{result.stderr.strip()}")
         return None
     figures = parse_figures(result.stdout, "gondo_model step")
-    if "settle_cycles" not in figures:
-        fail("gondo_model step printed no settle_cycles")
-    return figures["settle_cycles"]
+    for name in ("first_flip_cycles", "pull_in_slew_ps", "kp_counts"):
+        if name not in figures:
+            fail(f"gondo_model step printed no {name}")
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Settling run with the fitted DCO and divider
+# ----------------------------------------------------------------------------
+# Figures of the settling run that describe the behavioural DCO, not a circuit
+SETTLING_DROPPED = ("power_mw", "spur_dbc", "supply_drift_ua", "kick_after_enable_ns")
+
+
+def fitted_flip_point(args, base):
+    progress("start sampler sweep on the fitted top")
+    try:
+        flip = fitted_flip(args.header, args.netlist, args.vdd, args.temp, args.fitted,
+                           args.coarse, args.fine, base / "flip")
+    except FitError as error:
+        fail(f"sampler sweep on the fitted top: {error}")
+    progress(f"end sampler sweep on the fitted top, flip at {flip * 1e12:.2f} ps")
+    return flip
+
+
+def settling_run(args, base, fit, codes):
+    """The loop bench again, in its own process because libngspice holds one
+    circuit a process, with the fitted top from the same start codes; its
+    figures."""
+    folder = base / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    command = [sys.executable, str(Path(__file__).resolve()), "--fitted", str(fit),
+               "--coarse", str(codes[0]), "--fine", str(codes[1]),
+               "--dir", str(folder),
+               "--corner", args.corner, "--vdd", f"{args.vdd}", "--temp", f"{args.temp}",
+               "--header", args.header, "--netlist", args.netlist,
+               "--start-error", f"{args.start_error * 1e12:.4f}",
+               "--track-cycles", str(SETTLING_CYCLES)]
+    progress(f"start settling run with the fitted DCO and divider, {SETTLING_CYCLES} cycles")
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / "settling.log").write_text(result.stderr)
+    if result.returncode != 0:
+        fail("settling run: " + " / ".join(result.stderr.strip().splitlines()[-3:]))
+    progress("end settling run")
+    return parse_figures(result.stdout, "settling run")
+
+
+def print_all(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.4f}")
 
 
 # ----------------------------------------------------------------------------
@@ -228,12 +207,16 @@ def main():
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     parser.add_argument("--stage", choices=("loop", "model"), default="loop")
     parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--fitted", default=None,
+                        help="fit file: settling run with the fitted DCO and divider")
     parser.add_argument("--timing", action="store_true",
                         help="one open-loop run of 20 reference cycles")
     parser.add_argument("--coarse", type=int, default=None,
-                        help="start band, in place of the model's search")
+                        help="start band, in place of the model stage's")
     parser.add_argument("--fine", type=int, default=None,
-                        help="start fine code, in place of the model's search")
+                        help="start fine code, in place of the model stage's")
+    parser.add_argument("--flip-ps", type=float, default=None,
+                        help="sampler flip point, in place of the sampler sweep")
     parser.add_argument("--start-error", type=float,
                         default=float(os.environ.get("LOOP_START_ERROR_PS", START_ERROR * 1e12)),
                         help="intended start error at closure, ps")
@@ -249,49 +232,51 @@ def main():
         fail("no cell netlist (SIGNOFF_NETLIST)")
     if (args.coarse is None) != (args.fine is None):
         fail("--coarse and --fine go together")
+    if args.fitted and args.coarse is None:
+        fail("--fitted takes the start codes with --coarse and --fine")
     started = time.time()
     base = Path(args.dir).resolve()
     base.mkdir(parents=True, exist_ok=True)
-    if args.header:
-        args.header = str(Path(args.header).resolve())
-    if args.netlist:
-        args.netlist = str(Path(args.netlist).resolve())
+    for name in ("header", "netlist", "fitted"):
+        if getattr(args, name):
+            setattr(args, name, str(Path(getattr(args, name)).resolve()))
 
     if args.stage == "model":
         model_stage(args, base)
         return
-    if args.corner != "tt" and not args.behavioural:
-        fail(f"the whole transistor loop runs at tt only so far, not at "
-             f"{args.corner}; bench model covers that corner")
     for needed in (MEAS, COSIM):
         if not needed.exists():
             fail(f"{needed.relative_to(ROOT)} is missing; run make first")
     if args.timing:
         timing(args, base)
         return
+    corner_runs = args.corner != "tt" and not (args.behavioural or args.fitted)
 
-    # The model stage runs while the live run waits with the logic idle; the
-    # start codes come from the model's band search and the sampler's flip
-    # point from the same stage. Hand-set codes skip the stage, so the flip
-    # point is then measured by the sampler sweep alone.
-    pool = concurrent.futures.ThreadPoolExecutor(1)
+    # The model stage runs beside the live run, which waits with the logic
+    # idle only for the start codes; the flip point is needed at closure.
+    # Hand-set codes skip the stage, and the flip point then comes from the
+    # sampler sweep alone unless it is given too.
+    stage = None
     if args.behavioural:
-        stage_future = pool.submit(lambda: ((args.coarse, args.fine)
-                                            if args.coarse is not None
-                                            else BEHAVIOURAL_CODES, 0.0, None))
+        codes = ((args.coarse, args.fine) if args.coarse is not None
+                 else BEHAVIOURAL_CODES)
+        start_codes, flip_point = (lambda: codes), (lambda: 0.0)
+    elif args.fitted:
+        # The fitted divider's edge is not the transistor divider's, and the
+        # sampler flips a few picoseconds away on it, so the flip point
+        # comes from a sweep on the fitted top
+        start_codes = lambda: (args.coarse, args.fine)  # noqa: E731
+        flip_point = lambda: fitted_flip_point(args, base)  # noqa: E731
     elif args.coarse is not None:
-        stage_future = pool.submit(lambda: ((args.coarse, args.fine),
-                                            sampler_flip(args, base), None))
+        start_codes = lambda: (args.coarse, args.fine)  # noqa: E731
+        flip_point = ((lambda: args.flip_ps * 1e-12) if args.flip_ps is not None
+                      else (lambda: sampler_flip(args, base)))
     else:
-        def stage_codes():
-            stage, fit = model_stage(args, base)
-            coarse, fine, model_preset = model_search(fit)
-            return (coarse, fine), stage["fit_sampler_flip_ps"] * 1e-12, (fit, model_preset)
-        stage_future = pool.submit(stage_codes)
+        stage = StageRuns(args, base)
+        start_codes, flip_point = stage.codes, stage.flip
 
     live = LiveLoop(args, base)
-    (coarse, fine), flip, model = live.start(stage_future)
-    pool.shutdown()
+    coarse, fine = live.start(start_codes)
     print(f"search_band = {coarse}")
     print(f"search_fine = {fine}")
 
@@ -302,47 +287,67 @@ def main():
     kp = round(BETA / preset["unit_hz"] * FRAC_ONE)
     if not 0 < kp < FRAC_ONE:
         fail(f"proportional step of {kp} counts is out of range")
+    flip = flip_point()
 
     closing = time.time()
-    first, shift, trim = live.close(preset_word, kp, flip, args.start_error)
-    stop = live.track(first, args.track_cycles)
-    figures, start_error, settle = judge(args, live.run_dir, live.reference.edges,
-                                         stop, preset, preset_word, kp, flip)
+    if corner_runs:
+        first, shift, trim = live.close(preset_word, kp, flip, 0.0)
+        stop = live.track(first, TEN_CYCLES + 1)
+        figures = judge_ten(args, live.run_dir, live.reference.edges, stop, flip)
+    else:
+        first, shift, trim = live.close(preset_word, kp, flip, args.start_error)
+        stop = live.track(first, args.track_cycles)
+        figures, zero_word, start_error = judge(
+            args, live.run_dir, live.reference.edges, stop, preset, preset_word, kp, flip)
+    figures["preset_code"] = preset["exact"]
+    figures["fine_lsb_khz"] = preset["unit_hz"] / 1e3
+    figures["sampler_flip_ps"] = flip * 1e12
     figures["preset_rounds"] = preset["rounds"]
     figures["preset_segments"] = live.segments
     figures["preset_weight"] = preset["weight"]
     figures["kp_counts"] = kp
     figures["reference_step_ns"] = shift * 1e9
     figures["reference_trim_ps"] = trim * 1e12
-    figures["model_stage_wait_s"] = live.waited
+    figures["start_codes_wait_s"] = live.waited
     figures["preset_wall_s"] = preset["wall"]
     figures["closed_wall_s"] = time.time() - closing
     figures["simulated_ns"] = stop * 1e9
-    fit, model_preset = model if model is not None else (None, None)
+    fit = stage.finish()[1] if stage is not None else None
+
+    # At ss and ff the loop counts as locked when the settling run with the
+    # fitted DCO and divider locks and the ten transistor cycles hold
+    if fit is None:
+        pass
+    elif corner_runs:
+        settling = settling_run(args, base, fit, (coarse, fine))
+        if "locked" not in settling:
+            fail("the settling run printed no locked")
+        figures["locked"] = int(settling["locked"] == 1 and figures["ten_held"] == 1)
+        for name, value in settling.items():
+            if name not in SETTLING_DROPPED:
+                figures[f"settling_{name}"] = value
 
     # Model against transistors from the same start
-    if fit is not None:
-        figures["model_preset_offset_lsb"] = preset["exact"] - model_preset
-        model_settle = None
-        if settle <= 0:
-            progress("the transistor loop never settled, so step_error_pct "
-                     "is not printed")
-        else:
-            model_settle = compare(fit, base, coarse, preset_word, kp, start_error)
-        if model_settle is not None:
-            figures["model_settle_cycles"] = model_settle
-            figures["step_error_pct"] = abs(model_settle - settle) / settle * 100
+    elif "first_flip_cycles" not in figures:
+        progress("the transistor loop never reached the flip point, so "
+                 "step_error_pct is not printed")
+    else:
+        beta = kp * preset["unit_hz"] / FRAC_ONE
+        model = compare(fit, base, coarse, preset_word, zero_word, beta, start_error)
+        if model is not None:
+            cycles = figures["first_flip_cycles"]
+            figures["zero_word"] = zero_word / FRAC_ONE
+            figures["model_first_flip_cycles"] = model["first_flip_cycles"]
+            figures["model_pull_in_slew_ps"] = model["pull_in_slew_ps"]
+            figures["model_kp_counts"] = model["kp_counts"]
+            figures["step_error_pct"] = abs(model["first_flip_cycles"] - cycles) / cycles * 100
 
     figures["bench_cpu_s"] = sum(
         use.ru_utime + use.ru_stime
         for use in (resource.getrusage(resource.RUSAGE_SELF),
                     resource.getrusage(resource.RUSAGE_CHILDREN)))
     figures["bench_wall_s"] = time.time() - started
-    for name, value in figures.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4f}")
+    print_all(figures)
 
 
 if __name__ == "__main__":

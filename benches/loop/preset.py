@@ -2,11 +2,10 @@
 # preset.py : open-loop zero-drift preset search
 # ----------------------------------------------------------------------------
 
-import math
 import time
 
-from settings import (FRAC_ONE, PRESET_ROUNDS, REF_PERIOD, WIDE_STEP, fail,
-                      progress)
+from settings import (FRAC_ONE, PRESET_REACH, PRESET_ROUNDS, REF_PERIOD,
+                      WIDE_STEP, fail, progress)
 import bank_codes  # on the path once settings is imported
 
 
@@ -22,46 +21,41 @@ def zero_weight(lines, low, high):
 
 
 def preset_search(live, fine):
-    """Zero-drift preset word from at most PRESET_ROUNDS rounds of open-loop
-    segments in the live run.
+    """Zero-drift preset word from open-loop segments in the live run: a pair
+    WIDE_STEP fine codes apart about the start code, at most PRESET_ROUNDS
+    rounds.
 
-    The unit pair holds fine code n with the dither bank at its centre and
-    one dither unit above it, so the preset's fraction is delivered by
-    exactly the unit that was measured and no carry of the fine bank lies
-    inside the interpolation. The model's start can be tens of LSB off the
-    transistor top's, so the first round adds a segment WIDE_STEP codes
-    above, which places the next unit pair when the zero lies outside the
-    first.
+    One LSB moves the time error by only 0.17 ps a cycle, against about
+    0.25 ps of scatter on each divided edge, so a pair one unit apart read
+    the unit anywhere from 20 to 51 kHz. Across the wide pair the same
+    scatter is a few percent of the unit, and the zero lies between its two
+    codes, or within PRESET_REACH of their span beyond them, where the curve
+    is still straight.
     """
-    unit = FRAC_ONE - 1
-    wide = WIDE_STEP * FRAC_ONE
+    half = WIDE_STEP // 2
     tried = []
     started = time.time()
     for attempt in range(PRESET_ROUNDS):
-        if fine < 0 or fine + WIDE_STEP > bank_codes.FINE_MAX:
+        low, high = fine - half, fine + half
+        if low < 0 or high > bank_codes.FINE_MAX:
             fail(f"preset round at fine {fine} lies outside the fine bank")
-        low = fine * FRAC_ONE
-        words = [low, low + unit] + ([low + wide] if attempt == 0 else [])
+        words = (low * FRAC_ONE, high * FRAC_ONE)
         lines = {word: live.segment(word) for word in words}
-        weight, drifts = zero_weight(lines, low, low + unit)
-        tried.append(f"fine {fine} (unit weight {weight:.2f})")
-        progress(f"preset round {attempt + 1}: fine {fine}, unit weight {weight:.3f}")
-        if -0.25 <= weight <= 1.25:
-            return {"exact": fine + weight * unit / FRAC_ONE, "weight": weight,
+        weight, drifts = zero_weight(lines, *words)
+        exact = low + weight * WIDE_STEP
+        tried.append(f"fine {low} to {high} (weight {weight:.2f})")
+        progress(f"preset round {attempt + 1}: fine {low} to {high}, weight {weight:.3f}, "
+                 f"zero at {exact:.2f}")
+        if -PRESET_REACH <= weight <= 1 + PRESET_REACH:
+            return {"exact": exact, "weight": weight,
                     "wall": time.time() - started, "rounds": attempt + 1,
-                    "unit_hz": unit_frequency(drifts, unit / FRAC_ONE)}
-        estimate = fine + weight * unit / FRAC_ONE
-        if low + wide in lines:
-            weight, _ = zero_weight(lines, low, low + wide)
-            tried.append(f"fine {fine} (wide weight {weight:.2f})")
-            progress(f"preset round {attempt + 1}: fine {fine}, wide weight {weight:.3f}")
-            estimate = fine + weight * WIDE_STEP
-        fine = math.floor(estimate)
+                    "unit_hz": unit_frequency(drifts, WIDE_STEP)}
+        fine = round(exact)
     fail("the preset did not converge in " + ", ".join(tried))
 
 
 def unit_frequency(drifts, step):
-    """Frequency of one fine LSB from the unit pair; the time error moves by
-    16/f - Tref a reference cycle."""
+    """Frequency of one fine LSB from a pair `step` codes apart; the time
+    error moves by 16/f - Tref a reference cycle."""
     frequencies = [16 / (REF_PERIOD + drift) for drift in drifts]
     return abs(frequencies[1] - frequencies[0]) / step

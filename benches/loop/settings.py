@@ -19,21 +19,24 @@ MODEL = ROOT / "build" / "model" / "gondo_model"
 # ----------------------------------------------------------------------------
 REF_PERIOD    = 10e-9
 F_TARGET      = 1.6e9
+DIVIDE_RATIO  = 16
 FRAC_ONE      = 4096          # integral word LSB in fraction counts
 BETA          = 9.5e3         # tracking proportional step, Hz
 BIAS_CYCLES   = 13
 # START lasts about twice the tt start-up to 90% of the final level (152 ns).
-# With the mended tail filter ss takes 264 ns, so a loop at ss needs the
-# register's reset value of 50 cycles.
+# With the mended tail filter ss takes 264 ns, so ss keeps the register's
+# reset value of 50 cycles.
 START_CYCLES  = 32
-PRESET_HOLD   = 8             # open-loop cycles fitted in each preset segment
+START_CYCLES_SLOW = 50
+PRESET_HOLD   = 12            # open-loop cycles fitted in each preset segment
 PRESET_SKIP   = 20e-9         # tank settling after a code step, before the fit
 CLOSE_FIT     = 4             # cycles fitted at the preset, and after the step
 LIVE_CYCLES   = 1000          # reference edges laid out for the live run
 PROGRESS_CYCLES = 50
 HOLD_FOREVER  = 0xffff
 PRESET_ROUNDS = 3
-WIDE_STEP     = 32            # fine codes between the first pair's runs
+WIDE_STEP     = 32            # fine codes between a preset pair's segments
+PRESET_REACH  = 0.25          # of the pair's span, beyond it
 CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
 # The loop slews about 0.06 ps a cycle on its proportional step, and the
 # integral winds up while it slews, so the settling grows faster than the
@@ -49,6 +52,11 @@ LAST          = 100           # cycles of each judged window
 # stops; a stationary window's fitted drift scatters by about 0.0009 ps a
 # cycle at tt, under half its clause
 END_WINDOWS   = 30
+# At ss and ff the whole transistor loop would take over 30 minutes, so a
+# settling run with the fitted behavioural DCO and divider, and TEN_CYCLES
+# on transistors closed at the flip point, serve in its place
+TEN_CYCLES    = 10
+SETTLING_CYCLES = 300
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
 TIMING_CYCLES = 20
 TIMING_CODES  = (16, 1024)    # register reset values
@@ -110,3 +118,6 @@ def fail(message):
 def progress(message):
     print(f"loop_bench: {message}", file=sys.stderr, flush=True)
 
+
+def start_cycles(corner):
+    return START_CYCLES_SLOW if corner == "ss" else START_CYCLES

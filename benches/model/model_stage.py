@@ -775,12 +775,8 @@ def run_model(fit_path):
 CHECK_BANDS = (0, 31)
 
 
-def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
-        command=None):
-    """Measures the blocks at the corner, writes the fit file and runs the
-    model. Returns the figures in print order."""
-    started = time.time()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+def stage_setup(vdd, header, netlist, temp=None, fit_only=False):
+    """Checks the stage's inputs; the setup the benches take."""
     if temp is None:
         if "SIGNOFF_TEMP" not in os.environ:
             fail("no temperature (SIGNOFF_TEMP)")
@@ -792,42 +788,85 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
     for path in (header, netlist):
         if not path or not Path(path).exists():
             fail(f"missing input {path}")
-    base = Path(run_dir).resolve() / "model"
-    setup = {"header": str(Path(header).resolve()),
-             "netlist": str(Path(netlist).resolve()),
-             "vdd": vdd, "temp": temp}
+    return {"header": str(Path(header).resolve()),
+            "netlist": str(Path(netlist).resolve()),
+            "vdd": vdd, "temp": temp}
 
-    # Every band at both ends of the fine bank, two runs side by side
-    halves = [range(0, BANDS // 2), range(BANDS // 2, BANDS)]
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = [pool.submit(dco_run, setup, base / f"dco_bands_{half[0]}",
-                            band_codes(half, CHECK_BANDS), False)
-                for half in halves]
+
+def measure_bands(setup, base, parts=2):
+    """Every band at both ends of the fine bank, `parts` runs side by side;
+    the target band and the tank level with them."""
+    started = time.time()
+    size = BANDS // parts
+    groups = [range(first, min(first + size, BANDS)) for first in range(0, BANDS, size)]
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        jobs = [pool.submit(dco_run, setup, base / f"dco_bands_{group[0]}",
+                            band_codes(group, CHECK_BANDS), False)
+                for group in groups]
         results = [job.result() for job in jobs]
-    band_segments = [s for segments, _ in results for s in segments]
-    bands_wall = time.time() - started
-    ends = {(s["code"][0], s["code"][1]): s["freq"] for s in band_segments
+    segments = [s for found, _ in results for s in found]
+    ends = {(s["code"][0], s["code"][1]): s["freq"] for s in segments
             if s["code"][1] in (0, FINE_FULL)}
-    band = target_band(ends)
     columns = read_waves(results[0][1], ["v(xp)"])
     running = [v for t, v in zip(columns["time"], columns["v(xp)"])
                if t > FIRST_SEGMENT]
-    tank_level = sum(running) / len(running)
+    return {"segments": segments, "ends": ends, "band": target_band(ends),
+            "tank_level": sum(running) / len(running),
+            "wall": time.time() - started}
+
+
+def measure_curve(setup, base, band):
+    """Fine curve and dither unit in the target band on the whole top."""
+    codes = ([(band, code, DITHER_CENTRE) for code in FINE_CURVE]
+             + [(band, DITHER_CODE, units) for units in (0, DITHER_UNITS)])
+    return dco_run(setup, base / "dco_curve", codes, True)
+
+
+def start_fine(curve_segments):
+    """Fine code of the target frequency on the whole top's curve, from
+    1/f^2 taken as linear between the measured codes."""
+    points = sorted((s["code"][1], inverse_square(s["freq"])) for s in curve_segments
+                    if s["code"][2] == DITHER_CENTRE)
+    target = inverse_square(F_TARGET)
+    for (low, low_value), (high, high_value) in zip(points, points[1:]):
+        if min(low_value, high_value) <= target <= max(low_value, high_value):
+            return round(low + (target - low_value) / (high_value - low_value) * (high - low))
+    fail(f"{F_TARGET / 1e9:.2f} GHz lies outside the fine curve of the target band")
+
+
+def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
+        command=None):
+    """Measures the blocks at the corner, writes the fit file and runs the
+    model. Returns the figures in print order."""
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup = stage_setup(vdd, header, netlist, temp, fit_only)
+    base = Path(run_dir).resolve() / "model"
+    bands = measure_bands(setup, base)
 
     # Fine curve, dither and divider in the target band on the whole top,
     # beside the sampler and code delay benches
-    curve_codes = ([(band, code, DITHER_CENTRE) for code in FINE_CURVE]
-                   + [(band, DITHER_CODE, units) for units in (0, DITHER_UNITS)])
-
     def blocks():
         sampler = sampler_bench(setup, base)
-        return sampler, code_delay_bench(setup, base / "code_delay", tank_level)
+        return sampler, code_delay_bench(setup, base / "code_delay", bands["tank_level"])
 
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        curve_job = pool.submit(dco_run, setup, base / "dco_curve", curve_codes, True)
+        curve_job = pool.submit(measure_curve, setup, base, bands["band"])
         blocks_job = pool.submit(blocks)
-        curve_segments, curve_waves = curve_job.result()
+        curve = curve_job.result()
         sampler, code_delays = blocks_job.result()
+    return finish(corner, setup, base, bands, curve, sampler, code_delays,
+                  command, fit_only, started, before)
+
+
+def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
+           fit_only, started, before):
+    """Fit file and model from the block measurements; the figures in
+    print order."""
+    vdd = setup["vdd"]
+    band_segments, ends, band = bands["segments"], bands["ends"], bands["band"]
+    bands_wall = bands["wall"]
+    curve_segments, curve_waves = curve
 
     # The bands ran without the divider and sampler; their load moves the
     # DCO a little, read at the target band's two ends

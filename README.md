@@ -146,7 +146,7 @@ subcommands are listed below.
 | `search` | band and fine preset reached from reset with a stored gain code |
 | `lock` | `lock_us`, the worst lock time over 17 start phases across one reference period and a preset error of -1, 0 and +1 count, band search included, and over the same 51 starts with the zero-drift code at fine 1024.2, just above the middle segment carry (`lock_us_carry`), all from the true time error (the time from which it stays within 10 ps of its final mean). The search drops a band whose zero-drift code lies just above fine 1024, because its count at fine 1024 is 128, so the carry starts write their band with the band override and skip the search |
 | `transfer` | `bandwidth_mhz` and `peaking_db` of the jitter transfer H = Sxy / Sxx from the reference jitter to the divided edge, Welch-averaged over one long seeded run in tracking |
-| `step` | `settle_cycles` of a phase step in tracking from a given preset word and Kp, for the comparison with the transistor loop |
+| `step` | `first_flip_cycles` (cycles from closure until the time error first reaches the flip point), `pull_in_slew_ps` and, when it settles, `settle_cycles`, of a phase step in tracking from a given preset word. With `--zero-word` the band's frequencies are offset so that its zero-drift word is the transistor loop's, keeping the table's gain there, and `--beta-hz` sets Kp to the transistor loop's proportional step in hertz |
 | `speed` | reference cycles simulated a second on one core |
 
 ## 4 Benches
@@ -174,25 +174,35 @@ set of sources that the bench alters at a halt at each write, and the
 reference is an external source whose edges the bench lays out, with a
 time point at each corner.
 
-1. The model stage of section 4.2 runs at the corner while the run halts
-   with the logic idle; `gondo_model search` then gives the band and the
-   fine code, which the bench writes before RUN, so the DCO starts at them
-   with the bypass closed and no start code is kept in the bench.
+1. The model stage of section 4.2 runs beside the live run, which halts
+   with the logic idle only until the band table (four DCO runs side by
+   side) and the fine curve of the target band on the whole top give the
+   start codes: the target band, and the fine code at 1.6 GHz on its curve.
+   The bench writes them before RUN, so the DCO starts at them with the
+   bypass closed and no start code is kept in the bench. The sampler sweep
+   of the same stage gives the flip point, which is needed only at closure.
 2. In HOLD with the fine override the code follows each FINE and FRACTION
-   write, so the preset is found in open-loop segments of the same run: the
-   fine code with the dither bank at its centre, one dither unit above it,
-   and in the first round 32 codes above. The drift of the time error over
-   8 cycles of each segment gives its frequency; the unit pair that brackets
-   the zero-drift code gives the preset, three rounds at most. The
-   proportional step is set to 9.5 kHz from the measured unit.
+   write, so the preset is found in open-loop segments of the same run: two
+   fine codes 32 apart about the start code. The drift of the time error
+   over 12 cycles of each segment gives its frequency, the zero-drift word
+   is interpolated between them, and a zero outside the pair by more than a
+   quarter of its span starts another pair about it (three rounds at most).
+   The proportional step is set to 9.5 kHz from the pair's LSB, which a pair
+   one unit apart could not resolve against the scatter of the divided
+   edges (design note 9.10).
 3. At the preset, the reference takes a phase step that puts the divided
    edge 4 ps later than the sampler's flip point. The sampler loads the
    divider more while it evaluates, so the step moves the divided edge by
    more than the shift; the bench measures the next edges and trims the
    phase, then ends the hold, and the loop tracks for 170 reference cycles.
-4. `gondo_model step` runs the same preset, Kp and start error, and
-   `step_error_pct` compares the cycles each loop takes to settle within 10%
-   of the step.
+4. `gondo_model step` runs from the same preset word and start error, with
+   its band moved to the zero-drift word that the transistor loop held over
+   its last 100 cycles and Kp set to the same step in hertz.
+   `step_error_pct` compares the cycles each loop takes to first reach the
+   flip point (`first_flip_cycles`). That count is set by the slew of the
+   pull-in, about 0.06 ps a cycle, which a limit cycle of about 1 ps does
+   not blur, while the cycles to settle within 10% of the start error fall
+   inside it.
 
 The loop counts as locked (`locked` = 1) only when every clause below holds
 in every 100-cycle window that ends in the run's last 30 cycles, so the
@@ -208,9 +218,19 @@ current's drift (`supply_drift_ua`) is the worst of the same windows.
 | Integral word | moves by 1 LSB or less |
 | Open-loop preset against the code held | within 0.5 LSB |
 
-Power and spur are printed only from a locked run. At ss and ff the bench
-stops with a message, because the transistor loop at those corners is not
-built yet.
+Power and spur are printed only from a locked run.
+
+At ss and ff a whole transistor loop would take over 30 minutes, so two runs
+serve in its place, and each figure names its run.
+
+| Run | What it shows | Figures |
+|---|---|---|
+| Ten cycles on transistors | the live run as above, closed at the flip point with no phase error, then ten tracking cycles: 16 DCO cycles between every two divided edges, every decision moving the integral word the right way (early raises it), and the mean time error within 2 ps of the flip point | `ten_held` and the `ten_` figures, `power_mw`, `spur_dbc` |
+| Settling run | the bench again in its own process, with the DCO and the divider replaced by `benches/behavioural/analog_fitted.sp` filled from the corner's fit for the start band, and the reference buffer, the sampler and the logic as on transistors; the same start codes, preset search, 4 ps start and clauses as at tt, over 300 cycles | the `settling_` figures |
+
+`locked` at ss and ff is 1 only when the settling run locks and the ten
+cycles hold. The start lasts 50 cycles at ss (START_CYCLES), against 32 at
+tt and ff.
 
 ### 4.2 Model stage
 
