@@ -855,3 +855,67 @@ The supply current of a tracking cycle scatters by 10 uA rms with the code
 activity, so the slope over 100 cycles scatters by about 3.5 uA against the
 2 uA row: windows of the same run gave 0.07 to 6.25 uA. The figure is now the
 worst of the same end windows (5.34 uA at cycle 300).
+
+10 Loop at every corner
+-----------------------
+
+10.1 The one-unit preset pair could not read the unit
+-----------------------------------------------------
+
+The preset took Kp from two 8-cycle segments one dither unit apart, where a
+unit moves the time error by only 0.17 ps a cycle against about 0.25 ps of
+scatter on each divided edge, so the unit read 20.5 kHz in one run and
+51.1 kHz in another (fit 28 kHz). The preset now fits 12 cycles at each of
+two fine codes 32 apart and takes both the zero-drift word and the LSB from
+that pair. In the tt run of the working tree before commit e75b8b0 the LSB
+read 28.47 kHz (fit 27.96) and Kp came to 1367 counts, against 1897 from the
+unit pair in CI's run of commit c2897eb. The dither unit is taken as one
+LSB, which the fit gives to within 3.5% at every corner.
+
+With the right Kp the pull-in is slower. The loop's zero again lay 0.21 LSB
+below the open-loop preset (zero word 1152.46 against 1152.67), which takes
+about 6 kHz off the 9.5 kHz step while the loop pulls in from its late
+start, so the time error first reached the flip point after 98 cycles
+(0.040 ps a cycle), and at cycle 170 every end window missed the drift
+clause (-0.0073 ps a cycle). The cause of the 0.2 LSB offset between the
+held code and the tracking code is still not separated.
+
+10.2 Start codes before the whole model stage
+---------------------------------------------
+
+The live run waited 9.5 minutes in CI for the whole model stage, only to
+get the model's band search and the sampler's flip point. The start codes
+now come from the band table (four DCO runs side by side) and the target
+band's fine curve on the whole top, and the flip point is awaited only at
+closure. At tt the codes came after 5.4 minutes with two other loop runs on
+the machine (bands 2.7 minutes). The fine code read from the curve lay 25
+LSB below the live zero (1128 against 1152.7), so a second preset pair was
+needed; the model's search had been 32 LSB off in the same way. The curve
+run holds the reference low, so the sampler stays in precharge, while in the
+live run it evaluates every cycle and the bank inputs are driven through the
+buffer stand-ins.
+
+10.3 The model step compared settling counts inside the limit cycle
+-------------------------------------------------------------------
+
+`gondo_model step` ran the transistor loop's preset word in its own table,
+whose zero-drift code lay tens of LSB away, so the model slipped and left
+tracking. It now offsets the band so that its zero-drift word is the one the
+transistor loop held, and sets Kp from the transistor loop's step in hertz.
+The settling count to 10% of a 4 ps start (0.4 ps) lies inside the
+transistor loop's 1 ps limit cycle, so `step_error_pct` now compares the
+cycles to the first flip: 98 on transistors and 112 in the model (14.3%) in
+the tt run above.
+
+10.4 The sampler flips earlier on the fitted divider
+----------------------------------------------------
+
+The settling run at ss and ff replaces the DCO and divider with behavioural
+ones filled from the fit, and keeps the transistor reference buffer and
+sampler. Driven from ideal sources, the divided edge could not be bent by
+the sampler's kickback and the flip came 7.3 ps early at tt. Driving div_p
+and div_n through 1 kohm halves that, but the flip still lies 3.2 to 4.6 ps
+before the transistor top's at every corner (36.28, 49.59 and 28.07 ps at
+tt, ss and ff, against 39.54, 54.47 and 31.35). The settling run therefore
+sweeps the sampler on the fitted top itself (about 11 s of CPU) and judges
+its flip clause against that point.

@@ -142,8 +142,10 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         figures["kick_after_enable_ns"] = (kicked[0] - enable) * 1e9
 
     # Spur and power only from a locked loop, because a loop that slews or
-    # runs free makes no periodic correction and looks clean
-    if locked:
+    # runs free makes no periodic correction and looks clean. The fitted top
+    # holds clk_out low and draws only the reference buffer's and the
+    # sampler's current, so it has neither.
+    if locked and not args.fitted:
         end = rows[-1][1]
         start = end - 10 * REF_PERIOD
         waves = str(run_dir / "waves.txt")
@@ -154,7 +156,7 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
                         f"{start:.6e}", "--cycles", "10", "--fref", "1e8"])
         figures["power_mw"] = power["power_mw"]
         figures["spur_dbc"] = spur["spur_dbc"]
-    else:
+    elif not locked:
         failed = [name for name, held in clauses.items() if not held]
         progress(f"not locked ({len(end_missed)} of {len(ending)} windows ending "
                  f"in the last {END_WINDOWS} cycles missed; the last window "

@@ -400,6 +400,9 @@ bank were edited further before 6814655.
 | Transistor loop at tt, 300 tracking cycles (`locked`) | 0: decisions all early over the last 100 cycles, time error walking early at 0.036 ps a cycle to 7.2 ps before the flip point of 39.54 ps, integral moved 0.048 LSB, preset 1540.99 after two rounds, dither unit measured at 51.1 kHz (fit 27 kHz), supply drift 6.07 uA, none of 202 late windows met every clause | 1 | `LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt` on a copy of the interim tree, 4,576 s of wall time, 4,899 s of CPU |
 | Device count of the analog top | 467 | none | fine bank input buffers and coarse off-node dividers added to the 425 of the previous top |
 | CPU a DCO cycle, whole analog top | 0.82 s with other runs on the machine | none | bench timing at tt, working tree before the bank changes |
+| Transistor loop at tt, 170 tracking cycles, start codes from the band table and the fine curve, one 32-code preset pair (`locked`) | 0: every one of the 30 end windows misses (last window: peak 1.37 ps, drift -0.0073 ps a cycle); first flip after 98 cycles at 0.040 ps a cycle; LSB 28.47 kHz, Kp 1367 counts; preset 1152.67 after two pairs, zero word held 1152.46 | 1 | `signoff sim signoff/gondo.toml loop --corner tt` on the working tree before commit e75b8b0, beside two other loop runs |
+| Same run: model against transistors (`step_error_pct`) | 14.3%: first flip after 112 cycles in the model (Kp 1390 counts for the same 9.50 kHz step) against 98 on transistors | 20% | same run |
+| Same run: wall time | 3,445 s: start codes after 289 s (band table 160 s on four runs), preset pairs 798 s, closure and 170 cycles 1,917 s; model stage 334 s of wall beside the live run | 30 min aim for CI | same run |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
@@ -423,7 +426,8 @@ listed below.
 | `make` | Builds the measurement code, the model and the logic for co-simulation, then runs the loop bench at tt and prints its figures |
 | `make check` | What CI runs: builds everything, runs both ctest suites, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make cases` | Runs bench model at tt and writes the logic bench's fit file `tests/cases/model/tt.fit` |
-| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI; it took 88 minutes against the bench's 90-minute limit, so it needs an otherwise quiet machine |
+| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI |
+| `make lock-plot` | Plots the lock transient of the last `make loop-long` run, transistors against the model, to `doc/lock_transient.png` (needs matplotlib) |
 | `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI; it must print `locked = 0` |
 | `make reset_test` | The Icarus reset test alone |
 | `make timing` | The timing bench at tt |
