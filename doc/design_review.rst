@@ -250,8 +250,7 @@ same form as section 2.
 The landed netlists, logic, model and benches were read against the
 architecture, and operating points of the tail filter and two runs of the DCO
 alone across fine-bank carries were simulated. The table below lists each
-finding in the same form as section 2. R23 and R24 are repaired with the
-corner loops and stand in ``signoff/pending`` until then.
+finding in the same form as section 2.
 
 .. list-table::
    :header-rows: 1
@@ -302,18 +301,27 @@ corner loops and stand in ``signoff/pending`` until then.
        apart, and the same tt code gave 26.0 and 23.6 kHz a unit in two
        runs, so the model's step ran at 11.2 kHz against 9.5 kHz.
      - major
-     - Open. The unit is to be measured over a longer baseline, and the
-       model's step is to take the transistor loop's beta and zero-drift
-       code.
-     - Pending: model_agreement.
+     - The preset fits 12 cycles at each of two fine codes 32 apart and
+       takes the LSB over that span (28.47 kHz at tt against 27.96 in the
+       fit). `gondo_model step` offsets the band to the transistor loop's
+       zero-drift word, sets Kp for the same step in hertz and is compared
+       on the cycles to the first flip.
+     - Row model_agreement: 14.3% at tt (98 cycles on transistors, 112 in
+       the model). Pending at ss and ff, where no transistor loop pulls in
+       from a phase error.
    * - R24
      - CI took 42.4 minutes, 41.5 of them the loop bench, which waited
        7.1 minutes for a whole model stage only for its start codes and
        flip point.
      - major
-     - Open. The start codes and flip point are to come off the live run's
-       critical path.
-     - Pending: loop_cpu_budget.
+     - The model stage runs beside the live run, which waits only for the
+       band table (four runs side by side) and the target band's fine curve;
+       the flip point is awaited at closure. One 32-code preset pair serves
+       when the start lies within a quarter of its span of the zero.
+     - Start codes after 289 s at tt, against 570 s in CI before. The start
+       fine lay 25 LSB from the live zero, so two pairs ran, and the tt loop
+       bench took 3,445 s with other runs on the machine; CI's time is in
+       the README (pending: loop_cpu_budget, start_fine_offset).
    * - R25
      - Two README rows of the 300-cycle run's window analysis stood under
        the forced-alternation run and read as if the planted fault met

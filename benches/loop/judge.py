@@ -52,17 +52,25 @@ def first_flip(errors, flip):
                  or error == flip), None)
 
 
-def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
-    """Lock clauses and figures of the closed run."""
+def closed_trace(run_dir, edges, stop, needed):
+    """Logic trace and its tracking rows from closure, and whether the
+    sequencer stayed in TRACK with no slip seen."""
     trace, kick = read_trace(run_dir, edges, stop)
     tracking = [row for row in trace if row["state"] == TRACK_STATE]
-    if len(tracking) < LAST + END_WINDOWS:
+    if len(tracking) < needed:
         fail(f"the loop tracked for only {len(tracking)} cycles")
-    first_track = tracking[0]["cycle"]
-    after = [row for row in trace if row["cycle"] >= first_track]
+    after = [row for row in trace if row["cycle"] >= tracking[0]["cycle"]]
     stayed = all(row["state"] == TRACK_STATE for row in after)
     slip_free = all(row["status"] & SLIP_SEEN == after[0]["status"] & SLIP_SEEN
                     for row in after)
+    return trace, kick, tracking, stayed, slip_free
+
+
+def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
+    """Lock clauses and figures of the closed run."""
+    trace, kick, tracking, stayed, slip_free = closed_trace(
+        run_dir, edges, stop, LAST + END_WINDOWS)
+    first_track = tracking[0]["cycle"]
 
     # Time error at the sampler input, from closure on
     rows = time_errors(run_dir, args.vdd, edges[first_track] - 2e-9, 1.0)
@@ -200,15 +208,8 @@ def dco_counts(path, divided, level):
 def judge_ten(args, run_dir, edges, stop, flip):
     """DCO cycles a reference cycle and the sign of each correction over the
     tracking cycles of a run closed at the flip point."""
-    trace, _ = read_trace(run_dir, edges, stop)
-    tracking = [row for row in trace if row["state"] == TRACK_STATE]
-    if len(tracking) < TEN_CYCLES:
-        fail(f"the loop tracked for only {len(tracking)} cycles")
+    _, _, tracking, stayed, slip_free = closed_trace(run_dir, edges, stop, TEN_CYCLES)
     first_track = tracking[0]["cycle"]
-    after = [row for row in trace if row["cycle"] >= first_track]
-    stayed = all(row["state"] == TRACK_STATE for row in after)
-    slip_free = all(row["status"] & SLIP_SEEN == after[0]["status"] & SLIP_SEEN
-                    for row in after)
 
     rows = time_errors(run_dir, args.vdd, edges[first_track] - 2e-9, 1.0)
     rows = [row for row in rows if row[1] + REF_PERIOD <= stop][-(TEN_CYCLES + 1):]
