@@ -403,6 +403,7 @@ bank were edited further before 6814655.
 | Transistor loop at tt, 170 tracking cycles, start codes from the band table and the fine curve, one 32-code preset pair (`locked`) | 0: every one of the 30 end windows misses (last window: peak 1.37 ps, drift -0.0073 ps a cycle); first flip after 98 cycles at 0.040 ps a cycle; LSB 28.47 kHz, Kp 1367 counts; preset 1152.67 after two pairs, zero word held 1152.46 | 1 | `signoff sim signoff/gondo.toml loop --corner tt` on the working tree before commit e75b8b0, beside two other loop runs |
 | Same run: model against transistors (`step_error_pct`) | 14.3%: first flip after 112 cycles in the model (Kp 1390 counts for the same 9.50 kHz step) against 98 on transistors | 20% | same run |
 | Same run: wall time | 3,445 s: start codes after 289 s (band table 160 s on four runs), preset pairs 798 s, closure and 170 cycles 1,917 s; model stage 334 s of wall beside the live run | 30 min aim for CI | same run |
+| Forced-alternation copy, 170 tracking cycles (`locked`) | 0: every one of the 30 end windows misses; mean 6.75 ps from the flip point, drift +0.0289 ps a cycle, peak 1.85 ps, decision balance 0.00; never reached the flip point from its -2.78 ps start | must be 0 | `make loop-alternate` on commit e75b8b0, 3,810 s of wall time beside `make loop-long` |
 | Ten transistor cycles closed at the flip point, ss and ff (`ten_held`) | 1 at both: 16 DCO cycles between every two divided edges, 10 of 10 decisions moving the word the right way, mean time error -0.12 ps (ss) and -0.38 ps (ff) from the flip point of 54.47 and 31.36 ps, peak 0.37 and 0.60 ps; start codes band 7, fine 1073 (ss) and band 21, fine 882 (ff) | 1 | `signoff sim signoff/gondo.toml loop --corner ss` and the same bench by hand at ff (kit header and netlist of CI's earlier ff run) on commit e75b8b0; the bench then stopped on the settling run's spur, so these figures were read by its `judge_ten` called on each run's waves and trace by a script outside the project |
 | Same runs: power and reference spur (`power_mw`, `spur_dbc`) | 24.45 mW and -77.49 dBc at ss, 27.72 mW and -64.30 dBc at ff | 40 mW at tt, -40 dBc | same runs and script |
 | Fault dither_unit_two_lsb, dither units drawn as two fine LSBs (`bandwidth_mhz` on the patched copy) | 2.168 MHz at tt, 2.253 at ss, 2.208 at ff (dither unit fitted at 1.97 to 2.06 LSB; lock time 35.17, 40.74 and 46.00 us): caught by the bandwidth row at every corner | must fail (0.7 to 1.3 MHz) | `signoff sim signoff/gondo.toml model --corner X` on a copy with `tests/faults/dither_unit_two_lsb.patch` applied, 670, 564 and 1,004 s of CPU |
