@@ -228,6 +228,12 @@ serve in its place, and each figure names its run.
 | Ten cycles on transistors | the live run as above, closed at the flip point with no phase error, then ten tracking cycles: 16 DCO cycles between every two divided edges, every decision moving the integral word the right way (early raises it), and the mean time error within 2 ps of the flip point | `ten_held` and the `ten_` figures, `power_mw`, `spur_dbc` |
 | Settling run | the bench again in its own process, with the DCO and the divider replaced by `benches/behavioural/analog_fitted.sp` filled from the corner's fit for the start band, and the reference buffer, the sampler and the logic as on transistors; the same start codes, preset search, 4 ps start and clauses as at tt, over 300 cycles | the `settling_` figures |
 
+`doc/lock_transient.png`, drawn by `benches/loop/plot_lock.py` from a loop
+run folder at tt (`make lock-plot` takes the last `make loop-long`), shows
+the time error of both loops against the cycle from closure. The committed
+plot comes from the 170-cycle tt run of the working tree before commit
+e75b8b0, whose figures are in section 5, because the 300-cycle run left none.
+
 `locked` at ss and ff is 1 only when the settling run locks and the ten
 cycles hold. The start lasts 50 cycles at ss (START_CYCLES), against 32 at
 tt and ff.
@@ -403,6 +409,7 @@ bank were edited further before 6814655.
 | Transistor loop at tt, 170 tracking cycles, start codes from the band table and the fine curve, one 32-code preset pair (`locked`) | 0: every one of the 30 end windows misses (last window: peak 1.37 ps, drift -0.0073 ps a cycle); first flip after 98 cycles at 0.040 ps a cycle; LSB 28.47 kHz, Kp 1367 counts; preset 1152.67 after two pairs, zero word held 1152.46 | 1 | `signoff sim signoff/gondo.toml loop --corner tt` on the working tree before commit e75b8b0, beside two other loop runs |
 | Same run: model against transistors (`step_error_pct`) | 14.3%: first flip after 112 cycles in the model (Kp 1390 counts for the same 9.50 kHz step) against 98 on transistors | 20% | same run |
 | Same run: wall time | 3,445 s: start codes after 289 s (band table 160 s on four runs), preset pairs 798 s, closure and 170 cycles 1,917 s; model stage 334 s of wall beside the live run | 30 min aim for CI | same run |
+| Transistor loop at tt, 300 tracking cycles (`make loop-long`) | no figures: the bench reached its 90-minute limit after tracking cycle 250 (start codes after 7.7 min, four preset segments) | 1 | `make loop-long` on commit e75b8b0, beside `make loop-alternate` and two corner runs for most of its time |
 | Forced-alternation copy, 170 tracking cycles (`locked`) | 0: every one of the 30 end windows misses; mean 6.75 ps from the flip point, drift +0.0289 ps a cycle, peak 1.85 ps, decision balance 0.00; never reached the flip point from its -2.78 ps start | must be 0 | `make loop-alternate` on commit e75b8b0, 3,810 s of wall time beside `make loop-long` |
 | Ten transistor cycles closed at the flip point, ss and ff (`ten_held`) | 1 at both: 16 DCO cycles between every two divided edges, 10 of 10 decisions moving the word the right way, mean time error -0.12 ps (ss) and -0.38 ps (ff) from the flip point of 54.47 and 31.36 ps, peak 0.37 and 0.60 ps; start codes band 7, fine 1073 (ss) and band 21, fine 882 (ff) | 1 | `signoff sim signoff/gondo.toml loop --corner ss` and the same bench by hand at ff (kit header and netlist of CI's earlier ff run) on commit e75b8b0; the bench then stopped on the settling run's spur, so these figures were read by its `judge_ten` called on each run's waves and trace by a script outside the project |
 | Same runs: power and reference spur (`power_mw`, `spur_dbc`) | 24.45 mW and -77.49 dBc at ss, 27.72 mW and -64.30 dBc at ff | 40 mW at tt, -40 dBc | same runs and script |
