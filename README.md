@@ -415,8 +415,8 @@ bank were edited further before 6814655.
 | Same runs: power and reference spur (`power_mw`, `spur_dbc`) | 24.45 mW and -77.49 dBc at ss, 27.72 mW and -64.30 dBc at ff | 40 mW at tt, -40 dBc | same runs and script |
 | Fault dither_unit_two_lsb, dither units drawn as two fine LSBs (`bandwidth_mhz` on the patched copy) | 2.168 MHz at tt, 2.253 at ss, 2.208 at ff (dither unit fitted at 1.97 to 2.06 LSB; lock time 35.17, 40.74 and 46.00 us): caught by the bandwidth row at every corner | must fail (0.7 to 1.3 MHz) | `signoff sim signoff/gondo.toml model --corner X` on a copy with `tests/faults/dither_unit_two_lsb.patch` applied, 670, 564 and 1,004 s of CPU |
 | Settling run with the fitted DCO and divider (`settling_locked`) | 1 at ss and ff: settled in 66 and 68 cycles from a 5.1 and 5.6 ps start, 0 of 30 end windows missed, peak 0.13 and 0.46 ps, preset error 0.004 and 0.052 LSB, one preset pair; the sampler on the fitted top flips at 49.57 and 28.07 ps; about 145 s of wall time each | 1 | the settling run alone (`loop_bench.py --fitted` with the fits of the runs above), commit 64f3a38 |
-| Loop bench at ss, whole (`locked`) | 1: ten transistor cycles held (spur -77.49 dBc, power 24.45 mW) and the settling run locked in 66 cycles; 3,283 s of wall time, 3,432 s of CPU | 1, -40 dBc | bench `loop` at ss in the unfinished `.ci/run` of commit 165210d below |
-| `.ci/run` on a fresh clone of commit 165210d, empty HOME | not finished when this table was last written: the loop benches at tt, ss and ff now all run whole beside the other benches, and the tt bench had its start codes after 15.9 min, HOLD after about 37 min and its second preset pair after about 48 min, so it nears its 90-minute limit | 120 min (hard), 30 min (aim) | the same run, machine otherwise idle |
+| Loop bench at ss and ff, whole (`locked`) | 1 at both: ten transistor cycles held (spur -77.49 and -64.30 dBc, power 24.45 and 27.72 mW) and the settling runs locked in 66 and 68 cycles; 3,283 and 2,930 s of wall time, 3,432 and 3,707 s of CPU | 1, -40 dBc | bench `loop` at ss in the unfinished `.ci/run` of commit 165210d below |
+| `.ci/run` on a fresh clone of commit 165210d, empty HOME | not finished when this table was last written: the loop benches at tt, ss and ff now all run whole beside the other benches, and the tt bench had its start codes after 15.9 min, HOLD after about 37 min and its second preset pair after about 48 min, so it nears its 90-minute limit (tracking cycle 50 of 170 after 70 min) | 120 min (hard), 30 min (aim) | the same run, machine otherwise idle |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
