@@ -6,7 +6,7 @@ import math
 import time
 
 from deck import write_deck
-from session import Spice
+from spice import Spice
 from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, CLOSED_HOLD,
                       CLOSE_FIT, COARSE, CONTROL, FINE, FINE_OVERRIDE,
                       FRACTION, FRAC_ONE, GAIN, HOLD_FOREVER, HOLD_REGISTER,

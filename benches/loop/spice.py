@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# session.py : one libngspice transient, halted on request
+# spice.py : one libngspice transient, halted on request
 # ----------------------------------------------------------------------------
 
 import bisect
