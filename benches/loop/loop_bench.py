@@ -29,6 +29,7 @@ from stage import StageRuns, model_stage, sampler_flip
 from sources import reference_edges, register_source, register_writes, schedule
 from waves import parse_figures
 from behavioural.fitted import FitError, fitted_flip  # benches/ is on the path
+from priority import yield_cpu
 
 
 # ----------------------------------------------------------------------------
@@ -148,8 +149,6 @@ def compare(fit, base, coarse, preset_word, zero_word, beta, start_error):
 # ----------------------------------------------------------------------------
 # Settling run with the fitted DCO and divider
 # ----------------------------------------------------------------------------
-YIELD_NICE = 5
-
 # Figures of the settling run that describe the behavioural DCO, not a circuit
 SETTLING_DROPPED = ("power_mw", "spur_dbc", "supply_drift_ua", "kick_after_enable_ns")
 
@@ -243,10 +242,9 @@ def main():
         if getattr(args, name):
             setattr(args, name, str(Path(getattr(args, name)).resolve()))
 
-    # The benches of CI start together and the loop is the longest, so the
-    # model bench yields the CPU to it
+    if args.stage == "model" or args.corner != "tt" or args.timing:
+        yield_cpu()
     if args.stage == "model":
-        os.nice(YIELD_NICE)
         model_stage(args, base)
         return
     for needed in (MEAS, COSIM):

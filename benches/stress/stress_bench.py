@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+from priority import yield_cpu  # noqa: E402
 DECK = ROOT / "benches" / "stress" / "stress_deck.sp"
 BANKS = ("coarse_bank", "fine_bank", "dither_bank")
 MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
@@ -270,6 +271,7 @@ def main():
     parser.add_argument("--code", action="append", default=None,
                         metavar="COARSE,FINE", help="codes to run instead")
     args = parser.parse_args()
+    yield_cpu()
     for name in ("dir", "header", "netlist"):
         if not getattr(args, name):
             fail(f"no {name} (SIGNOFF_{name.upper()})")
