@@ -9,6 +9,7 @@ Run from the project root with the SIGNOFF_* variables set, or by hand with
 """
 
 import argparse
+import bisect
 import os
 import resource
 import string
@@ -19,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+from priority import yield_cpu  # noqa: E402
 DECK = ROOT / "benches" / "tuning" / "tuning_deck.sp"
 MEAS = ROOT / "build" / "meas" / "gondo_meas"
 CURVES = "tuning_curves.csv"
@@ -50,10 +52,11 @@ CODE_EDGE     = 60e-12
 BAND_SETTLE   = 5e-9
 OFF_SETTLE    = 20e-9          # a bit index, after a coarse bit turns off
 BAND_MEASURE  = 2.5e-9
-# The slowest band step settled to 100 kHz in 136 ns at tt and 166 ns at
+# The slowest band step settled to 100 kHz in 137 ns at tt and 169 ns at
 # ss, so the dwell holds the settled span after it with room to spare
 PREPARE_DWELL = 100e-9
 SEARCH_DWELL  = 250e-9
+ON_DWELL      = 100e-9         # settled in 8 ns at ss, final 4 kHz off 250 ns
 WINDOW        = 5e-9
 WINDOW_STRIDE = 1e-9
 FINAL_WINDOW  = 10e-9
@@ -90,7 +93,8 @@ def sweep_codes():
 
 
 def plan():
-    """Segments of one run: the band sweep, then the search steps."""
+    """Segments of one run: the band sweep, then the search steps. A step
+    that turns no coarse bit off settles within a few ns, so it dwells less."""
     segments, moment, coarse = [], FIRST_STEP, 0
     for code in sweep_codes():
         dropped = coarse & ~code[0]
@@ -101,11 +105,17 @@ def plan():
         moment += settle + BAND_MEASURE
         coarse = code[0]
     for number, band in enumerate(SEARCH_ROUTE):
-        dwell = SEARCH_DWELL if number else PREPARE_DWELL
+        if number == 0:
+            dwell = PREPARE_DWELL
+        elif coarse & ~band:
+            dwell = SEARCH_DWELL
+        else:
+            dwell = ON_DWELL
         segments.append({"code": (band, SEARCH_FINE), "start": moment,
                          "kind": "search", "from": moment + dwell
                          - FINAL_WINDOW, "to": moment + dwell})
         moment += dwell
+        coarse = band
     return segments
 
 
@@ -161,23 +171,40 @@ def cpu_of_children():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_ngspice(run_dir):
-    """Runs deck.sp; returns its CPU seconds."""
-    before = cpu_of_children()
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+def start_ngspice(run_dir):
+    return subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=run_dir, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    cpu = cpu_of_children() - before
+
+
+def finish_ngspice(process, run_dir):
+    """Waits for a run of deck.sp; returns its CPU seconds. Each run is
+    reaped with its own usage, because runs may overlap."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     log = (run_dir / "ngspice.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if "error" in line.lower() and "reltol" not in line.lower()]
-    if result.returncode != 0 or bad:
-        fail(f"ngspice failed in {run_dir.name} (exit {result.returncode}): "
+    if process.returncode != 0 or bad:
+        fail(f"ngspice failed in {run_dir.name} (exit {process.returncode}): "
              f"{bad[:5]}")
     if not (run_dir / "waves.txt").exists():
         fail(f"no waveform written in {run_dir.name}")
-    return cpu
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_ngspice(run_dirs):
+    """Runs deck.sp in each folder side by side; returns the CPU seconds."""
+    processes = [start_ngspice(run_dir) for run_dir in run_dirs]
+    try:
+        return sum(finish_ngspice(process, run_dir)
+                   for process, run_dir in zip(processes, run_dirs))
+    finally:
+        for process in processes:
+            if process.returncode is None:
+                process.kill()
+                process.wait()
 
 
 # ----------------------------------------------------------------------------
@@ -224,6 +251,27 @@ def slice_waves(path, target, start, stop):
     return target
 
 
+def read_rows(path):
+    """Header, rows and row times of a wrdata file."""
+    with open(path) as handle:
+        header = handle.readline()
+        rows = handle.readlines()
+    times = [float(row.split(maxsplit=1)[0]) for row in rows]
+    return {"path": path, "header": header, "rows": rows, "times": times}
+
+
+def window_frequency(table, start, stop):
+    """Frequency in one window, from a file of its rows and one row more at
+    each end. That file holds every crossing that the window has in the whole
+    waveform, and gondo_meas reads it many times faster."""
+    first = max(bisect.bisect_left(table["times"], start) - 1, 0)
+    last = bisect.bisect_right(table["times"], stop) + 1
+    path = table["path"]
+    window = path.with_name(f"{path.stem}_window.txt")
+    window.write_text(table["header"] + "".join(table["rows"][first:last]))
+    return frequency(window, start, stop)
+
+
 def frequency(waves, start, stop):
     result = subprocess.run(
         [str(MEAS), "freq", str(waves), "--signal", "v(xp)", "--minus",
@@ -253,10 +301,12 @@ def frequency(waves, start, stop):
 def settling(waves, edge, end):
     """Time from the code edge to the end of the last window whose frequency
     lies outside SETTLE_BAND of the final value, and that final value."""
-    final = frequency(waves, end - FINAL_WINDOW, end)
+    table = read_rows(waves)
+    final = window_frequency(table, end - FINAL_WINDOW, end)
     last_out, start = edge, edge
     while start + WINDOW <= end + 1e-15:
-        if abs(frequency(waves, start, start + WINDOW) - final) > SETTLE_BAND:
+        if (abs(window_frequency(table, start, start + WINDOW) - final)
+                > SETTLE_BAND):
             last_out = start + WINDOW
         start += WINDOW_STRIDE
     if last_out > end - SETTLED_SPAN:
@@ -336,16 +386,19 @@ def main_run(setup, base):
     stop = segments[-1]["to"]
     run_dir = base / "codes"
     write_deck(run_dir, setup, segments, stop, "{dco_tmax}")
-    cpu = run_ngspice(run_dir)
+    cpu = run_ngspice([run_dir])
     waves = run_dir / "waves.txt"
     check_waves(waves, stop)
 
+    table = read_rows(waves)
     for segment in segments:
         if segment["kind"] == "sweep":
-            segment["freq"] = frequency(waves, segment["from"], segment["to"])
+            segment["freq"] = window_frequency(table, segment["from"],
+                                               segment["to"])
     steps = []
     search = [s for s in segments if s["kind"] == "search"]
-    search[0]["freq"] = frequency(waves, search[0]["from"], search[0]["to"])
+    search[0]["freq"] = window_frequency(table, search[0]["from"],
+                                         search[0]["to"])
     for before, after in zip(search, search[1:]):
         edge, end = after["start"], after["to"]
         name = f"{before['code'][0]}_{after['code'][0]}"
@@ -359,15 +412,16 @@ def main_run(setup, base):
 
 def step_check(setup, base, band):
     """One band at SEARCH_FINE at the include's maximum step and at half of
-    it, each in a short run that starts as the main one does."""
-    frequencies, cpu = [], 0.0
-    for label, max_step in (("50", "{dco_tmax}"), ("100", "{dco_tmax/2}")):
-        segments = [{"code": (0, 0), "start": 0.0},
-                    {"code": (band, SEARCH_FINE), "start": FIRST_STEP}]
-        stop = FIRST_STEP + CHECK_SETTLE + CHECK_MEASURE
-        run_dir = base / f"step_{label}"
+    it, in two short runs side by side that start as the main one does."""
+    segments = [{"code": (0, 0), "start": 0.0},
+                {"code": (band, SEARCH_FINE), "start": FIRST_STEP}]
+    stop = FIRST_STEP + CHECK_SETTLE + CHECK_MEASURE
+    run_dirs = [base / "step_50", base / "step_100"]
+    for run_dir, max_step in zip(run_dirs, ("{dco_tmax}", "{dco_tmax/2}")):
         write_deck(run_dir, setup, segments, stop, max_step)
-        cpu += run_ngspice(run_dir)
+    cpu = run_ngspice(run_dirs)
+    frequencies = []
+    for run_dir in run_dirs:
         waves = run_dir / "waves.txt"
         check_waves(waves, stop)
         frequencies.append(frequency(waves, stop - CHECK_MEASURE, stop))
@@ -434,6 +488,7 @@ def main():
                         help="hold every fine segment off, which leaves "
                         "the binary bits' 127 LSB (also TUNING_SEGMENTS_OFF=1)")
     args = parser.parse_args()
+    yield_cpu()
     for name in ("dir", "header", "netlist", "corner", "vdd", "temp"):
         if getattr(args, name) is None:
             print(f"tuning_bench: no --{name} (or SIGNOFF_{name.upper()})",
