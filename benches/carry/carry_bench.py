@@ -15,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carry_sim  # noqa: E402
+from priority import yield_cpu  # noqa: E402
 from carry_sim import fail  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -41,10 +42,11 @@ NOMINAL_PERIOD = 1 / 1.6e9
 # at a quarter of the shared step (carry_sim.DCO_STEP), about 2.7 s of CPU
 # a simulated ns, so the windows are kept short.
 STEP_UP = 10e-9
-DWELL = 12e-9
-SETTLE = 5e-9                # after each step, before the time error is read
-AFTER = 6e-9                 # read after the step down
-LSB_SEGMENT = 10e-9          # each end of the fine range in the held run
+DWELL = 12e-9                # also sets the tank phase of the step down
+SETTLE = 3e-9                # time error settles to 2 fs in 3 ns after a step
+AFTER = 6e-9                 # read after the step down, 8 crossings or more
+TANK_WINDOW = 5e-9           # before the step up, for the bank alone
+LSB_SEGMENT = 10e-9          # each end of the fine range in the last held run
 LSB_SETTLE = 4e-9
 BEFORE_LIMIT = 2e-15         # the runs must agree before the first step
 WORKERS = 3
@@ -71,10 +73,12 @@ def breakpoints(code, phase=None, above=None):
     return [(0.0, code)] + [(moment, level(moment)) for moment in times]
 
 
-def held_steps(code):
-    """Held run at one code, then both ends of the fine range for the mean
-    LSB in hertz."""
+def held_steps(code, ends):
+    """Held run at one code; with ends, then both ends of the fine range for
+    the mean LSB in hertz."""
     end = trip_end()
+    if not ends:
+        return breakpoints(code), end
     return breakpoints(code) + [(end, FINE_LOW), (end + LSB_SEGMENT, FINE_HIGH)], \
         end + 2 * LSB_SEGMENT
 
@@ -125,6 +129,49 @@ def round_trip(held, stepped, lsb_hz, phase):
             "tank_phase": 2 * np.pi * (up - last) / period}
 
 
+def running_tank(held):
+    """Tank of a held run just before the step up, and its frequency."""
+    edges = carry_sim.rising_crossings(held)
+    freq = carry_sim.frequency(edges, STEP_UP - TANK_WINDOW, STEP_UP)
+    return carry_sim.tank_state(held, STEP_UP - TANK_WINDOW, STEP_UP, freq)
+
+
+def simulate(setup, base, band):
+    """Every DCO run and the bank run, at most WORKERS at once. The bank
+    run needs the tank of the first held run, so it is started as soon as
+    that run ends, ahead of the trips still queued. The ends of the fine
+    range go to the last held run, so the first one is short."""
+    first, last = ROUND_TRIPS[0][0], ROUND_TRIPS[-1][0]
+    queue = []
+    for below, above in ROUND_TRIPS:
+        steps, stop = held_steps(below, ends=below == last)
+        queue.append((("held", below), carry_sim.dco_run,
+                      (setup, base / f"held_{below}", band, steps, stop)))
+    for below, above in ROUND_TRIPS:
+        for index, phase in enumerate(PHASES):
+            steps, stop = trip_steps(below, above, phase)
+            queue.append(((index, below), carry_sim.dco_run,
+                          (setup, base / f"trip_{below}_{above}_{index}", band,
+                           steps, stop)))
+
+    results, running = {}, {}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        while queue or running:
+            while queue and len(running) < WORKERS:
+                key, function, arguments = queue.pop(0)
+                running[pool.submit(function, *arguments)] = key
+            finished, _ = concurrent.futures.wait(
+                running, return_when=concurrent.futures.FIRST_COMPLETED)
+            for job in finished:
+                key = running.pop(job)
+                results[key] = job.result()
+                if key == ("held", first):
+                    results["tank"] = running_tank(results[key])
+                    queue.insert(0, ("bank", carry_sim.carry_steps,
+                                     (setup, base / "bank", results["tank"])))
+    return results
+
+
 def worst_over_phase(trips):
     """Fits k0 + a cos 2p + b sin 2p through the kicks; returns the worst
     kick over the phase and the fit's condition."""
@@ -149,6 +196,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--band", type=int, default=None)
     args = parser.parse_args()
+    yield_cpu()
     for name in ("dir", "header", "netlist", "corner", "vdd"):
         if getattr(args, name) is None:
             print(f"carry_bench: no --{name} (or SIGNOFF_{name.upper()})",
@@ -178,30 +226,14 @@ def run(args, band):
              "netlist": str(Path(args.netlist).resolve()),
              "vdd": float(args.vdd)}
 
-    # Held and stepped DCO runs side by side
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        for below, above in ROUND_TRIPS:
-            steps, stop = held_steps(below)
-            jobs["held", below] = pool.submit(
-                carry_sim.dco_run, setup, base / f"held_{below}", band, steps, stop)
-            for index, phase in enumerate(PHASES):
-                steps, stop = trip_steps(below, above, phase)
-                jobs[index, below] = pool.submit(
-                    carry_sim.dco_run, setup,
-                    base / f"trip_{below}_{above}_{index}", band, steps, stop)
-        waves = {key: job.result() for key, job in jobs.items()}
+    # Held and stepped DCO runs, and the bank alone on the running tank
+    waves = simulate(setup, base, band)
+    rows, lsb_f, _, unsettled = waves["bank"]
 
-    # Running tank and mean LSB from the first held run
-    first = ROUND_TRIPS[0][0]
-    held = waves["held", first]
-    edges = carry_sim.rising_crossings(held)
-    freq = carry_sim.frequency(edges, STEP_UP - SETTLE, STEP_UP)
-    tank = carry_sim.tank_state(held, STEP_UP - SETTLE, STEP_UP, freq)
-    lsb_hz, f_low, f_high = mean_lsb_hz(held)
-
-    # Bank alone on that tank, every carry
-    rows, lsb_f, _, unsettled = carry_sim.carry_steps(setup, base / "bank", tank)
+    # Running tank from the first held run, mean LSB from the last
+    tank = waves["tank"]
+    freq = tank["freq"]
+    lsb_hz, f_low, f_high = mean_lsb_hz(waves["held", ROUND_TRIPS[-1][0]])
     worst = max(rows, key=lambda row: abs(row["step"] - 1))
     scale = lsb_hz / freq        # phase in seconds per LSB second
 

@@ -31,7 +31,7 @@ LOGIC_EDGE = 60e-12
 # MEASURE_PERIODS. At 100 steps a period and a reltol of 1e-4 a read
 # repeats within about 0.01 LSB, against 0.001 LSB at 1e-5 for three times
 # the CPU time.
-SETTLE_PERIODS = 3
+SETTLE_PERIODS = 2           # code changes end within one period at tt and ss
 MEASURE_PERIODS = 2
 BANK_STEPS = 100
 BANK_RELTOL = 1e-4

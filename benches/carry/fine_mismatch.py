@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carry_sim  # noqa: E402
+from priority import yield_cpu  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Running tank at tt
@@ -32,6 +33,7 @@ def main():
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     args = parser.parse_args()
+    yield_cpu()
     for name in ("dir", "header", "netlist", "vdd"):
         if getattr(args, name) is None:
             print(f"fine_mismatch: no --{name} (or SIGNOFF_{name.upper()})",
