@@ -21,6 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+from priority import yield_cpu  # noqa: E402
 DECK = ROOT / "benches" / "drift" / "drift_deck.sp"
 MODEL_STAGE = ROOT / "benches" / "model" / "model_stage.py"
 
@@ -48,7 +49,7 @@ WINDOW_STEP = 50e-9
 # averages the binary bits' carry errors out of the figure.
 LSB_STEP = bank_codes.SEGMENT_LSB
 STEP_SETTLE = 20e-9
-STEP_MEASURE = 100e-9
+STEP_MEASURE = 70e-9         # 112 cycles, enough for a 100-crossing fit
 EDGE_WINDOW = 100e-9         # frequency either side of the bypass opening
 SWING_MIN = 0.2              # peak differential swing of a running DCO, volts
 RESIDUAL_MAX = 50e-15        # rms about a window's quadratic fit
@@ -249,6 +250,7 @@ def main():
     parser.add_argument("--vdd", type=float,
                         default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     args = parser.parse_args()
+    yield_cpu()
     started = time.time()
     try:
         for name in ("dir", "header", "netlist"):
