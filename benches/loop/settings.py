@@ -35,7 +35,7 @@ LIVE_CYCLES   = 1000          # reference edges laid out for the live run
 PROGRESS_CYCLES = 50
 HOLD_FOREVER  = 0xffff
 PRESET_ROUNDS = 3
-WIDE_STEP     = 32            # fine codes between a preset pair's segments
+WIDE_STEP     = 64            # fine codes between a preset pair's segments
 PRESET_REACH  = 0.25          # of the pair's span, beyond it
 CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
 # The loop slews about 0.06 ps a cycle on its proportional step, and the
