@@ -919,3 +919,41 @@ before the transistor top's at every corner (36.28, 49.59 and 28.07 ps at
 tt, ss and ff, against 39.54, 54.47 and 31.35). The settling run therefore
 sweeps the sampler on the fitted top itself (about 11 s of CPU) and judges
 its flip clause against that point.
+
+10.5 The loop deck's DCO drifts at fixed codes
+----------------------------------------------
+
+The loop's zero lay 0.2 to 0.4 LSB below the open-loop preset in every tt
+run. Dithering was suspected first, because the dither unit toggles in
+tracking and holds still in the preset segments. Open-loop segments of the
+whole top at tt (band 13, 40 cycles each) ruled that out. Words of 1152.5 and
+1152.25, which toggle a unit every second and fourth cycle, read within
+0.06 LSB of the line through the static words, and on the fast side, which
+would put the loop's zero above the preset. The same static word of 1152.0
+read -0.162 ps a cycle at about 0.9 us and -0.106 ps a cycle at 2.65 us, so
+the DCO had slowed by about 0.3 LSB at fixed codes. A preset taken with half
+an LSB of fraction in each segment moved the preset to 1152.93 and left the
+loop's zero 0.38 LSB below it, and the 300-cycle run first reached the flip
+point only after 195 cycles. That change was not kept.
+
+The drift bench holds the DCO and its bias alone and meets 0.0035 LSB a
+microsecond at tt, so the drift comes from something the loop deck adds or
+starts differently. The node has not been found yet (pending loop_deck_drift).
+
+The preset pair is now 64 codes apart. The start fine code from the whole
+top's curve lies about 25 LSB from the zero at tt, so the wider pair brackets
+it and one pair serves.
+
+10.6 CI time
+------------
+
+CI of commit 6ad747c passed in 6,659 s against its 120-minute limit. The
+loop benches at tt, ss and ff and every block bench start together, so the
+whole tt loop, the longest run, shared the cores with about 30,000 s of other
+CPU. Every bench except the loop at tt now lowers its own priority
+(`benches/priority.py`), so the tt loop keeps a core. The tuning bench dwells
+100 ns on the one band step that turns no coarse bit off and reads each
+frequency window from a small file, the carry benches settle for two tank
+periods and 3 ns in place of three periods and 5 ns and start the bank run as
+soon as its tank is known, and the drift bench reads the LSB step over 70 ns.
+These cut between 5 and 20% of each bench's CPU with the same figures.

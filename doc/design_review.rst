@@ -301,14 +301,15 @@ finding in the same form as section 2.
        apart, and the same tt code gave 26.0 and 23.6 kHz a unit in two
        runs, so the model's step ran at 11.2 kHz against 9.5 kHz.
      - major
-     - The preset fits 12 cycles at each of two fine codes 32 apart and
+     - The preset fits 12 cycles at each of two fine codes 64 apart and
        takes the LSB over that span (28.47 kHz at tt against 27.96 in the
        fit). `gondo_model step` offsets the band to the transistor loop's
        zero-drift word, sets Kp for the same step in hertz and is compared
        on the cycles to the first flip.
      - Row model_agreement: 14.3% at tt (98 cycles on transistors, 112 in
-       the model). Pending at ss and ff, where no transistor loop pulls in
-       from a phase error.
+       the model), 20.5% in a 300-cycle run whose preset lay 0.38 LSB from
+       the loop's zero (195 and 235). Pending at ss and ff, where no
+       transistor loop pulls in from a phase error.
    * - R24
      - CI took 42.4 minutes, 41.5 of them the loop bench, which waited
        7.1 minutes for a whole model stage only for its start codes and
@@ -316,12 +317,13 @@ finding in the same form as section 2.
      - major
      - The model stage runs beside the live run, which waits only for the
        band table (four runs side by side) and the target band's fine curve;
-       the flip point is awaited at closure. One 32-code preset pair serves
-       when the start lies within a quarter of its span of the zero.
+       the flip point is awaited at closure. One preset pair 64 codes apart
+       serves when the start lies within a quarter of its span of the zero.
+       Every bench but the tt loop yields the CPU to it.
      - Start codes after 289 s at tt, against 570 s in CI before. The start
-       fine lay 25 LSB from the live zero, so two pairs ran, and the tt loop
-       bench took 3,445 s with other runs on the machine; CI's time is in
-       the README (pending: loop_cpu_budget, start_fine_offset).
+       fine lay 25 LSB from the live zero, which the 64-code pair brackets
+       (one pair in make loop-long). CI of commit 6ad747c took 6,659 s; the
+       README gives CI's time (pending: loop_cpu_budget).
    * - R25
      - Two README rows of the 300-cycle run's window analysis stood under
        the forced-alternation run and read as if the planted fault met

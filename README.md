@@ -183,7 +183,7 @@ time point at each corner.
    of the same stage gives the flip point, which is needed only at closure.
 2. In HOLD with the fine override the code follows each FINE and FRACTION
    write, so the preset is found in open-loop segments of the same run: two
-   fine codes 32 apart about the start code. The drift of the time error
+   fine codes 64 apart about the start code. The drift of the time error
    over 12 cycles of each segment gives its frequency, the zero-drift word
    is interpolated between them, and a zero outside the pair by more than a
    quarter of its span starts another pair about it (three rounds at most).
@@ -298,8 +298,10 @@ bias from the operating point with the bypass closed, kicks it at 1 ns and
 steps every band at fine 0 and 2047 in Gray order in one transient, 5 ns of
 settling and 2.5 ns of measurement a code, with 20 ns more for each bit index
 after a coarse bit turns off. Five band steps at fine 1024 (16 to 24, 24 to
-16, 16 to 15, 15 to 16 and 16 to 8) then dwell 250 ns each. Its figures are
-listed below.
+16, 16 to 15, 15 to 16 and 16 to 8) follow. Each dwells 250 ns, except 16 to
+24, which turns no coarse bit off and settles within 8 ns at every corner, so
+it dwells 100 ns. The two runs of the step check run side by side. Its
+figures are listed below.
 
 | Figure | Meaning |
 |---|---|
@@ -417,6 +419,11 @@ bank were edited further before 6814655.
 | Settling run with the fitted DCO and divider (`settling_locked`) | 1 at ss and ff: settled in 66 and 68 cycles from a 5.1 and 5.6 ps start, 0 of 30 end windows missed, peak 0.13 and 0.46 ps, preset error 0.004 and 0.052 LSB, one preset pair; the sampler on the fitted top flips at 49.57 and 28.07 ps; about 145 s of wall time each | 1 | the settling run alone (`loop_bench.py --fitted` with the fits of the runs above), commit 64f3a38 |
 | Loop bench at ss and ff, whole (`locked`) | 1 at both: ten transistor cycles held (spur -77.49 and -64.30 dBc, power 24.45 and 27.72 mW) and the settling runs locked in 66 and 68 cycles; 3,283 and 2,930 s of wall time, 3,432 and 3,707 s of CPU | 1, -40 dBc | bench `loop` at ss in the unfinished `.ci/run` of commit 165210d below |
 | `.ci/run` on a fresh clone of commit 165210d, empty HOME | not finished when this table was last written: the loop benches at tt, ss and ff now all run whole beside the other benches, and the tt bench had its start codes after 15.9 min, HOLD after about 37 min and its second preset pair after about 48 min, so it nears its 90-minute limit (tracking cycle 50 of 170 after 70 min) | 120 min (hard), 30 min (aim) | the same run, machine otherwise idle |
+| CI of commit 6ad747c | passed (SIGNOFF OPEN) in 6,659 s, against the 120-minute hard limit; the bench outputs of a passing run are not kept | 120 min (hard), 30 min (aim) | CI's record of that landing |
+| Transistor loop at tt, 300 tracking cycles, preset pair 64 codes apart with half an LSB of fraction in each segment (`locked`) | 0: 5 of the 30 end windows miss (the last window meets every clause: peak 0.68 ps, mean +0.28 ps from the flip point of 39.54 ps, drift 0.0000 ps a cycle, integral moved 0.045 LSB); preset 1152.93 after one pair, zero word held 1152.55 (preset error 0.376 LSB), so the time error first reached the flip point only after 195 cycles (0.023 ps a cycle); LSB 28.07 kHz, Kp 1386 counts; supply drift 6.42 uA | 1 | `make loop-long` on the working tree after commit 6ad747c with that preset (the half-LSB fraction was not kept), run alone at raised priority beside three block-bench helpers; 5,147 s of wall time, 5,824 s of CPU; start codes after 316 s, preset 429 s, closure and 300 cycles 3,853 s |
+| Same run: model against transistors (`step_error_pct`) | 20.5%: first flip after 235 cycles in the model against 195 on transistors | 20% | same run |
+| Whole analog top open loop at fixed words, time-error drift fitted over 40 cycles a segment | 1152.0: -0.162 ps a cycle at about 0.9 us; 1152.5: -0.089 at 1.4 us; 1153.0: +0.004 at 1.8 us; 1152.25: -0.131 at 2.2 us; 1152.0 again: -0.106 at 2.65 us, so the same code ran 0.056 ps a cycle (0.32 LSB) slower 1.7 us later; dithered words read within 0.06 LSB of the static line | none | the live loop run at tt, band 13, driven by hand from a script outside the project (design note 10.5) |
+| Block benches after the CPU cuts (tuning, carry, drift, fine_mismatch) | tuning: every figure unchanged at tt, ss and ff except `band_settle_ns` at ss (169 to 168 ns), 811, 741 and 880 s of CPU; carry: 0.0134 LSB and 0.153 ps at tt, 0.189 and 0.051 at ss, 0.282 and 0.156 at ff, 625 to 652 s of CPU; drift: 0.0035, 0.0035 and 0.0052 LSB/us unchanged with the LSB read over 70 ns (run with a two-pass band search that was not kept); fine_mismatch samples 1 and 2: 0.399 and 0.344 LSB (0.391 and 0.337 before), about 170 s of CPU a sample | as above | `signoff sim signoff/gondo.toml BENCH --corner X` on the working tree after commit 6ad747c (carry at ss and ff and fine_mismatch partly through the bench's own entry point with signoff's header and netlist), with other runs on the machine |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
