@@ -937,8 +937,21 @@ loop's zero 0.38 LSB below it, and the 300-cycle run first reached the flip
 point only after 195 cycles. That change was not kept.
 
 The drift bench holds the DCO and its bias alone and meets 0.0035 LSB a
-microsecond at tt, so the drift comes from something the loop deck adds or
-starts differently. The node has not been found yet (pending loop_deck_drift).
+microsecond at tt, so the drift comes from something the loop deck starts
+differently. A 2.6 us open-loop run of the whole top at one code (band 13,
+fine 1152) with 20 probed nodes points at the tail gate. When the sequencer
+opens the bypass at RESTART, 320 ns after dco_en, the mirror diode has not
+quite settled from the start, and the gate is left about 16 uV from the
+filter input. That offset then decays with the filter's own 0.76 us, and the
+DCO fell by 6.95 kHz (0.25 LSB) over the run, 4 kHz of it in the first
+0.6 us. The fit of frequency against the gate offset explains 4.3 to 6.2 kHz
+of it. The bias outputs, the coarse off-nodes after their first 200 ns, the
+tank's common mode and the supply current stayed flat. The drift bench
+starts from the operating point with the tail already conducting, so
+nothing is left to settle when its bypass opens. The gate term is under
+0.01 LSB 3 us after the opening, so it does not explain offsets of 0.3 LSB
+later in a run. The confirming run, with the bypass opened about 1 us later,
+has not been made (pending loop_deck_drift).
 
 The preset pair is now 64 codes apart. The start fine code from the whole
 top's curve lies about 25 LSB from the zero at tt, so the wider pair brackets

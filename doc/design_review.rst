@@ -306,9 +306,9 @@ finding in the same form as section 2.
        fit). `gondo_model step` offsets the band to the transistor loop's
        zero-drift word, sets Kp for the same step in hertz and is compared
        on the cycles to the first flip.
-     - Row model_agreement: 14.3% at tt (98 cycles on transistors, 112 in
-       the model), 20.5% in a 300-cycle run whose preset lay 0.38 LSB from
-       the loop's zero (195 and 235). Pending at ss and ff, where no
+     - Row model_agreement: 0.0% at tt in CI (73 cycles in both loops),
+       14.3% in an earlier run (98 and 112), 20.5% in a 300-cycle run whose
+       preset lay 0.38 LSB from the loop's zero (195 and 235). Pending at ss and ff, where no
        transistor loop pulls in from a phase error.
    * - R24
      - CI took 42.4 minutes, 41.5 of them the loop bench, which waited
@@ -322,8 +322,9 @@ finding in the same form as section 2.
        Every bench but the tt loop yields the CPU to it.
      - Start codes after 289 s at tt, against 570 s in CI before. The start
        fine lay 25 LSB from the live zero, which the 64-code pair brackets
-       (one pair in make loop-long). CI of commit 6ad747c took 6,659 s; the
-       README gives CI's time (pending: loop_cpu_budget).
+       (one pair in make loop-long and in CI). CI of commit 6ad747c took
+       6,659 s and the fresh-clone .ci/run of commit a545d11 6,192 s
+       (pending: loop_cpu_budget).
    * - R25
      - Two README rows of the 300-cycle run's window analysis stood under
        the forced-alternation run and read as if the planted fault met
