@@ -970,3 +970,10 @@ frequency window from a small file, the carry benches settle for two tank
 periods and 3 ns in place of three periods and 5 ns and start the bank run as
 soon as its tank is known, and the drift bench reads the LSB step over 70 ns.
 These cut between 5 and 20% of each bench's CPU with the same figures.
+
+The fresh-clone run of commit a545d11 still took 6,192 s. With priority the
+tt loop had its start codes after 4 minutes rather than 16, but signoff runs
+eight benches at a time and started the loop at ff only after 22 minutes, and
+that run set the end of the bench phase at 87 minutes. The faults took 16
+minutes more. The benches hold about 29,000 s of CPU on 8 cores, so the
+30-minute aim needs far less simulation, not only a better order.
