@@ -977,3 +977,18 @@ eight benches at a time and started the loop at ff only after 22 minutes, and
 that run set the end of the bench phase at 87 minutes. The faults took 16
 minutes more. The benches hold about 29,000 s of CPU on 8 cores, so the
 30-minute aim needs far less simulation, not only a better order.
+
+10.7 The tt loop needs about 210 cycles
+---------------------------------------
+
+With the 64-code preset pair the preset lay 0.07 LSB from the loop's zero in
+CI's run of commit a545d11, and the loop first reached the flip point after
+73 cycles from its 4 ps start. At cycle 170 only the windows ending at
+cycles 164 to 170 met every clause, and 22 of the 30 end windows missed. The
+pull-in, one 100-cycle window and the 30 end windows need about 203 cycles.
+The same bench with 210 cycles locked with none of the 30 end windows
+missed, and its first 170 cycles gave the same preset and first flip as
+CI's run, because the simulation is deterministic. The supply-current
+clause still misses (3.11 uA against 2). In CI the 40 more cycles cost about
+11 minutes at the 16 s a cycle seen there, which would bring the bench to
+about 75 of its 90 minutes, so the change waits for a whole CI run.

@@ -429,6 +429,8 @@ bank were edited further before 6814655.
 | Same run: model against transistors (`step_error_pct`) | 0.0%: first flip after 73 cycles in both loops | 20% | same run |
 | Same run: loop at ss and ff (`locked`) | 1 at both: ten transistor cycles held (mean +0.02 and -0.12 ps from the flip point; power 24.45 and 27.72 mW; spur -71.36 and -64.21 dBc) and the settling runs locked (settled after 63 and 200 cycles from a 5.07 and 5.54 ps start); one preset pair at each; 4,211 and 3,861 s of wall time, 2,888 and 3,504 s of CPU | 1 | same run |
 | Same run: CPU of the block benches (tt, ss, ff) | tuning 1,114, 1,021, 1,247 s; carry 948, 992, 974 s; drift 1,389, 1,298, 1,416 s; stress 378, 493, 314 s; model stage 1,147, 996, 1,414 s; fine_mismatch 169 to 205 s a sample (worst 0.955 LSB); every figure as in the rows above | none | same run |
+| Transistor loop at tt, 210 tracking cycles (`locked`) | 1: 0 of the 30 end windows miss (last window: peak 0.65 ps, mean +0.14 ps from the flip point of 39.54 ps, drift -0.0014 ps a cycle, integral moved 0.016 LSB, preset error 0.067 LSB); first flip after 73 cycles; power 26.05 mW, spur -73.20 dBc, supply drift 3.11 uA; signoff judged lock_typical, lock_corners, power and spur met at tt | 1, 40 mW, -40 dBc, 2 uA | `LOOP_TRACK_CYCLES=210 signoff sim signoff/gondo.toml loop --corner tt --out build/signoff/loop_210` on commit a545d11, started beside the last 30 minutes of the CI run above; 3,781 s of wall time (closure and 210 cycles 2,571 s), 4,398 s of CPU |
+| Same run: model against transistors (`step_error_pct`) | 1.4%: first flip after 72 cycles in the model against 73 on transistors | 20% | same run |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
