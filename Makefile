@@ -112,12 +112,29 @@ loop-alternate: build
 	cat $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 	grep -qx "locked = 0" $(ALTERNATE)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 
+# The loop bench at ss on a copy that closes two fine LSB above the preset's
+# zero (tests/faults/ten_preset_two_lsb.patch), outside CI. The ten
+# transistor cycles must print ten_held = 0.
+TEN_OFF := $(BUILD)/ten_off
+loop-ten-off: build
+	rm -rf $(TEN_OFF) && mkdir -p $(TEN_OFF)
+	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(TEN_OFF)
+	cd $(TEN_OFF) && patch -p1 < tests/faults/ten_preset_two_lsb.patch
+	mkdir -p $(TEN_OFF)/$(BUILD)
+	cp -r $(BUILD)/meas $(BUILD)/cosim $(BUILD)/model $(TEN_OFF)/$(BUILD)/
+	# signoff sim exits 1 on the rows this copy misses; the bench's own
+	# ten_held line below decides, and a bench that printed none fails there
+	cd $(TEN_OFF) && { signoff sim signoff/gondo.toml \
+	  loop --corner ss --out $(BUILD)/signoff/loop || true; }
+	cat $(TEN_OFF)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
+	grep -qx "ten_held = 0" $(TEN_OFF)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
+
 # The lock transient of the last loop-long run, transistors against the
 # model, plotted to doc/lock_transient.png (needs matplotlib)
 lock-plot:
 	python3 benches/loop/plot_lock.py $(BUILD)/signoff/loop_long/spec/loop/tt
 
-.PHONY: loop-long loop-alternate lock-plot
+.PHONY: loop-long loop-alternate loop-ten-off lock-plot
 
 # ============================================================================
 # Tuning curves

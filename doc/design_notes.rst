@@ -992,3 +992,57 @@ CI's run, because the simulation is deterministic. The supply-current
 clause still misses (3.11 uA against 2). In CI the 40 more cycles cost about
 11 minutes at the 16 s a cycle seen there, which would bring the bench to
 about 75 of its 90 minutes, so the change waits for a whole CI run.
+
+10.9 Ten cycles that passed a DCO two LSB off
+---------------------------------------------
+
+The ten transistor cycles at ss and ff checked the count of DCO cycles, the
+sign of each correction, tracking, slips and the mean time error against
+the flip point. A DCO two LSB from the loop's zero slews the time error by
+about 0.3 ps a cycle, every decision then falls the same way and every move
+is right, and the ten-cycle mean stays within 2 ps of the flip point, so it
+passed. The ten cycles now also hold the clauses of the 100-cycle windows
+that ten cycles can carry: the time error within 1 ps of its mean, the
+integral word moving at most 1 LSB, the zero within 0.5 LSB of the preset,
+and both decisions seen.
+
+A first version took the zero as the mean effective word less the time
+error's ten-cycle slope in LSB. At ff that read 0.49 LSB on a loop in lock,
+because a ten-cycle fit reads the bang-bang limit cycle (0.53 ps peak) more
+than the DCO, and the same figure put the model's step 33% fast. The zero is
+now the mean word plus Kp times the decision balance, as in the 100-cycle
+windows, which gives 0.06 LSB at ss and -0.08 LSB at ff. An offset larger
+than Kp saturates the decisions and is caught by the peak and the
+both-decisions clauses instead. `make loop-ten-off` closes the ss loop two
+LSB above the preset's zero and prints `ten_held` = 0, with the mean 3.72 ps
+from the flip point, a peak of 1.26 ps and ten late decisions.
+
+10.10 Model agreement at ss and ff
+----------------------------------
+
+At ss and ff the ten cycles start in lock, so no transistor loop pulled in
+from a phase error and `step_error_pct` had no value there. After the ten
+cycles the same run now raises GAIN to three times the tracking Kp (4095 at
+most) and steps the reference so that the divided edge lags by 3 ps more.
+The loop pulls in at about 0.18 ps a cycle, well above the 0.25 ps scatter
+of a divided edge, and `gondo_model step` repeats the step with the same
+gain in hertz, start error and word, with the zero taken from the ten
+cycles. The pull-in adds 30 tracking cycles, about 250 s of CPU a corner.
+
+The first pull-in runs at ss and ff printed no first flip, because the
+loop seemed to slip. The traced status is the register port's read data,
+and during the GAIN write it showed the GAIN register, whose bit 11 is the
+slip bit's place in STATUS. The slip check now reads only rows whose state
+field matches the sequencer's state. Judged again on the same runs, the
+pull-in reached the flip point after 18 cycles at ss and 21 at ff, against
+17 and 21 in the model (5.6% and 0.0%).
+
+10.11 Settling inside the limit cycle
+-------------------------------------
+
+`settle_cycles` was the last cycle beyond a tenth of the start error. At ff
+that band is 0.55 ps, inside the bang-bang limit cycle (0.46 to 0.60 ps
+peak), so one cycle made 68 into 200 between two CI runs. Settling is now
+the first cycle from which every 100-cycle window meets every clause, and
+-1 when the last window misses. The settling runs with the fitted DCO and
+divider then settle after 61 cycles at ss and 53 at ff.

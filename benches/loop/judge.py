@@ -15,12 +15,12 @@ from waves import (cycle_currents, fit_line, measure, read_trace, state_cycle,
 # ----------------------------------------------------------------------------
 # Lock judge
 # ----------------------------------------------------------------------------
-def window_clauses(errors, tracking, back, preset_word, kp, flip):
-    """Lock clauses of the LAST cycles that end back cycles before the last
-    edge; time errors and tracking rows are aligned at the end."""
+def window_clauses(errors, tracking, back, preset_word, kp, flip, length=LAST):
+    """Lock clauses of the `length` cycles that end back cycles before the
+    last edge; time errors and tracking rows are aligned at the end."""
     end = len(errors) - back
-    last = errors[end - LAST:end]
-    rows = tracking[len(tracking) - back - LAST:len(tracking) - back]
+    last = errors[end - length:end]
+    rows = tracking[len(tracking) - back - length:len(tracking) - back]
     lock_point = sum(last) / len(last)
     peak = max(abs(e - lock_point) for e in last)
     rms = math.sqrt(sum((e - lock_point) ** 2 for e in last) / len(last))
@@ -40,7 +40,8 @@ def window_clauses(errors, tracking, back, preset_word, kp, flip):
     }
     values = {"lock_point": lock_point, "peak": peak, "rms": rms,
               "drift": drift, "preset_error": preset_error,
-              "word_move": word_move, "balance": balance}
+              "word_move": word_move, "balance": balance,
+              "decisions": decisions}
     return clauses, values
 
 
@@ -61,8 +62,14 @@ def closed_trace(run_dir, edges, stop, needed):
         fail(f"the loop tracked for only {len(tracking)} cycles")
     after = [row for row in trace if row["cycle"] >= tracking[0]["cycle"]]
     stayed = all(row["state"] == TRACK_STATE for row in after)
-    slip_free = all(row["status"] & SLIP_SEEN == after[0]["status"] & SLIP_SEEN
-                    for row in after)
+
+    # The traced status is the register port's read data, which shows the
+    # register being written during a write, so only rows whose state field
+    # matches the sequencer's state are read for the slip flag
+    status = [row["status"] for row in after if row["status"] & 0xf == row["state"]]
+    if not status:
+        fail("the register port never showed STATUS after closure")
+    slip_free = all(value & SLIP_SEEN == status[0] & SLIP_SEEN for value in status)
     return trace, kick, tracking, stayed, slip_free
 
 
@@ -82,22 +89,19 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         values[name] for name in ("lock_point", "peak", "rms", "drift",
                                   "preset_error", "word_move"))
     start_error = errors[0] - lock_point
-    band = 0.1 * abs(start_error)
     pull_in = first_flip(errors, flip)
-    settle = next((i for i in range(len(errors))
-                   if all(abs(e - lock_point) <= band for e in errors[i:])), -1)
     balance = values["balance"]
     clauses["tracking_stayed"] = stayed
     clauses["slip_free"] = slip_free
 
-    # Windows met, those wholly after the settling, and the end windows
-    # that decide the verdict
+    # Windows met, counted back from the last. Settling is the first cycle
+    # from which every window meets every clause, so a limit cycle of the
+    # bang-bang loop cannot move it, and it is -1 when the last window misses.
     windows = min(len(errors), len(tracking)) - LAST + 1
     met = [all(window_clauses(errors, tracking, back, preset_word, kp,
                               flip)[0].values()) for back in range(windows)]
-    late = [back for back in range(windows)
-            if len(errors) - back - LAST >= max(settle, 0)]
-    missed = [back for back in late if not met[back]]
+    settled = next((back for back in range(windows) if not met[back]), windows)
+    settle = len(errors) - (settled - 1) - LAST if settled else -1
     ending = range(min(END_WINDOWS, windows))
     end_missed = [back for back in ending if not met[back]]
     locked = stayed and slip_free and not end_missed
@@ -136,16 +140,15 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         "decision_balance": balance,
         "supply_drift_ua": supply_drift * 1e6,
         "logic_locked": int(bool(trace[-1]["status"] & LOCKED_FLAG)),
-        "late_windows": len(late),
-        "late_windows_missed": len(missed),
+        "settled_windows": settled,
         "end_windows": len(ending),
         "end_windows_missed": len(end_missed),
     }
     if pull_in is not None:
         figures["first_flip_cycles"] = pull_in
         figures["pull_in_slew_ps"] = (errors[0] - flip) / pull_in * 1e12
-    if missed:
-        figures["last_missed_window_end"] = len(errors) - min(missed)
+    if settled < windows:
+        figures["last_missed_window_end"] = len(errors) - settled
     if kicked:
         figures["kick_after_enable_ns"] = (kicked[0] - enable) * 1e9
 
@@ -205,9 +208,10 @@ def dco_counts(path, divided, level):
     return counts
 
 
-def judge_ten(args, run_dir, edges, stop, flip):
-    """DCO cycles a reference cycle and the sign of each correction over the
-    tracking cycles of a run closed at the flip point."""
+def judge_ten(args, run_dir, edges, stop, flip, preset_word, kp):
+    """DCO cycles a reference cycle, the sign of each correction and the
+    lock clauses that ten cycles can hold, over the tracking cycles of a run
+    closed at the flip point that end at stop."""
     _, _, tracking, stayed, slip_free = closed_trace(run_dir, edges, stop, TEN_CYCLES)
     first_track = tracking[0]["cycle"]
 
@@ -222,9 +226,30 @@ def judge_ten(args, run_dir, edges, stop, flip):
              for before, row in zip(tracking, tracking[1:])][-TEN_CYCLES:]
     right = sum(1 for move in moves if move > 0)
     errors = [e for _, _, e in rows]
-    mean = sum(errors) / len(errors)
-    held = (stayed and slip_free and all(count == DIVIDE_RATIO for count in counts)
-            and right == len(moves) and abs(mean - flip) <= FLIP_BAND)
+    clauses, values = window_clauses(errors, tracking, 0, preset_word, kp, flip,
+                                     TEN_CYCLES)
+
+    # A fit of the time error over ten cycles reads the bang-bang limit
+    # cycle more than the DCO's offset, so the zero is taken from the words
+    # and decisions alone, as in the 100-cycle windows. An offset beyond Kp
+    # saturates the decisions and shows in the peak instead.
+    preset_error = values["preset_error"]
+    zero = preset_error + preset_word / FRAC_ONE
+    decisions = values["decisions"]
+    held = {
+        "dco_cycles": all(count == DIVIDE_RATIO for count in counts),
+        "corrections": right == len(moves),
+        "flip_offset": clauses["flip_offset"],
+        "te_peak": clauses["te_peak"],
+        "integral_move": clauses["integral_move"],
+        "preset_error": abs(preset_error) <= PRESET_BAND,
+        "both_decisions": 1 in decisions and -1 in decisions,
+        "tracking_stayed": stayed,
+        "slip_free": slip_free,
+    }
+    missed = [name for name, met in held.items() if not met]
+    if missed:
+        progress(f"the ten cycles miss {', '.join(missed)}")
 
     start, end = rows[0][1], rows[-1][1]
     waves = str(run_dir / "waves.txt")
@@ -232,16 +257,49 @@ def judge_ten(args, run_dir, edges, stop, flip):
                      f"{args.vdd}", "--from", f"{start:.6e}", "--to", f"{end:.6e}"])
     spur = measure(["spur", waves, "--signal", "v(clk_out)", "--from",
                     f"{start:.6e}", "--cycles", f"{TEN_CYCLES}", "--fref", "1e8"])
-    return {
-        "ten_held": int(held),
+    figures = {
+        "ten_held": int(not missed),
         "ten_dco_cycles_min": min(counts),
         "ten_dco_cycles_max": max(counts),
         "ten_corrections": len(moves),
         "ten_corrections_right": right,
-        "ten_flip_offset_ps": (mean - flip) * 1e12,
-        "ten_te_peak_ps": max(abs(e - mean) for e in errors) * 1e12,
+        "ten_flip_offset_ps": (values["lock_point"] - flip) * 1e12,
+        "ten_te_peak_ps": values["peak"] * 1e12,
+        "ten_te_drift_ps_per_cycle": values["drift"] * 1e12,
+        "ten_integral_move_lsb": values["word_move"],
+        "ten_preset_error_lsb": preset_error,
+        "ten_early_decisions": decisions.count(1),
+        "ten_late_decisions": decisions.count(-1),
         "ten_tracking_stayed": int(stayed),
         "ten_slip_free": int(slip_free),
         "power_mw": power["power_mw"],
         "spur_dbc": spur["spur_dbc"],
     }
+    return figures, zero * FRAC_ONE
+
+
+# ----------------------------------------------------------------------------
+# Pull-in from a phase step, after the ten cycles
+# ----------------------------------------------------------------------------
+def judge_pull(args, run_dir, edges, step_cycle, stop, flip):
+    """Cycles to the first flip from the phase step at step_cycle, the
+    integral word just before it, and whether tracking held."""
+    trace, _, _, stayed, slip_free = closed_trace(run_dir, edges, stop, TEN_CYCLES)
+    before = [row for row in trace if row["cycle"] < step_cycle]
+    rows = time_errors(run_dir, args.vdd, edges[step_cycle] - 2e-9, 1.0)
+    errors = [e for _, t, e in rows if t + REF_PERIOD <= stop]
+    if len(errors) < 2:
+        fail(f"only {len(errors)} divided edges after the phase step")
+    figures = {"pull_start_error_ps": (errors[0] - flip) * 1e12,
+               "pull_cycles": len(errors),
+               "pull_tracking_stayed": int(stayed and slip_free)}
+    pull_in = first_flip(errors, flip)
+    if not (stayed and slip_free):
+        progress("the loop left tracking or slipped in the pull-in, so it has "
+                 "no first flip")
+    elif pull_in is None:
+        progress(f"the pull-in never reached the flip point in {len(errors)} cycles")
+    else:
+        figures["first_flip_cycles"] = pull_in
+        figures["pull_in_slew_ps"] = (errors[0] - flip) / pull_in * 1e12
+    return figures, before[-1]["word"], errors[0] - flip

@@ -13,8 +13,8 @@ from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, CLOSED_HOLD,
                       HOLD_STATE, LIVE_CYCLES, NORM_FIELD, PRESET_HOLD,
                       PRESET_SKIP, PROGRESS_CYCLES, REF_PERIOD, RUN,
                       SETTLE_FIELD, START_REGISTER, STORED_GAIN,
-                      TRACK_ONLY, WALL_PER_NS, fail, progress,
-                      start_cycles)
+                      START_CYCLES, TRACK_ONLY, WALL_PER_NS, fail,
+                      progress)
 from sources import Reference, RegisterPort
 from waves import fit_line, read_trace, state_cycle, time_errors
 
@@ -96,8 +96,7 @@ class LiveLoop:
         those codes. The codes must be in place before RUN: BIAS loads the
         fine code, and a band or fine step once the bypass has opened would
         settle with the tail filter's 20 us time constant."""
-        starting = start_cycles(self.args.corner)
-        writes = [(BIAS_REGISTER, BIAS_CYCLES), (START_REGISTER, starting),
+        writes = [(BIAS_REGISTER, BIAS_CYCLES), (START_REGISTER, START_CYCLES),
                   (HOLD_REGISTER, HOLD_FOREVER)]
         self.run_to(self.port.write(self.reference.edges[2] + REF_PERIOD / 2, writes))
         waiting = time.time()
@@ -107,7 +106,7 @@ class LiveLoop:
         control = RUN | STORED_GAIN | BAND_OVERRIDE | FINE_OVERRIDE | TRACK_ONLY
         taken = self.write([(COARSE, SETTLE_FIELD | coarse), (FINE, NORM_FIELD | fine),
                             (FRACTION, 0), (CONTROL, control)])
-        hold = taken + 1 + BIAS_CYCLES + starting + 3
+        hold = taken + 1 + BIAS_CYCLES + START_CYCLES + 3
         progress(f"DCO start at band {coarse}, fine {fine}, about "
                  f"{self.minutes(self.reference.edges[hold] - self.spice.now()):.0f} min to HOLD")
         self.run_to(self.reference.edges[hold] + 1e-9)
@@ -164,9 +163,10 @@ class LiveLoop:
         taken = self.write([(HOLD_REGISTER, CLOSED_HOLD)])
         return taken + 1, shift, trim
 
-    def track(self, first, cycles):
+    def track(self, first, cycles, last=True):
         """Runs tracking for `cycles` reference cycles from cycle `first`,
-        with a progress line every PROGRESS_CYCLES."""
+        with a progress line every PROGRESS_CYCLES; the last part of the run
+        writes its waves."""
         stop = self.reference.edges[first] + (cycles + 1) * REF_PERIOD
         progress(f"tracking for {cycles} cycles, about {self.minutes(stop - self.spice.now()):.0f} min")
         for done in range(PROGRESS_CYCLES, cycles, PROGRESS_CYCLES):
@@ -174,8 +174,17 @@ class LiveLoop:
             progress(f"tracking cycle {done} of {cycles}")
         self.run_to(stop)
         self.trace()
-        self.spice.finish()
+        if last:
+            self.spice.finish()
         return stop
+
+    def step_phase(self, gain, error):
+        """Writes GAIN, then moves the reference so that the divided edge
+        lags by a further error from the cycle after the one that takes it;
+        that cycle."""
+        taken = self.write([(GAIN, gain)])
+        self.reference.shift(taken + 1, -error)
+        return taken + 1
 
     def minutes(self, seconds):
         return seconds * 1e9 * WALL_PER_NS / 60

@@ -17,14 +17,15 @@ import time
 from pathlib import Path
 
 from deck import write_deck
-from judge import judge, judge_ten
+from judge import judge, judge_pull, judge_ten
 from live import LiveLoop
 from preset import preset_search
 from settings import (BEHAVIOURAL_CODES, BETA, CLOSE_FIT, COSIM, F_TARGET,
-                      FRAC_ONE, HOLD_FOREVER, MEAS, MODEL, MODEL_STEP_CYCLES,
-                      PRESET_HOLD, PRESET_SKIP, REF_PERIOD, ROOT,
-                      SETTLING_CYCLES, START_ERROR, TEN_CYCLES, TIMING_CODES,
-                      TIMING_CYCLES, TRACK_CYCLES, WALL_PER_NS, fail, progress)
+                      FRAC_ONE, GAIN_MAX, HOLD_FOREVER, MEAS, MODEL,
+                      MODEL_STEP_CYCLES, PRESET_HOLD, PRESET_SKIP, PULL_CYCLES,
+                      PULL_ERROR, PULL_GAIN, REF_PERIOD, ROOT, SETTLING_CYCLES,
+                      START_ERROR, TEN_CYCLES, TIMING_CODES, TIMING_CYCLES,
+                      TRACK_CYCLES, WALL_PER_NS, fail, progress)
 from stage import StageRuns, model_stage, sampler_flip
 from sources import reference_edges, register_source, register_writes, schedule
 from waves import parse_figures
@@ -292,16 +293,28 @@ def main():
         fail(f"proportional step of {kp} counts is out of range")
     flip = flip_point()
 
+    # At ss and ff: ten cycles closed at the flip point, then a phase step
+    # pulled in at a raised gain, which the model repeats
     closing = time.time()
+    step_kp = kp
     if corner_runs:
         first, shift, trim = live.close(preset_word, kp, flip, 0.0)
-        stop = live.track(first, TEN_CYCLES + 1)
-        figures = judge_ten(args, live.run_dir, live.reference.edges, stop, flip)
+        ten_stop = live.track(first, TEN_CYCLES + 1, last=False)
+        step_kp = min(PULL_GAIN * kp, GAIN_MAX)
+        step_cycle = live.step_phase(step_kp, PULL_ERROR)
+        stop = live.track(step_cycle, PULL_CYCLES)
+        figures, zero_word = judge_ten(args, live.run_dir, live.reference.edges, ten_stop,
+                                       flip, preset_word, kp)
+        pull, step_word, start_error = judge_pull(args, live.run_dir, live.reference.edges,
+                                                  step_cycle, stop, flip)
+        figures.update(pull)
+        figures["pull_kp_counts"] = step_kp
     else:
         first, shift, trim = live.close(preset_word, kp, flip, args.start_error)
         stop = live.track(first, args.track_cycles)
         figures, zero_word, start_error = judge(
             args, live.run_dir, live.reference.edges, stop, preset, preset_word, kp, flip)
+        step_word = preset_word
     figures["preset_code"] = preset["exact"]
     figures["fine_lsb_khz"] = preset["unit_hz"] / 1e3
     figures["sampler_flip_ps"] = flip * 1e12
@@ -319,9 +332,7 @@ def main():
 
     # At ss and ff the loop counts as locked when the settling run with the
     # fitted DCO and divider locks and the ten transistor cycles hold
-    if fit is None:
-        pass
-    elif corner_runs:
+    if fit is not None and corner_runs:
         settling = settling_run(args, base, fit, (coarse, fine))
         if "locked" not in settling:
             fail("the settling run printed no locked")
@@ -330,13 +341,15 @@ def main():
             if name not in SETTLING_DROPPED:
                 figures[f"settling_{name}"] = value
 
-    # Model against transistors from the same start
+    # Model against transistors from the same start and gain
+    if fit is None:
+        pass
     elif "first_flip_cycles" not in figures:
         progress("the transistor loop never reached the flip point, so "
                  "step_error_pct is not printed")
     else:
-        beta = kp * preset["unit_hz"] / FRAC_ONE
-        model = compare(fit, base, coarse, preset_word, zero_word, beta, start_error)
+        beta = step_kp * preset["unit_hz"] / FRAC_ONE
+        model = compare(fit, base, coarse, step_word, zero_word, beta, start_error)
         if model is not None:
             cycles = figures["first_flip_cycles"]
             figures["zero_word"] = zero_word / FRAC_ONE

@@ -23,11 +23,10 @@ DIVIDE_RATIO  = 16
 FRAC_ONE      = 4096          # integral word LSB in fraction counts
 BETA          = 9.5e3         # tracking proportional step, Hz
 BIAS_CYCLES   = 13
-# START lasts about twice the tt start-up to 90% of the final level (152 ns).
-# With the mended tail filter ss takes 264 ns, so ss keeps the register's
-# reset value of 50 cycles.
-START_CYCLES  = 32
-START_CYCLES_SLOW = 50
+# START is the register's reset value at every corner. A shorter START left
+# the tail gate off its final level when the bypass opened, and the filter
+# then carried that residue through the preset segments.
+START_CYCLES  = 50
 PRESET_HOLD   = 12            # open-loop cycles fitted in each preset segment
 PRESET_SKIP   = 20e-9         # tank settling after a code step, before the fit
 CLOSE_FIT     = 4             # cycles fitted at the preset, and after the step
@@ -41,10 +40,9 @@ CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
 # The loop slews about 0.06 ps a cycle on its proportional step, and the
 # integral winds up while it slews, so the settling grows faster than the
 # start error. 4 ps is twice the flip-point clause, so a loop that does not
-# pull in fails it. In a 300-cycle run at tt on the segmented bank the
-# windows met every clause only from about cycle 190, so a 170-cycle run is
-# judged while it still settles (design note 9.10); CI's time allows no more.
-TRACK_CYCLES  = 170
+# pull in fails it. At tt the first flip comes after about 73 cycles, and a
+# 100-cycle window and the END_WINDOWS end windows follow it.
+TRACK_CYCLES  = 210
 START_ERROR   = 4e-12         # divided edge later than the flip point at closure
 LAST          = 100           # cycles of each judged window
 # Every window ending in the run's last END_WINDOWS cycles must meet every
@@ -57,6 +55,14 @@ END_WINDOWS   = 30
 # on transistors closed at the flip point, serve in its place
 TEN_CYCLES    = 10
 SETTLING_CYCLES = 300
+# After the ten cycles a phase step is pulled in at PULL_GAIN times the
+# tracking Kp, so that the slew (about 0.18 ps a cycle) stands well above
+# the 0.25 ps scatter of a divided edge and the first flip comes within
+# about 17 cycles; the model repeats the step at the same gain
+PULL_ERROR    = 3e-12
+PULL_GAIN     = 3
+PULL_CYCLES   = 30
+GAIN_MAX      = 4095          # GAIN register, 12 bits
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
 TIMING_CYCLES = 20
 TIMING_CODES  = (16, 1024)    # register reset values
@@ -117,7 +123,3 @@ def fail(message):
 
 def progress(message):
     print(f"loop_bench: {message}", file=sys.stderr, flush=True)
-
-
-def start_cycles(corner):
-    return START_CYCLES_SLOW if corner == "ss" else START_CYCLES

@@ -163,9 +163,9 @@ transistors in one ngspice transient, run through libngspice so that the
 bench can halt it, read the waves, write registers and move the reference's
 phase before it goes on. The analog top runs with the logic in d_cosim
 (Verilated by `ngspice vlnggen`), and the sequencer drives pd, dco_en, bypass
-and div_rst, so the bypass stays closed through START_CYCLES (32 cycles,
-about twice the start-up at tt, 152 ns to 90% of the tank's swing; ss takes
-264 ns with the mended tail filter). Every bank input and control is driven
+and div_rst. START lasts its reset value of 50 cycles at every corner, as in
+the product, so the tail gate has settled through the mirror diode before
+the bypass opens at RESTART. Every bank input and control is driven
 through the output resistance and edge of a sky130_fd_sc_hd__buf_2, and the
 logic's pins load ref_clk, div_clk, div_q and early. The tank is kicked with
 200 fC once the tail gate is within 150 mV of the mirror diode, on the next
@@ -194,7 +194,7 @@ time point at each corner.
    edge 4 ps later than the sampler's flip point. The sampler loads the
    divider more while it evaluates, so the step moves the divided edge by
    more than the shift; the bench measures the next edges and trims the
-   phase, then ends the hold, and the loop tracks for 170 reference cycles.
+   phase, then ends the hold, and the loop tracks for 210 reference cycles.
 4. `gondo_model step` runs from the same preset word and start error, with
    its band moved to the zero-drift word that the transistor loop held over
    its last 100 cycles and Kp set to the same step in hertz.
@@ -208,6 +208,9 @@ The loop counts as locked (`locked` = 1) only when every clause below holds
 in every 100-cycle window that ends in the run's last 30 cycles, so the
 verdict does not hang on the cycle at which the run stops. The supply
 current's drift (`supply_drift_ua`) is the worst of the same windows.
+`settle_cycles` is the first cycle from which every 100-cycle window meets
+every clause (-1 when the last window misses), so a cycle of the bang-bang
+limit cycle cannot move it.
 
 | Clause | Limit |
 |---|---|
@@ -225,7 +228,8 @@ serve in its place, and each figure names its run.
 
 | Run | What it shows | Figures |
 |---|---|---|
-| Ten cycles on transistors | the live run as above, closed at the flip point with no phase error, then ten tracking cycles: 16 DCO cycles between every two divided edges, every decision moving the integral word the right way (early raises it), and the mean time error within 2 ps of the flip point | `ten_held` and the `ten_` figures, `power_mw`, `spur_dbc` |
+| Ten cycles on transistors | the live run as above, closed at the flip point with no phase error, then ten tracking cycles, judged by the clauses below | `ten_held` and the `ten_` figures, `power_mw`, `spur_dbc` |
+| Pull-in on transistors | the same run goes on after the ten cycles: GAIN is raised to three times the tracking Kp (4095 at most), the reference steps so that the divided edge lags by 3 ps more, and the loop tracks for 30 cycles; `gondo_model step` repeats the step at the same gain in hertz, start error and word | `first_flip_cycles`, `pull_` figures, `step_error_pct` |
 | Settling run | the bench again in its own process, with the DCO and the divider replaced by `benches/behavioural/analog_fitted.sp` filled from the corner's fit for the start band, and the reference buffer, the sampler and the logic as on transistors; the same start codes, preset search, 4 ps start and clauses as at tt, over 300 cycles | the `settling_` figures |
 
 `doc/lock_transient.png`, drawn by `benches/loop/plot_lock.py` from a loop
@@ -234,9 +238,27 @@ the time error of both loops against the cycle from closure. The committed
 plot comes from the 170-cycle tt run of the working tree before commit
 e75b8b0, whose figures are in section 5, because the 300-cycle run left none.
 
+The ten cycles must show that the loop started in lock, so they hold the
+clauses below. Over ten cycles a DCO offset shows in the time error's own
+slope rather than in the decisions, so the zero is taken as the mean word
+plus Kp times the decision balance, less that slope in LSB (one LSB moves
+the time error by Tref x LSB / 1.6 GHz a cycle).
+
+| Clause | Limit |
+|---|---|
+| DCO cycles between two divided edges | 16 in every cycle |
+| Corrections | every decision moves the integral word the right way (early raises it) |
+| Decisions | both early and late seen |
+| Mean time error against the sampler's flip point | within 2 ps |
+| Time error about its mean | within +-1 ps |
+| Integral word | moves by 1 LSB or less |
+| Zero against the preset | within 0.5 LSB |
+| Sequencer state | tracking throughout, no slip seen |
+
 `locked` at ss and ff is 1 only when the settling run locks and the ten
-cycles hold. The start lasts 50 cycles at ss (START_CYCLES), against 32 at
-tt and ff.
+cycles hold. `make loop-ten-off` runs the bench at ss on a copy that closes
+two LSB above the preset's zero (`tests/faults/ten_preset_two_lsb.patch`),
+which must print `ten_held` = 0.
 
 ### 4.2 Model stage
 
@@ -416,8 +438,8 @@ bank were edited further before 6814655.
 | Ten transistor cycles closed at the flip point, ss and ff (`ten_held`) | 1 at both: 16 DCO cycles between every two divided edges, 10 of 10 decisions moving the word the right way, mean time error -0.12 ps (ss) and -0.38 ps (ff) from the flip point of 54.47 and 31.36 ps, peak 0.37 and 0.60 ps; start codes band 7, fine 1073 (ss) and band 21, fine 882 (ff) | 1 | `signoff sim signoff/gondo.toml loop --corner ss` and the same bench by hand at ff (kit header and netlist of CI's earlier ff run) on commit e75b8b0; the bench then stopped on the settling run's spur, so these figures were read by its `judge_ten` called on each run's waves and trace by a script outside the project |
 | Same runs: power and reference spur (`power_mw`, `spur_dbc`) | 24.45 mW and -77.49 dBc at ss, 27.72 mW and -64.30 dBc at ff | 40 mW at tt, -40 dBc | same runs and script |
 | Fault dither_unit_two_lsb, dither units drawn as two fine LSBs (`bandwidth_mhz` on the patched copy) | 2.168 MHz at tt, 2.253 at ss, 2.208 at ff (dither unit fitted at 1.97 to 2.06 LSB; lock time 35.17, 40.74 and 46.00 us): caught by the bandwidth row at every corner | must fail (0.7 to 1.3 MHz) | `signoff sim signoff/gondo.toml model --corner X` on a copy with `tests/faults/dither_unit_two_lsb.patch` applied, 670, 564 and 1,004 s of CPU |
-| Settling run with the fitted DCO and divider (`settling_locked`) | 1 at ss and ff: settled in 66 and 68 cycles from a 5.1 and 5.6 ps start, 0 of 30 end windows missed, peak 0.13 and 0.46 ps, preset error 0.004 and 0.052 LSB, one preset pair; the sampler on the fitted top flips at 49.57 and 28.07 ps; about 145 s of wall time each | 1 | the settling run alone (`loop_bench.py --fitted` with the fits of the runs above), commit 64f3a38 |
-| Loop bench at ss and ff, whole (`locked`) | 1 at both: ten transistor cycles held (spur -77.49 and -64.30 dBc, power 24.45 and 27.72 mW) and the settling runs locked in 66 and 68 cycles; 3,283 and 2,930 s of wall time, 3,432 and 3,707 s of CPU | 1, -40 dBc | bench `loop` at ss in the unfinished `.ci/run` of commit 165210d below |
+| Settling run with the fitted DCO and divider (`settling_locked`) | 1 at ss and ff: settled in 66 and 68 cycles from a 5.1 and 5.6 ps start by the definition then in use (the last cycle beyond a tenth of the start error, which at ff lies inside the limit cycle and is withdrawn), 0 of 30 end windows missed, peak 0.13 and 0.46 ps, preset error 0.004 and 0.052 LSB, one preset pair; the sampler on the fitted top flips at 49.57 and 28.07 ps; about 145 s of wall time each | 1 | the settling run alone (`loop_bench.py --fitted` with the fits of the runs above), commit 64f3a38 |
+| Loop bench at ss and ff, whole (`locked`) | 1 at both: ten transistor cycles held (spur -77.49 and -64.30 dBc, power 24.45 and 27.72 mW) and the settling runs locked (66 and 68 cycles by the withdrawn settling definition); 3,283 and 2,930 s of wall time, 3,432 and 3,707 s of CPU | 1, -40 dBc | bench `loop` at ss in the unfinished `.ci/run` of commit 165210d below |
 | `.ci/run` on a fresh clone of commit 165210d, empty HOME | not finished when this table was last written: the loop benches at tt, ss and ff now all run whole beside the other benches, and the tt bench had its start codes after 15.9 min, HOLD after about 37 min and its second preset pair after about 48 min, so it nears its 90-minute limit (tracking cycle 50 of 170 after 70 min) | 120 min (hard), 30 min (aim) | the same run, machine otherwise idle |
 | CI of commit 6ad747c | passed (SIGNOFF OPEN) in 6,659 s, against the 120-minute hard limit; the bench outputs of a passing run are not kept | 120 min (hard), 30 min (aim) | CI's record of that landing |
 | Transistor loop at tt, 300 tracking cycles, preset pair 64 codes apart with half an LSB of fraction in each segment (`locked`) | 0: 5 of the 30 end windows miss (the last window meets every clause: peak 0.68 ps, mean +0.28 ps from the flip point of 39.54 ps, drift 0.0000 ps a cycle, integral moved 0.045 LSB); preset 1152.93 after one pair, zero word held 1152.55 (preset error 0.376 LSB), so the time error first reached the flip point only after 195 cycles (0.023 ps a cycle); LSB 28.07 kHz, Kp 1386 counts; supply drift 6.42 uA | 1 | `make loop-long` on the working tree after commit 6ad747c with that preset (the half-LSB fraction was not kept), run alone at raised priority beside three block-bench helpers; 5,147 s of wall time, 5,824 s of CPU; start codes after 316 s, preset 429 s, closure and 300 cycles 3,853 s |
@@ -427,7 +449,7 @@ bank were edited further before 6814655.
 | `.ci/run` on a fresh clone of commit a545d11, empty HOME | passed, SIGNOFF OPEN (15 of 29 spec items, 3 of 3 faults), 6,192 s: build and ctest, then the benches 5,192 s and the faults 966 s; signoff ran eight benches at a time, so the loop at ff started only after 22 minutes and set the end of the bench phase | 120 min (hard), 30 min (aim) | that run, with a helper's probed DCO run at nice 15 on the machine for most of it |
 | Same run: transistor loop at tt, 170 tracking cycles (`locked`) | 0: 22 of the 30 end windows miss, the windows ending at cycles 164 to 170 meet every clause (last window: peak 0.67 ps, mean +0.17 ps from the flip point of 39.54 ps, drift -0.0005 ps a cycle, integral moved 0.016 LSB); preset 1152.58 after one pair, zero word held 1152.51 (preset error 0.07 LSB); first flip after 73 cycles at 0.055 ps a cycle; LSB 28.38 kHz, Kp 1371 counts; supply drift 2.62 uA; 3,883 s of wall time (start codes after 247 s, preset 465 s, closure and 170 cycles 2,713 s), 4,483 s of CPU | 1 | same run |
 | Same run: model against transistors (`step_error_pct`) | 0.0%: first flip after 73 cycles in both loops | 20% | same run |
-| Same run: loop at ss and ff (`locked`) | 1 at both: ten transistor cycles held (mean +0.02 and -0.12 ps from the flip point; power 24.45 and 27.72 mW; spur -71.36 and -64.21 dBc) and the settling runs locked (settled after 63 and 200 cycles from a 5.07 and 5.54 ps start); one preset pair at each; 4,211 and 3,861 s of wall time, 2,888 and 3,504 s of CPU | 1 | same run |
+| Same run: loop at ss and ff (`locked`) | 1 at both: ten transistor cycles held (mean +0.02 and -0.12 ps from the flip point; power 24.45 and 27.72 mW; spur -71.36 and -64.21 dBc) and the settling runs locked from a 5.07 and 5.54 ps start (63 and 200 cycles by the withdrawn settling definition, the last cycle beyond a tenth of the start error, so one cycle of the limit cycle at ff made 200 of 68); one preset pair at each; 4,211 and 3,861 s of wall time, 2,888 and 3,504 s of CPU | 1 | same run |
 | Same run: CPU of the block benches (tt, ss, ff) | tuning 1,114, 1,021, 1,247 s; carry 948, 992, 974 s; drift 1,389, 1,298, 1,416 s; stress 378, 493, 314 s; model stage 1,147, 996, 1,414 s; fine_mismatch 169 to 205 s a sample (worst 0.955 LSB); every figure as in the rows above | none | same run |
 | Transistor loop at tt, 210 tracking cycles (`locked`) | 1: 0 of the 30 end windows miss (last window: peak 0.65 ps, mean +0.14 ps from the flip point of 39.54 ps, drift -0.0014 ps a cycle, integral moved 0.016 LSB, preset error 0.067 LSB); first flip after 73 cycles; power 26.05 mW, spur -73.20 dBc, supply drift 3.11 uA; signoff judged lock_typical, lock_corners, power and spur met at tt | 1, 40 mW, -40 dBc, 2 uA | `LOOP_TRACK_CYCLES=210 signoff sim signoff/gondo.toml loop --corner tt --out build/signoff/loop_210` on commit a545d11, started beside the last 30 minutes of the CI run above; 3,781 s of wall time (closure and 210 cycles 2,571 s), 4,398 s of CPU |
 | Same run: model against transistors (`step_error_pct`) | 1.4%: first flip after 72 cycles in the model against 73 on transistors | 20% | same run |
@@ -457,6 +479,7 @@ listed below.
 | `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI |
 | `make lock-plot` | Plots the lock transient of the last `make loop-long` run, transistors against the model, to `doc/lock_transient.png` (needs matplotlib) |
 | `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI; it must print `locked = 0` |
+| `make loop-ten-off` | The loop bench at ss on a copy that closes two LSB above the preset's zero (`tests/faults/ten_preset_two_lsb.patch`), outside CI; it must print `ten_held = 0` |
 | `make reset_test` | The Icarus reset test alone |
 | `make timing` | The timing bench at tt |
 
