@@ -90,9 +90,15 @@ behavioural: build
 timing: build
 	signoff sim signoff/gondo.toml timing --corner tt
 
-# The tt loop with 300 tracking cycles, outside CI
+# The tt loop with 300 tracking cycles, outside CI. The 90 cycles more than
+# CI's 210 take about 20 minutes more than the loop bench's 90-minute limit
+# allows, so the run reads a copy of the configuration, generated here, whose
+# loop bench has 130 minutes (90 scaled by 300/210); nothing else differs.
 loop-long: build
-	LOOP_TRACK_CYCLES=300 signoff sim signoff/gondo.toml loop --corner tt \
+	sed '0,/^minutes = 90$$/s//minutes = 130/' signoff/gondo.toml \
+	  > $(BUILD)/loop_long.toml
+	grep -q '^minutes = 130$$' $(BUILD)/loop_long.toml
+	LOOP_TRACK_CYCLES=300 signoff sim $(BUILD)/loop_long.toml loop --corner tt \
 	  --out $(BUILD)/signoff/loop_long
 
 # The tt loop of a copy whose captured decision alternates every cycle,

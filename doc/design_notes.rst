@@ -993,6 +993,30 @@ clause still misses (3.11 uA against 2). In CI the 40 more cycles cost about
 11 minutes at the 16 s a cycle seen there, which would bring the bench to
 about 75 of its 90 minutes, so the change waits for a whole CI run.
 
+10.8 The bench starts the DCO as the product does
+-------------------------------------------------
+
+The loop bench wrote START as 32 cycles at tt and ff, against the register's
+reset value of 50, so the bypass opened 320 ns after dco_en while the tail
+gate was still about 33 uV from the filter input, and the filter carried that
+residue through the preset segments. START is now 50 at every corner. A
+driver outside the project then repeated the open-loop segments of note 10.5
+on the whole top at tt (band 13, fine 1151, 1152 and 1153, eight 40-cycle
+segments from 0.23 to 3.03 us after the opening). The gate is left 0.65 to
+0.82 uV from the filter input and decays with 0.72 to 0.79 us. A 1 uA kick
+into the gate gave 0.0088 LSB/uV, so the residue is worth under 0.01 LSB over
+the whole run and 0.0015 LSB between 1 and 3 us.
+
+The segments still wander. From 1 to 3 us the three runs changed by -0.36,
++0.16 and +0.17 LSB (mean -0.01 LSB), and 40-cycle blocks scatter by about
+0.1 LSB rms, where white edge errors of 0.2 to 0.3 ps would give 0.02 LSB.
+The bias outputs, the tail, the tank's common mode and swing and the supply
+current stay flat, so the cause is not found. At 0.0088 LSB/uV the START-32
+residue of 16 to 33 uV explains 0.04 to 0.08 LSB between 0.9 and 2.65 us, not
+the 0.32 LSB of note 10.5, which lies within the spread of the wander. The
+1151 run alone shows the same 0.31 LSB slowing between those two moments
+with no gate term at all.
+
 10.9 Ten cycles that passed a DCO two LSB off
 ---------------------------------------------
 
@@ -1027,15 +1051,19 @@ most) and steps the reference so that the divided edge lags by 3 ps more.
 The loop pulls in at about 0.18 ps a cycle, well above the 0.25 ps scatter
 of a divided edge, and `gondo_model step` repeats the step with the same
 gain in hertz, start error and word, with the zero taken from the ten
-cycles. The pull-in adds 30 tracking cycles, about 250 s of CPU a corner.
+cycles. The pull-in adds 30 tracking cycles. In the fresh-clone CI run of commit
+627cd52 the loop bench took 3,215 s of CPU at ss and 4,151 s at ff, against
+2,888 and 3,504 s in CI's run of commit a545d11 without it.
 
 The first pull-in runs at ss and ff printed no first flip, because the
 loop seemed to slip. The traced status is the register port's read data,
 and during the GAIN write it showed the GAIN register, whose bit 11 is the
 slip bit's place in STATUS. The slip check now reads only rows whose state
-field matches the sequencer's state. Judged again on the same runs, the
+field matches the sequencer's state. With that check the
 pull-in reached the flip point after 18 cycles at ss and 21 at ff, against
-17 and 21 in the model (5.6% and 0.0%).
+17 and 21 in the model (5.6% and 0.0%), first from the same runs judged
+again by a script outside the project and then in CI's run of commit
+627cd52, which gave the same figures.
 
 10.11 Settling inside the limit cycle
 -------------------------------------
@@ -1046,3 +1074,31 @@ peak), so one cycle made 68 into 200 between two CI runs. Settling is now
 the first cycle from which every 100-cycle window meets every clause, and
 -1 when the last window misses. The settling runs with the fitted DCO and
 divider then settle after 61 cycles at ss and 53 at ff.
+
+10.12 The tt loop with START 50 misses the drift clause in 13 windows
+--------------------------------------------------------------------
+
+With START of 50 the tt loop took its preset 0.07 LSB from the zero it held
+and first reached the flip point after 65 cycles from its 3.4 ps start
+(`signoff sim signoff/gondo.toml loop --corner tt` on the working tree
+before commit 627cd52). Every window ending from cycle 158 to 181 and from
+195 to 210 met every clause, but the 13 windows ending at cycles 182 to 194
+missed the drift clause with 0.0022 to 0.0026 ps a cycle against 0.002, so
+`locked` = 0. The earlier 210-cycle run with START 32 happened to meet every
+end window. The time error of a settled window is nearly white (0.29 ps rms,
+lag-1 autocorrelation 0.19), so a window's fitted drift scatters by about
+0.0009 ps a cycle, and the open-loop wander of note 10.8 adds a slower term.
+The verdict therefore still depends on where the run ends, and
+lock_typical stays pending with this figure.
+
+The divided edge carries about 0.17 to 0.2 ps of white jitter in open loop
+at fixed codes, and the reference buffer's edge about 0.04 ps. Two 1 us open
+loop runs of the loop deck at band 13, fine 1152 were compared: with `set
+xtrtol=1000`, which holds every step at the 12.5 ps maximum, the divided
+edge's white jitter fell only from 0.18 to 0.17 ps, but the CPU fell from
+0.59 to 0.33 s a DCO cycle and the DCO ran about 33 LSB slower, because the
+trapezoidal error grows at the full step. An `.options trtol=1000
+xtrtol=1000` line after the shared include left the run unchanged, and
+ngspice still printed its override of trtol to 7. The step setting was not
+changed, because it moves every DCO figure.
+

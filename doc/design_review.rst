@@ -334,7 +334,76 @@ finding in the same form as section 2.
      - Each row stands under the run that made it, and the entry is gone.
      - Read against the runs and the sampler deck.
 
-5 Checked and found consistent
+5 Review of the landed DCO and corner loops
+==========================================
+
+The landed netlists and benches were read against the architecture, dco_core
+with its bias was simulated alone at tt, ss and ff to time the tail gate's
+residue at the bypass opening, and a fresh-clone CI run was made. The table
+below lists each finding in the same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The loop bench wrote START as 32 cycles against the reset value of
+       50, so at RESTART the tail gate was still about 33 uV from the
+       filter input at tt, and the opening froze that residue, which then
+       decayed with the filter's 0.6 us through the preset segments.
+     - major
+     - START is 50 at every corner, as in the product.
+     - Open-loop segments of the whole top at tt with START 50: the gate is
+       left under 1 uV from the filter input, worth under 0.01 LSB. The tt
+       loop's preset lay 0.07 LSB from its zero (design notes 10.8 and
+       10.12).
+   * - R27
+     - The pending row credited the gate with 0.25 of the 0.32 LSB read
+       between 0.9 and 2.65 us, but a 16 uV offset decaying with 0.6 to
+       0.76 us explains only 0.06 to 0.12 LSB.
+     - minor
+     - The row and design note 10.8 say what the gate explains (0.04 to
+       0.08 LSB at the measured 0.0088 LSB/uV) and what it does not.
+     - Three open-loop runs at tt: a wander of about 0.1 LSB rms between
+       40-cycle segments, -0.36 to +0.17 LSB from 1 to 3 us, cause not
+       found (pending: loop_deck_drift).
+   * - R28
+     - At ss and ff the ten transistor cycles checked only the cycle
+       count, the sign of each correction, tracking, slips and the mean
+       against the flip point, so a DCO two LSB from the loop's zero
+       passed.
+     - major
+     - The ten cycles also hold the peak within 1 ps, the integral move
+       within 1 LSB, the zero within 0.5 LSB of the preset (as in the
+       100-cycle windows) and both decisions seen.
+     - `make loop-ten-off` (closed two LSB above the zero at ss): ten_held
+       = 0, with the mean 3.72 ps from the flip point, a 1.26 ps peak and
+       ten late decisions.
+   * - R29
+     - Settling was the last cycle beyond a tenth of the start error, which
+       at ff lies inside the bang-bang limit cycle, so one cycle turned 68
+       into 200.
+     - minor
+     - Settling is the first cycle from which every 100-cycle window meets
+       every clause.
+     - The settling runs at ss and ff (61 and 53 cycles) and the tt loop
+       (95 cycles in a run with 13 end windows missed).
+   * - R30
+     - CI of commit a545d11 took 6,192 s of its 7,200 s, and the benches
+       hold about 29,000 s of CPU with the phase-noise, buffer, drawn-bank
+       and flow benches still to come.
+     - major
+     - A CPU budget per bench (GONDO architecture, section 8), each cut
+       checked by the same bench's figures before and after at every
+       corner.
+     - Pending: loop_cpu_budget.
+
+6 Checked and found consistent
 ==============================
 
 The reviewers found the centre frequency, band step, fine LSB, range against

@@ -239,10 +239,11 @@ plot comes from the 170-cycle tt run of the working tree before commit
 e75b8b0, whose figures are in section 5, because the 300-cycle run left none.
 
 The ten cycles must show that the loop started in lock, so they hold the
-clauses below. Over ten cycles a DCO offset shows in the time error's own
-slope rather than in the decisions, so the zero is taken as the mean word
-plus Kp times the decision balance, less that slope in LSB (one LSB moves
-the time error by Tref x LSB / 1.6 GHz a cycle).
+clauses below. The zero is the mean integral word plus Kp times the decision
+balance, as in the 100-cycle windows, because a ten-cycle fit of the time
+error reads the bang-bang limit cycle more than the DCO. A DCO further from
+the zero than Kp saturates the decisions and shows in the peak and in the
+decisions clause.
 
 | Clause | Limit |
 |---|---|
@@ -451,8 +452,18 @@ bank were edited further before 6814655.
 | Same run: model against transistors (`step_error_pct`) | 0.0%: first flip after 73 cycles in both loops | 20% | same run |
 | Same run: loop at ss and ff (`locked`) | 1 at both: ten transistor cycles held (mean +0.02 and -0.12 ps from the flip point; power 24.45 and 27.72 mW; spur -71.36 and -64.21 dBc) and the settling runs locked from a 5.07 and 5.54 ps start (63 and 200 cycles by the withdrawn settling definition, the last cycle beyond a tenth of the start error, so one cycle of the limit cycle at ff made 200 of 68); one preset pair at each; 4,211 and 3,861 s of wall time, 2,888 and 3,504 s of CPU | 1 | same run |
 | Same run: CPU of the block benches (tt, ss, ff) | tuning 1,114, 1,021, 1,247 s; carry 948, 992, 974 s; drift 1,389, 1,298, 1,416 s; stress 378, 493, 314 s; model stage 1,147, 996, 1,414 s; fine_mismatch 169 to 205 s a sample (worst 0.955 LSB); every figure as in the rows above | none | same run |
-| Transistor loop at tt, 210 tracking cycles (`locked`) | 1: 0 of the 30 end windows miss (last window: peak 0.65 ps, mean +0.14 ps from the flip point of 39.54 ps, drift -0.0014 ps a cycle, integral moved 0.016 LSB, preset error 0.067 LSB); first flip after 73 cycles; power 26.05 mW, spur -73.20 dBc, supply drift 3.11 uA; signoff judged lock_typical, lock_corners, power and spur met at tt | 1, 40 mW, -40 dBc, 2 uA | `LOOP_TRACK_CYCLES=210 signoff sim signoff/gondo.toml loop --corner tt --out build/signoff/loop_210` on commit a545d11, started beside the last 30 minutes of the CI run above; 3,781 s of wall time (closure and 210 cycles 2,571 s), 4,398 s of CPU |
+| Transistor loop at tt, START 32, 210 tracking cycles (`locked`) | 1: 0 of the 30 end windows miss (last window: peak 0.65 ps, mean +0.14 ps from the flip point of 39.54 ps, drift -0.0014 ps a cycle, integral moved 0.016 LSB, preset error 0.067 LSB); first flip after 73 cycles; power 26.05 mW, spur -73.20 dBc, supply drift 3.11 uA; signoff judged lock_typical, lock_corners, power and spur met at tt | 1, 40 mW, -40 dBc, 2 uA | `LOOP_TRACK_CYCLES=210 signoff sim signoff/gondo.toml loop --corner tt --out build/signoff/loop_210` on commit a545d11, started beside the last 30 minutes of the CI run above; 3,781 s of wall time (closure and 210 cycles 2,571 s), 4,398 s of CPU |
 | Same run: model against transistors (`step_error_pct`) | 1.4%: first flip after 72 cycles in the model against 73 on transistors | 20% | same run |
+| `.ci/run` on a fresh clone of commit 627cd52, empty HOME | passed, SIGNOFF OPEN (16 of 29 spec items, 3 of 3 faults), 5,953 s: benches 4,965 s, faults 948 s; `make loop-long`, `make loop-alternate` and `make loop-ten-off` ran beside it at nice 19 and reached their own 90-minute limits | 120 min (hard), 75 min (budget) | that run |
+| CI of commit 627cd52 when it landed | passed in 4,267 s on a quiet machine; its other figures were not read here | 120 min (hard), 75 min (budget) | CI's own run of that commit |
+| Same run: transistor loop at tt, START 50, 210 tracking cycles (`locked`) | 0: 13 of the 30 end windows miss the drift clause (0.0022 to 0.0026 ps a cycle in the windows ending at cycles 182 to 194), the windows ending at 195 to 210 meet every clause (last window: peak 0.83 ps, mean +0.14 ps from the flip point, drift -0.0007 ps a cycle, integral moved 0.022 LSB, preset error 0.067 LSB); preset 1152.50 after one pair, zero word held 1152.43; first flip after 65 cycles from a 3.40 ps start; settled after 95 cycles; LSB 28.28 kHz, Kp 1376 counts; supply drift 4.84 uA; 4,595 s of wall time (start codes after 244 s, preset 539 s, closure and 210 cycles 3,074 s), 5,182 s of CPU | 1, 2 uA | same run |
+| Same run: model against transistors at tt (`step_error_pct`) | 3.1%: first flip after 63 cycles in the model against 65 | 20% | same run |
+| Same run: ten transistor cycles at ss and ff (`ten_held`) | 1 at both: 16 DCO cycles a reference cycle, 10 of 10 corrections right, 6 early and 4 late (ss), 4 and 6 (ff), mean +0.03 and -0.17 ps from the flip point, peak 0.33 and 0.53 ps, integral moved 0.004 and 0.006 LSB, zero 0.063 and -0.077 LSB from the preset; power 24.45 and 27.72 mW, spur -71.36 and -63.60 dBc | 1, 40 mW at tt, -40 dBc | same run |
+| Same run: pull-in at ss and ff against the model (`step_error_pct`) | 5.6% at ss (18 cycles on transistors, 17 in the model, 3.25 ps start, Kp 3732 counts) and 0.0% at ff (21 and 21, 3.10 ps start, Kp 4095 counts) | 20% | same run |
+| Same run: settling runs on the fitted DCO and divider (`settling_locked`, `settling_settle_cycles`) | 1 at ss and ff, settled after 61 and 53 cycles (first cycle from which every window meets every clause) from 5.07 and 5.53 ps | 1 | same run |
+| Same run: loop bench CPU and wall time | tt 5,182 s and 4,595 s; ss 3,215 s and 4,154 s; ff 4,151 s and 3,919 s | 4,500 s at tt, 3,000 s at ss and ff together (architecture budget) | same run |
+| Same run: CPU of the block benches (tt, ss, ff) | tuning 1,120, 986, 1,240 s; carry 785, 772, 739 s; drift 1,270, 1,180, 1,348 s; stress 380, 472, 292 s; model stage 1,111, 942, 1,325 s; fine_mismatch 165 to 251 s of wall a sample | none | same run |
+| Ten cycles closed two LSB above the zero at ss (`ten_held`) | 0: mean 3.72 ps from the flip point (limit 2), peak 1.26 ps (limit 1), 0 early and 10 late decisions (both needed); the other clauses held (16 DCO cycles each, 10 of 10 corrections right, integral moved 0.009 LSB, preset error -0.31 LSB, tracking stayed, no slip) | must be 0 | `make loop-ten-off` on the tree of commit 627cd52, 2,367 s of wall time, 2,923 s of CPU, beside `make loop-long` and `make loop-alternate` |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
@@ -476,7 +487,7 @@ listed below.
 | `make` | Builds the measurement code, the model and the logic for co-simulation, then runs the loop bench at tt and prints its figures |
 | `make check` | What CI runs: builds everything, runs both ctest suites, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make cases` | Runs bench model at tt and writes the logic bench's fit file `tests/cases/model/tt.fit` |
-| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI |
+| `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI, from a generated copy of the configuration whose loop bench has 130 minutes instead of 90 (the 90 more cycles take about 20 minutes) |
 | `make lock-plot` | Plots the lock transient of the last `make loop-long` run, transistors against the model, to `doc/lock_transient.png` (needs matplotlib) |
 | `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI; it must print `locked = 0` |
 | `make loop-ten-off` | The loop bench at ss on a copy that closes two LSB above the preset's zero (`tests/faults/ten_preset_two_lsb.patch`), outside CI; it must print `ten_held = 0` |
