@@ -108,6 +108,11 @@ loop-alternate: build
 	rm -rf $(ALTERNATE) && mkdir -p $(ALTERNATE)
 	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(ALTERNATE)
 	cd $(ALTERNATE) && patch -p1 < tests/faults/alternate_decisions.patch
+	# Beside another loop run the 210 cycles took more than the loop
+	# bench's 90 minutes (stopped after cycle 200 on commit 627cd52), so
+	# this copy's loop bench has 130, as loop-long's
+	sed -i '0,/^minutes = 90$$/s//minutes = 130/' $(ALTERNATE)/signoff/gondo.toml
+	grep -q '^minutes = 130$$' $(ALTERNATE)/signoff/gondo.toml
 	$(MAKE) -C $(ALTERNATE) meas cosim JOBS=$(JOBS)
 	# The model stage needs the unpatched logic to find its start codes
 	mkdir -p $(ALTERNATE)/$(BUILD)/model && cp $(BUILD)/model/gondo_model $(ALTERNATE)/$(BUILD)/model/

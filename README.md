@@ -489,7 +489,7 @@ listed below.
 | `make cases` | Runs bench model at tt and writes the logic bench's fit file `tests/cases/model/tt.fit` |
 | `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI, from a generated copy of the configuration whose loop bench has 130 minutes instead of 90 (the 90 more cycles take about 20 minutes) |
 | `make lock-plot` | Plots the lock transient of the last `make loop-long` run, transistors against the model, to `doc/lock_transient.png` (needs matplotlib) |
-| `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI; it must print `locked = 0` |
+| `make loop-alternate` | The loop bench at tt on a copy whose captured decision alternates every cycle (`tests/faults/alternate_decisions.patch`), outside CI, with 130 minutes for the copy's loop bench (beside another loop run its 210 cycles took more than 90); it must print `locked = 0` |
 | `make loop-ten-off` | The loop bench at ss on a copy that closes two LSB above the preset's zero (`tests/faults/ten_preset_two_lsb.patch`), outside CI; it must print `ten_held = 0` |
 | `make reset_test` | The Icarus reset test alone |
 | `make timing` | The timing bench at tt |
