@@ -1102,3 +1102,29 @@ xtrtol=1000` line after the shared include left the run unchanged, and
 ngspice still printed its override of trtol to 7. The step setting was not
 changed, because it moves every DCO figure.
 
+
+10.13 Three hundred cycles at tt: the mean time error wanders
+-------------------------------------------------------------
+
+`make loop-long` on commit 9ade877 ran the tt loop with START 50 for 300
+tracking cycles. Its first 210 cycles repeat CI's run of commit 627cd52 cycle
+for cycle, and it did not settle: the windows ending at cycles 158 to 181,
+195 to 237 and 276 to 290 meet every clause, while those ending at 182 to
+194, 238 to 275 and 291 to 301 miss the drift clause alone (+0.0022 to
++0.0026, -0.0020 to -0.0037 and -0.0021 to -0.0028 ps a cycle against
+0.002). Every window ending after cycle 150 keeps its peak within 0.93 ps,
+its integral move within 0.06 LSB and its preset error within 0.15 LSB. The
+50-cycle mean of the time error wanders from -0.06 to +0.17 ps about the
+flip point after cycle 100, with about 100 cycles between its turns, so a
+100-cycle window reads the wander as a slope about as often as not.
+
+The zero word of the end windows moved with it, from 1152.43 at cycle 210 to
+1152.57 at cycle 300 (0.14 LSB, about 4 kHz). The model's step starts from
+that zero, so its first flip came after 46 cycles against 63 in the 210-cycle
+run, and step_error_pct read 29.2% against 3.1% while the transistor loop's
+first flip stayed at 65. Both the drift clause and the model's zero thus read
+the slow wander of the loop deck's DCO at fixed codes (note 10.8), whose
+cause is not found; lock_typical, lock_long_drift and loop_deck_drift stay
+pending. The supply drift of the last window was 6.79 uA. The run took
+5,869 s of wall time and 6,565 s of CPU (start codes after 268 s, preset
+583 s, closure and 300 cycles 4,215 s), beside `make loop-alternate`.

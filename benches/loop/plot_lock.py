@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[2]
 SIZE_IN = (8.0, 4.5)
 DPI = 100
 FIGURES = ("sampler_flip_ps", "first_flip_cycles", "model_first_flip_cycles",
-           "step_error_pct", "locked", "kp_counts", "model_kp_counts")
+           "step_error_pct", "locked", "kp_counts", "model_kp_counts",
+           "start_error_ps")
 
 
 def fail(message):
@@ -76,7 +77,8 @@ def plot(figures, transistor, model, target):
     axes.set_xlim(0, len(transistor))
     axes.set_xlabel("Reference cycle from closure")
     axes.set_ylabel("Time error from the flip point (ps)")
-    axes.set_title(f"Lock transient at tt from a 4 ps start, first flip after "
+    axes.set_title(f"Lock transient at tt from a "
+                   f"{figures['start_error_ps']:.1f} ps start, first flip after "
                    f"{figures['first_flip_cycles']:.0f} and "
                    f"{figures['model_first_flip_cycles']:.0f} cycles "
                    f"({figures['step_error_pct']:.1f}%)", fontsize=10)

@@ -235,8 +235,8 @@ serve in its place, and each figure names its run.
 `doc/lock_transient.png`, drawn by `benches/loop/plot_lock.py` from a loop
 run folder at tt (`make lock-plot` takes the last `make loop-long`), shows
 the time error of both loops against the cycle from closure. The committed
-plot comes from the 170-cycle tt run of the working tree before commit
-e75b8b0, whose figures are in section 5, because the 300-cycle run left none.
+plot comes from `make loop-long` on commit 9ade877 (300 cycles, not locked;
+its row is in section 5).
 
 The ten cycles must show that the loop started in lock, so they hold the
 clauses below. The zero is the mean integral word plus Kp times the decision
@@ -464,6 +464,11 @@ bank were edited further before 6814655.
 | Same run: loop bench CPU and wall time | tt 5,182 s and 4,595 s; ss 3,215 s and 4,154 s; ff 4,151 s and 3,919 s | 4,500 s at tt, 3,000 s at ss and ff together (architecture budget) | same run |
 | Same run: CPU of the block benches (tt, ss, ff) | tuning 1,120, 986, 1,240 s; carry 785, 772, 739 s; drift 1,270, 1,180, 1,348 s; stress 380, 472, 292 s; model stage 1,111, 942, 1,325 s; fine_mismatch 165 to 251 s of wall a sample | none | same run |
 | Ten cycles closed two LSB above the zero at ss (`ten_held`) | 0: mean 3.72 ps from the flip point (limit 2), peak 1.26 ps (limit 1), 0 early and 10 late decisions (both needed); the other clauses held (16 DCO cycles each, 10 of 10 corrections right, integral moved 0.009 LSB, preset error -0.31 LSB, tracking stayed, no slip) | must be 0 | `make loop-ten-off` on the tree of commit 627cd52, 2,367 s of wall time, 2,923 s of CPU, beside `make loop-long` and `make loop-alternate` |
+| Transistor loop at tt, START 50, 300 tracking cycles, first attempt | no figures: stopped by hand after about 100 tracking cycles, because at the 13.6 s a cycle it ran at (read from the simulated time) the 300 cycles would have ended after the loop bench's 90-minute limit; the target has since read a copy of the configuration with 130 minutes | 1 | `make loop-long` on commit 627cd52, beside `make loop-alternate` |
+| Transistor loop at tt, START 50, 300 tracking cycles (`locked`) | 0: 15 of the 30 end windows miss, the last one too; the windows ending at cycles 158 to 181, 195 to 237 and 276 to 290 meet every clause, those ending at 182 to 194, 238 to 275 and 291 to 301 miss the drift clause alone (+0.0022 to +0.0026, -0.0020 to -0.0037 and -0.0021 to -0.0028 ps a cycle); last window: peak 0.80 ps, mean -0.03 ps from the flip point, drift -0.0023 ps a cycle, integral moved 0.052 LSB, preset error 0.073 LSB; first flip after 65 cycles; zero word 1152.57 (1152.43 at cycle 210); supply drift 6.79 uA (design note 10.13) | 1, 2 uA | `make loop-long` on commit 9ade877, beside `make loop-alternate`; 5,869 s of wall time (start codes after 268 s, preset 583 s, closure and 300 cycles 4,215 s), 6,565 s of CPU |
+| Same run: model against transistors (`step_error_pct`) | 29.2%: first flip after 46 cycles in the model, started at the end windows' zero, against 65 | 20% | same run |
+| Forced-alternation copy, START 50, 210 tracking cycles (`locked`) | 0: every one of the 30 end windows misses; last window: peak 1.45 ps, mean +0.27 ps from the flip point, drift -0.0211 ps a cycle, decision balance 0.00, integral moved 0.001 LSB; first flip only after 175 cycles; supply drift 13.8 uA | must be 0 | `make loop-alternate` on commit 9ade877 (130 minutes for the copy's loop bench), beside `make loop-long` and then CI; 4,745 s of wall time, 5,453 s of CPU |
+| Forced-alternation copy, START 50, 210 tracking cycles, first attempt | no figures: the copy's loop bench reached its 90-minute limit after tracking cycle 200 | must be 0 | `make loop-alternate` on commit 627cd52, beside `make loop-long` |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
