@@ -1128,3 +1128,23 @@ cause is not found; lock_typical, lock_long_drift and loop_deck_drift stay
 pending. The supply drift of the last window was 6.79 uA. The run took
 5,869 s of wall time and 6,565 s of CPU (start codes after 268 s, preset
 583 s, closure and 300 cycles 4,215 s), beside `make loop-alternate`.
+
+10.14 The tt loop passed its 90 minutes in a loaded CI run
+----------------------------------------------------------
+
+The fresh-clone `.ci/run` of commit 9ade877 (the CI content of 627cd52; the
+commits between change only docs and the outside-CI targets loop-long and
+loop-alternate) failed: the loop bench at tt had not finished after its 90
+minutes, so model_agreement, which is not on the pending list, gave no value
+at tt. The run started as `make loop-long` ended, and `make loop-alternate`
+shared the machine for its first 22 minutes. The tt loop reached its first
+tracking cycle after about 31 minutes (about 25 in the fresh-clone run of
+627cd52) and then tracked at about 20 s a cycle, read from the simulated time
+(14.6 s a cycle over closure and 210 cycles in the run of 627cd52), beside the
+loops at ss and ff and the fine_mismatch samples; it was stopped near
+tracking cycle 175. CI's own run of 627cd52 passed in 4,267 s, and the
+fresh-clone run of 627cd52 took 76.6 of the bench's 90 minutes at tt, so the
+tt loop has too little margin against its limit under CI's own load on this
+machine. The cure is less simulation before and during tracking (the budget
+of 4,500 s of CPU and 15 minutes to the first tracking cycle in loop_cpu_budget),
+not a longer limit.
