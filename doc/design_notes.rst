@@ -1136,7 +1136,8 @@ The fresh-clone `.ci/run` of commit 9ade877 (the CI content of 627cd52; the
 commits between change only docs and the outside-CI targets loop-long and
 loop-alternate) failed: the loop bench at tt had not finished after its 90
 minutes, so model_agreement, which is not on the pending list, gave no value
-at tt. The run started as `make loop-long` ended, and `make loop-alternate`
+at tt, and the run ended SIGNOFF FAIL after 7,179 s of wall time (faults 3
+of 3 in 1,269 s). The run started as `make loop-long` ended, and `make loop-alternate`
 shared the machine for its first 22 minutes. The tt loop reached its first
 tracking cycle after about 31 minutes (about 25 in the fresh-clone run of
 627cd52) and then tracked at about 20 s a cycle, read from the simulated time

@@ -456,7 +456,7 @@ bank were edited further before 6814655.
 | Same run: model against transistors (`step_error_pct`) | 1.4%: first flip after 72 cycles in the model against 73 on transistors | 20% | same run |
 | `.ci/run` on a fresh clone of commit 627cd52, empty HOME | passed, SIGNOFF OPEN (16 of 29 spec items, 3 of 3 faults), 5,953 s: benches 4,965 s, faults 948 s; `make loop-long`, `make loop-alternate` and `make loop-ten-off` ran beside it at nice 19 and reached their own 90-minute limits | 120 min (hard), 75 min (budget) | that run |
 | CI of commit 627cd52 when it landed | passed in 4,267 s on a quiet machine; its other figures were not read here | 120 min (hard), 75 min (budget) | CI's own run of that commit |
-| `.ci/run` on a fresh clone of commit 9ade877 (CI content of 627cd52), empty HOME | failed: the loop bench at tt passed its 90-minute limit near tracking cycle 175 (first tracking cycle after about 31 minutes, then about 20 s a cycle), so model_agreement gave no value at tt; spec 15 of 29 items in 5,860 s; ss and ff as in the run of 627cd52 (locked 1, ten_held 1, step_error_pct 5.6% and 0.0%, settling 61 and 53 cycles, power 24.45 and 27.72 mW, spur -71.36 and -63.60 dBc; loop CPU 3,685 and 5,435 s, wall 3,914 and 4,797 s) (design note 10.14) | 120 min (hard), 75 min (budget), 90 min for the loop bench | that run, whose first 22 minutes shared the machine with `make loop-alternate` |
+| `.ci/run` on a fresh clone of commit 9ade877 (CI content of 627cd52), empty HOME | failed: the loop bench at tt passed its 90-minute limit near tracking cycle 175 (first tracking cycle after about 31 minutes, then about 20 s a cycle), so model_agreement gave no value at tt; SIGNOFF FAIL, spec 15 of 29 items in 5,860 s, faults 3 of 3 in 1,269 s, CI wall time 7,179 s; ss and ff as in the run of 627cd52 (locked 1, ten_held 1, step_error_pct 5.6% and 0.0%, settling 61 and 53 cycles, power 24.45 and 27.72 mW, spur -71.36 and -63.60 dBc; loop CPU 3,685 and 5,435 s, wall 3,914 and 4,797 s) (design note 10.14) | 120 min (hard), 75 min (budget), 90 min for the loop bench | that run, whose first 22 minutes shared the machine with `make loop-alternate` |
 | Same run: transistor loop at tt, START 50, 210 tracking cycles (`locked`) | 0: 13 of the 30 end windows miss the drift clause (0.0022 to 0.0026 ps a cycle in the windows ending at cycles 182 to 194), the windows ending at 195 to 210 meet every clause (last window: peak 0.83 ps, mean +0.14 ps from the flip point, drift -0.0007 ps a cycle, integral moved 0.022 LSB, preset error 0.067 LSB); preset 1152.50 after one pair, zero word held 1152.43; first flip after 65 cycles from a 3.40 ps start; settled after 95 cycles; LSB 28.28 kHz, Kp 1376 counts; supply drift 4.84 uA; 4,595 s of wall time (start codes after 244 s, preset 539 s, closure and 210 cycles 3,074 s), 5,182 s of CPU | 1, 2 uA | same run |
 | Same run: model against transistors at tt (`step_error_pct`) | 3.1%: first flip after 63 cycles in the model against 65 | 20% | same run |
 | Same run: ten transistor cycles at ss and ff (`ten_held`) | 1 at both: 16 DCO cycles a reference cycle, 10 of 10 corrections right, 6 early and 4 late (ss), 4 and 6 (ff), mean +0.03 and -0.17 ps from the flip point, peak 0.33 and 0.53 ps, integral moved 0.004 and 0.006 LSB, zero 0.063 and -0.077 LSB from the preset; power 24.45 and 27.72 mW, spur -71.36 and -63.60 dBc | 1, 40 mW at tt, -40 dBc | same run |
