@@ -94,10 +94,13 @@ timing: build
 # CI's 210 take about 20 minutes more than the loop bench's 90-minute limit
 # allows, so the run reads a copy of the configuration, generated here, whose
 # loop bench has 130 minutes (90 scaled by 300/210); nothing else differs.
+# Gives the loop bench (the first bench, minutes = 90) of configuration $(1)
+# 130 minutes, and fails if that line is not there
+loop_minutes_130 = sed -i '0,/^minutes = 90$$/s//minutes = 130/' $(1) && \
+  grep -q '^minutes = 130$$' $(1)
 loop-long: build
-	sed '0,/^minutes = 90$$/s//minutes = 130/' signoff/gondo.toml \
-	  > $(BUILD)/loop_long.toml
-	grep -q '^minutes = 130$$' $(BUILD)/loop_long.toml
+	cp signoff/gondo.toml $(BUILD)/loop_long.toml
+	$(call loop_minutes_130,$(BUILD)/loop_long.toml)
 	LOOP_TRACK_CYCLES=300 signoff sim $(BUILD)/loop_long.toml loop --corner tt \
 	  --out $(BUILD)/signoff/loop_long
 
@@ -111,8 +114,7 @@ loop-alternate: build
 	# Beside another loop run the 210 cycles took more than the loop
 	# bench's 90 minutes (stopped after cycle 200 on commit 627cd52), so
 	# this copy's loop bench has 130, as loop-long's
-	sed -i '0,/^minutes = 90$$/s//minutes = 130/' $(ALTERNATE)/signoff/gondo.toml
-	grep -q '^minutes = 130$$' $(ALTERNATE)/signoff/gondo.toml
+	$(call loop_minutes_130,$(ALTERNATE)/signoff/gondo.toml)
 	$(MAKE) -C $(ALTERNATE) meas cosim JOBS=$(JOBS)
 	# The model stage needs the unpatched logic to find its start codes
 	mkdir -p $(ALTERNATE)/$(BUILD)/model && cp $(BUILD)/model/gondo_model $(ALTERNATE)/$(BUILD)/model/
