@@ -1149,3 +1149,127 @@ tt loop has too little margin against its limit under CI's own load on this
 machine. The cure is less simulation before and during tracking (the budget
 of 4,500 s of CPU and 15 minutes to the first tracking cycle in loop_cpu_budget),
 not a longer limit.
+
+10.15 CI's own run timed out, and the faults run two corners at a time
+----------------------------------------------------------------------
+
+CI's own run of commit 88dea94, whose CI content is that of 627cd52, did not
+finish within its 7,200 s, while CI's own run of 627cd52 had passed in
+4,267 s. It printed the whole spec group, so it stopped in the faults. signoff
+reruns a fault's bench at two corners at a time (the `-j 2` of each fault's
+command line in the fresh-clone run of 9ade877), so the dither-unit fault ran
+bench model at tt and ss together and then at ff, and took 1,267 s (577 s and
+690 s) after the tt loop had ended. The model bench's wall time thus counts
+about twice in CI's.
+
+Its fine curve waited for the band table, because the curve is taken in the
+band the table names. A probe run now reads both fine ends of bands 0 and 31,
+1/f^2 is taken as linear in the band between them, and the fine curve runs
+beside the band table on the band that this line predicts. The table decides,
+and the curve runs again in its band where the two differ
+(`curve_runs = 2`). The prediction named the table's band at tt, ss and ff
+(13, 7 and 21). The sampler sweep also starts at once, since it needs no
+band, and the code-delay bench runs one 14 ns deck a bank bit in place of one
+50 ns deck of all four banks, because an idle bank still costs its share of
+every time step. The loop bench's own stage takes the same curve beside its
+band table.
+
+`signoff sim` of bench model at tt, ss and ff on a quiet machine, the three
+at once, wrote fit files equal to those of the fresh-clone CI run of 9ade877
+line for line apart from the command line. Every printed figure was the same
+except three code delays, which moved by 0.0002 ps or less, and the CPU, wall
+and model speed figures. The bench took 433, 407 and 492 s of wall time
+(1,188, 1,062 and 1,391 s in the loaded CI run) and 1,000, 896 and 1,209 s of
+CPU (1,082, 950 and 1,378 s). It now prints `cpu_s`, `fit_predicted_band`
+and `curve_runs`.
+
+The loop bench's stage was run alone at the three corners at once (load about
+17 on 8 cores), with the header and netlist of the fresh-clone CI run of
+627cd52. It gave that run's start codes and flip points (band 13, fine 1128,
+39.5413 ps at tt; 7, 1073, 54.4675 ps at ss; 21, 882, 31.3554 ps at ff) after
+8.0, 7.7 and 9.2 minutes, and the same fit files except one code delay at ff
+(6.3403e-11 against 6.3404e-11 s). `gondo_model step` from these fits, with
+the arguments of that run, printed the same figures at every corner. The
+settling run at ff on the new fit locked in 53 cycles with its first flip
+after 60, as before, with a peak of 0.5416 against 0.5401 ps. The model's
+bandwidth and peaking from that fit at ff moved from 1.0855 to 1.0876 MHz and
+from 0.482 to 0.464 dB with that 0.1 fs, which shows how finely the model's
+bang-bang figures depend on their inputs.
+
+10.16 A band reads differently after another coarse history
+-----------------------------------------------------------
+
+The band table reads each band 5 ns after its code step. Cuts tried on the
+tuning, drift and model benches showed that such a reading depends on the
+codes read before it by up to 1.1 to 1.7 MHz (40 to 60 fine LSB). At ff,
+band 20 reads 1.60362 GHz 5 ns after the step from band 28 in the drift
+bench's Gray-order scan, still rising, and 1.60533 GHz after a step from band
+19 in a run that has settled. Band 21 reads 1.59525 against 1.59645 GHz. The
+bench model splits its table into two runs and the loop bench's stage into
+four, so the two fits differ at every table entry, by up to 1.53 MHz at tt.
+Every band table and band choice therefore repeats its figures only in its
+own run order, and the model's table carries errors of this size against
+settled bands. The drift bench takes band 20 at ff from its scan, while band
+21 lies nearer 1.6 GHz once settled, which does not change tail_drift.
+The table's dwell was not lengthened here, because that moves every model
+figure; band_history stays pending.
+
+10.17 Cuts measured and not taken
+---------------------------------
+
+Each cut below was run at tt, ss and ff with `signoff sim` on a machine loaded
+by other runs and judged against the fresh-clone CI runs of 9ade877 and
+627cd52. They are kept here for the CPU budget (loop_cpu_budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Cut
+     - Result
+     - Why it was not taken
+   * - tuning
+     - Search dwells of 250 to 230 ns and 100 to 70 ns, 80 ns before the
+       search, 4 ns in place of 5 ns after each sweep step
+     - 10% fewer time points. fmin and fmax within 0.08 MHz, band_settle_ns
+       -2.9, -4.2 and +6.7%
+     - The longest settling the bench can measure fell from 200 to 180 ns,
+       against the 300 ns limit
+   * - drift
+     - The Gray scan stops after the two bands that bracket 1.6 GHz, placed by
+       a run of bands 0 and 31
+     - Every figure equal. Scan of 125, 155 and 230 ns in place of 250 ns,
+       the bench 5, 3 and 0% cheaper
+     - Too small a gain for a second path, whose full-scan fallback never ran
+   * - drift
+     - Target band from the tank equation and a run of three bands
+     - Band 21 at ff in place of 20 (note 10.16)
+     - Moves the band
+   * - drift
+     - Windows over 1 us from tracking in place of 2 us
+     - About 38% less CPU
+     - Judges one window in place of 21
+   * - carry
+     - DCO step a third of the shared step in place of a quarter
+     - 25% fewer DCO time points. carry_kick_ps moved -0.0069, +0.0011 and
+       0.0000 ps
+     - dco_carry_step_error_lsb moved by up to 0.08 LSB (ss, 0.234 to 0.155)
+   * - carry
+     - The nominal bank read at a reltol of 1e-3 in place of 1e-4
+     - carry_step_error_lsb moved +0.009, -0.001 and +0.006 LSB, to 0.288 at
+       ff against 0.3. At 1e-3 one mismatch sample in 20 moved 0.037 LSB
+     - A noisier read where the margin is 0.012 LSB
+   * - model
+     - Shorter band dwells, four band runs in place of two, sampler sweeps
+       started 40 ns earlier
+     - Band ends moved 30 to 620 kHz, up to 1.1 MHz, and fit_meta_tau_ps
+       from 96.18 to 89.37 ps
+     - Each moves the fit
+   * - loop
+     - The loop bench's own stage measures only the bands around the target,
+       repeating the table's own runs cut short
+     - Start codes, flip point and fit rows equal at every corner, the
+       model's step and the settling runs equal. About 23, 43 and 31% less
+       stage CPU
+     - The start codes came about 40 s later at tt and ff, and the fit file
+       gained a second writer

@@ -283,6 +283,7 @@ def run(args, band):
     figures["carry_kick_ps"] = worst_kick * 1e12
     figures["carry_cpu_s"] = carry_sim.cpu_seconds() - cpu
     figures["carry_wall_s"] = time.time() - started
+    figures["cpu_s"] = carry_sim.bench_cpu_seconds()
     return figures
 
 

@@ -71,6 +71,7 @@ def main():
     print(f"carry_step_error_lsb = {abs(worst['step'] - 1):.4f}")
     print(f"fine_mismatch_cpu_s = {carry_sim.cpu_seconds() - cpu:.1f}")
     print(f"fine_mismatch_wall_s = {time.time() - started:.1f}")
+    print(f"cpu_s = {carry_sim.bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

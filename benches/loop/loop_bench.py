@@ -363,6 +363,7 @@ def main():
         for use in (resource.getrusage(resource.RUSAGE_SELF),
                     resource.getrusage(resource.RUSAGE_CHILDREN)))
     figures["bench_wall_s"] = time.time() - started
+    figures["cpu_s"] = figures["bench_cpu_s"]
     print_all(figures)
 
 

@@ -21,7 +21,7 @@ ${driver_cell}
 ${drives}
 
 * ============================================================================
-* Banks, one a tested bit, each on its own held tank sources
+* Bank of the tested bit, on its own held tank sources
 * ============================================================================
 ${banks}
 

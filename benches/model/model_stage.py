@@ -549,46 +549,47 @@ def driver_cell_text():
     fail(f"{DRIVER_CELL} is not in {path.name}")
 
 
-def code_delay_bench(setup, run_dir, tank_level):
-    """Logic edge to the half of the bank's charge move, both directions."""
+def code_bit_run(setup, run_dir, bank, node, tank_level):
+    """One bank bit on its own held tank, stepped up at CODE_STEP_AT and
+    down a window later; the waves' columns."""
     vdd = setup["vdd"]
-    tested = {node: index for index, (_, node) in enumerate(CODE_BITS)}
-    drives, saves = [], []
-    for node in CODE_NODES:
-        if node not in tested:
-            continue
-        rise = CODE_STEP_AT + 2 * CODE_WINDOW * tested[node]
-        fall = rise + CODE_WINDOW
-        drives.append(f"vlogic_{node} logic_{node} 0 pwl(0 0 {rise:.6e} 0 "
-                      f"{rise + CODE_EDGE:.6e} {vdd} {fall:.6e} {vdd} "
-                      f"{fall + CODE_EDGE:.6e} 0)")
-        drives.append(f"xdrive_{node} logic_{node} vss vss vdd vdd {node} "
-                      f"{DRIVER_CELL}")
-        saves.append(f"v({node})")
-    banks = []
-    for bank, node in CODE_BITS:
-        tank = f"tank_{node}"
-        pins = [name if name == node else "vss" for name in CODE_NODES
-                if name in BANK_PINS[bank]]
-        ports = [f"xp_{tank}", f"xn_{tank}"] + (["m"] if bank == "coarse" else [])
-        banks += [f"v{tank}_p xp_{tank} 0 {tank_level:.4f}",
-                  f"v{tank}_n xn_{tank} 0 {tank_level:.4f}",
-                  f"x{bank}_{node} {' '.join(ports)}",
-                  wrap(pins), f"+ vdd vss {bank}_bank"]
-        saves.append(f"i(v{tank}_p)")
-    stop = CODE_STEP_AT + 2 * CODE_WINDOW * len(CODE_BITS)
+    rise = CODE_STEP_AT
+    fall = rise + CODE_WINDOW
+    tank = f"tank_{node}"
+    drives = [f"vlogic_{node} logic_{node} 0 pwl(0 0 {rise:.6e} 0 "
+              f"{rise + CODE_EDGE:.6e} {vdd} {fall:.6e} {vdd} "
+              f"{fall + CODE_EDGE:.6e} 0)",
+              f"xdrive_{node} logic_{node} vss vss vdd vdd {node} {DRIVER_CELL}"]
+    pins = [name if name == node else "vss" for name in CODE_NODES
+            if name in BANK_PINS[bank]]
+    ports = [f"xp_{tank}", f"xn_{tank}"] + (["m"] if bank == "coarse" else [])
+    banks = [f"v{tank}_p xp_{tank} 0 {tank_level:.4f}",
+             f"v{tank}_n xn_{tank} 0 {tank_level:.4f}",
+             f"x{bank}_{node} {' '.join(ports)}",
+             wrap(pins), f"+ vdd vss {bank}_bank"]
+    saves = [f"v({node})", f"i(v{tank}_p)"]
     fill(CODE_DECK, run_dir,
          {"header": setup["header"], "netlist": setup["netlist"],
           "vdd": f"{vdd}", "banks": "\n".join(banks),
           "driver_cell": driver_cell_text(), "drives": "\n".join(drives),
-          "saves": " ".join(saves), "stop": f"{stop:.6e}"})
+          "saves": " ".join(saves),
+          "stop": f"{CODE_STEP_AT + 2 * CODE_WINDOW:.6e}"})
     run_ngspice(run_dir)
-    columns = read_waves(run_dir / "waves.txt", saves)
-    times = columns["time"]
+    return read_waves(run_dir / "waves.txt", saves)
+
+
+def code_delay_bench(setup, run_dir, tank_level):
+    """Logic edge to the half of the bank's charge move, both directions."""
+    vdd = setup["vdd"]
     delays = {}
+
+    # One short deck a bit, because the banks do not interact and an idle
+    # bank still costs its share of every time step
     for bank, node in CODE_BITS:
+        columns = code_bit_run(setup, Path(run_dir) / node, bank, node, tank_level)
+        times = columns["time"]
         current = columns[f"i(vtank_{node}_p)"]
-        rise = CODE_STEP_AT + 2 * CODE_WINDOW * tested[node]
+        rise = CODE_STEP_AT
         for edge in (rise, rise + CODE_WINDOW):
             logic = edge + CODE_EDGE / 2
             charge = [0.0]
@@ -822,6 +823,37 @@ def measure_curve(setup, base, band):
     return dco_run(setup, base / "dco_curve", codes, True)
 
 
+PROBE_BANDS = (0, BANDS - 1)
+
+
+def probe_bands(setup, base):
+    """Both fine ends of the probe bands, the fine code kept across the band
+    step."""
+    low, high = PROBE_BANDS
+    codes = [(low, 0, DITHER_CENTRE), (low, FINE_FULL, DITHER_CENTRE),
+             (high, FINE_FULL, DITHER_CENTRE), (high, 0, DITHER_CENTRE)]
+    segments, _ = dco_run(setup, base / "dco_probe", codes, False)
+    return {(s["code"][0], s["code"][1]): s["freq"] for s in segments}
+
+
+def predicted_band(probe):
+    """target_band over a table whose 1/f^2 at each fine end is linear in
+    the band between the probe bands. Short of the target, the end band
+    nearest it is taken."""
+    low, high = PROBE_BANDS
+    table = {}
+    for band in range(BANDS):
+        share = (band - low) / (high - low)
+        for code in (0, FINE_FULL):
+            start = inverse_square(probe[low, code])
+            table[band, code] = 1 / math.sqrt(
+                start + share * (inverse_square(probe[high, code]) - start))
+    try:
+        return target_band(table)
+    except StageError:
+        return 0 if table[0, 0] < F_TARGET else BANDS - 1
+
+
 def start_fine(curve_segments):
     """Fine code of the target frequency on the whole top's curve, from
     1/f^2 taken as linear between the measured codes."""
@@ -842,21 +874,31 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup = stage_setup(vdd, header, netlist, temp, fit_only)
     base = Path(run_dir).resolve() / "model"
-    bands = measure_bands(setup, base)
 
-    # Fine curve, dither and divider in the target band on the whole top,
-    # beside the sampler and code delay benches
-    def blocks():
-        sampler = sampler_bench(setup, base)
-        return sampler, code_delay_bench(setup, base / "code_delay", bands["tank_level"])
+    # The fine curve runs beside the band table on the band the probe
+    # predicts, and again once the table names another band
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        sampler_job = pool.submit(sampler_bench, setup, base)
+        bands_job = pool.submit(measure_bands, setup, base)
+        guess = predicted_band(probe_bands(setup, base))
+        curve = pool.submit(measure_curve, setup, base, guess).result()
+        bands = bands_job.result()
+        curve_runs = 1
+        if bands["band"] != guess:
+            curve = measure_curve(setup, base, bands["band"])
+            curve_runs = 2
+        code_delays = code_delay_bench(setup, base / "code_delay", bands["tank_level"])
+        sampler = sampler_job.result()
+    figures = finish(corner, setup, base, bands, curve, sampler, code_delays,
+                     command, fit_only, started, before)
+    figures["fit_predicted_band"] = guess
+    figures["curve_runs"] = curve_runs
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        curve_job = pool.submit(measure_curve, setup, base, bands["band"])
-        blocks_job = pool.submit(blocks)
-        curve = curve_job.result()
-        sampler, code_delays = blocks_job.result()
-    return finish(corner, setup, base, bands, curve, sampler, code_delays,
-                  command, fit_only, started, before)
+    # Bench CPU, this process and every simulator run
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    return figures
 
 
 def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
