@@ -1162,39 +1162,42 @@ bench model at tt and ss together and then at ff, and took 1,267 s (577 s and
 690 s) after the tt loop had ended. The model bench's wall time thus counts
 about twice in CI's.
 
-Its fine curve waited for the band table, because the curve is taken in the
-band the table names. A probe run now reads both fine ends of bands 0 and 31,
-1/f^2 is taken as linear in the band between them, and the fine curve runs
-beside the band table on the band that this line predicts. The table decides,
-and the curve runs again in its band where the two differ
-(`curve_runs = 2`). The prediction named the table's band at tt, ss and ff
-(13, 7 and 21). The sampler sweep also starts at once, since it needs no
-band, and the code-delay bench runs one 14 ns deck a bank bit in place of one
-50 ns deck of all four banks, because an idle bank still costs its share of
-every time step. The loop bench's own stage takes the same curve beside its
-band table.
+The code-delay bench now runs one 14 ns deck a bank bit in place of one 50 ns
+deck of all four banks, because an idle bank still costs its share of every
+time step. At tt, ss and ff (`signoff sim`, machine loaded by other runs) the
+fit files equal those of the fresh-clone CI run of 9ade877, and every figure
+is the same except three code delays, which move by 0.0002 ps or less. The
+deck's CPU fell from 137, 105 and 129 s to 17, 20 and 19 s in runs side by
+side. The benches model, loop and carry now print `cpu_s`, and every bench
+but the loop at tt lowers its priority to nice 19 in place of 10.
 
-`signoff sim` of bench model at tt, ss and ff on a quiet machine, the three
-at once, wrote fit files equal to those of the fresh-clone CI run of 9ade877
-line for line apart from the command line. Every printed figure was the same
-except three code delays, which moved by 0.0002 ps or less, and the CPU, wall
-and model speed figures. The bench took 433, 407 and 492 s of wall time
-(1,188, 1,062 and 1,391 s in the loaded CI run) and 1,000, 896 and 1,209 s of
-CPU (1,082, 950 and 1,378 s). It now prints `cpu_s`, `fit_predicted_band`
-and `curve_runs`.
-
-The loop bench's stage was run alone at the three corners at once (load about
-17 on 8 cores), with the header and netlist of the fresh-clone CI run of
-627cd52. It gave that run's start codes and flip points (band 13, fine 1128,
-39.5413 ps at tt; 7, 1073, 54.4675 ps at ss; 21, 882, 31.3554 ps at ff) after
-8.0, 7.7 and 9.2 minutes, and the same fit files except one code delay at ff
-(6.3403e-11 against 6.3404e-11 s). `gondo_model step` from these fits, with
-the arguments of that run, printed the same figures at every corner. The
-settling run at ff on the new fit locked in 53 cycles with its first flip
-after 60, as before, with a peak of 0.5416 against 0.5401 ps. The model's
-bandwidth and peaking from that fit at ff moved from 1.0855 to 1.0876 MHz and
-from 0.482 to 0.464 dB with that 0.1 fs, which shows how finely the model's
-bang-bang figures depend on their inputs.
+A second cut ran the fine curve beside the band table, on the band that a
+probe of bands 0 and 31 predicts (1/f^2 linear in the band), and again where
+the table names another band. It named the table's band at every corner, and
+bench model alone, the three corners at once on a quiet machine, wrote the
+same fit files in 433, 407 and 492 s of wall time against 1,188, 1,062 and
+1,391 s in the loaded CI run. The loop bench's stage with the same curve gave
+the start codes, flip points, model steps and ff settling run of the CI run of
+627cd52 (peak 0.5416 against 0.5401 ps; the model's bandwidth and peaking at
+ff moved from 1.0855 to 1.0876 MHz and from 0.482 to 0.464 dB with a 0.1 fs
+code delay, which shows how finely the model's bang-bang figures depend on
+their inputs). The fresh-clone `.ci/run` of that commit (5dc7f17) was stopped
+by hand after 68 minutes, because the tt loop could no longer finish within
+its 90: it held at cycle 76 after 28.6 minutes and tracked from 47.7 minutes
+at more than 24 s a cycle. Every bench ran slower in that run, not only the
+loop: the unchanged tuning bench took 1,598, 1,477 and 1,773 s of CPU against
+1,120, 986 and 1,240 s in the fresh-clone run of 627cd52, and the timing bench
+run alone right after it gave 0.854 s of CPU a DCO cycle (1.366 s a simulated
+ns, 672 devices). The timing bench of commit 2b1d02f (467 devices), run next
+on the same machine, gave 0.518 s a DCO cycle against the 0.309 s recorded for
+it, so the machine ran about 1.7 times slower than when the loop's budget was
+set, and today's top, at 672 devices, costs about 1.65 times as much a cycle
+as that top did. The cut adds processes to the first minutes of CI, where the
+tt loop starts, against the rule of at most eight simulator processes at
+once, and the run could not tell its share of the slowing from the machine's,
+so it was taken out again. Bench model at tt on the final tree, with the
+code-delay decks and the sequential curve, wrote the fit file of the CI run
+of 9ade877 line for line and printed every figure equal.
 
 10.16 A band reads differently after another coarse history
 -----------------------------------------------------------

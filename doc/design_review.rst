@@ -401,7 +401,7 @@ below lists each finding in the same form as section 2.
      - A CPU budget per bench (GONDO architecture, section 8), each cut
        checked by the same bench's figures before and after at every
        corner.
-     - Pending: loop_cpu_budget.
+     - Pending: loop_cpu_budget (design notes 10.14, 10.15 and 10.17).
 
 6 Checked and found consistent
 ==============================

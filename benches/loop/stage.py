@@ -73,23 +73,13 @@ class StageRuns:
         except module.StageError as error:
             fail(f"model stage: {error}")
         folder = base / "model"
-        pool = concurrent.futures.ThreadPoolExecutor(8)
+        pool = concurrent.futures.ThreadPoolExecutor(5)
         self.pool = pool
         self.sampler = pool.submit(module.sampler_bench, setup, folder)
         bands = pool.submit(module.measure_bands, setup, folder, BAND_PARTS)
 
-        # The fine curve runs beside the band table on the band the probe
-        # predicts, and again once the table names another band
-        guess = pool.submit(lambda: module.predicted_band(
-            module.probe_bands(setup, folder)))
-        guessed = pool.submit(lambda: module.measure_curve(setup, folder, guess.result()))
-
         def curve():
-            band = bands.result()["band"]
-            first = guessed.result()
-            if band == guess.result():
-                return first
-            return module.measure_curve(setup, folder, band)
+            return module.measure_curve(setup, folder, bands.result()["band"])
 
         def delays():
             return module.code_delay_bench(setup, folder / "code_delay",

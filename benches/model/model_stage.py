@@ -823,37 +823,6 @@ def measure_curve(setup, base, band):
     return dco_run(setup, base / "dco_curve", codes, True)
 
 
-PROBE_BANDS = (0, BANDS - 1)
-
-
-def probe_bands(setup, base):
-    """Both fine ends of the probe bands, the fine code kept across the band
-    step."""
-    low, high = PROBE_BANDS
-    codes = [(low, 0, DITHER_CENTRE), (low, FINE_FULL, DITHER_CENTRE),
-             (high, FINE_FULL, DITHER_CENTRE), (high, 0, DITHER_CENTRE)]
-    segments, _ = dco_run(setup, base / "dco_probe", codes, False)
-    return {(s["code"][0], s["code"][1]): s["freq"] for s in segments}
-
-
-def predicted_band(probe):
-    """target_band over a table whose 1/f^2 at each fine end is linear in
-    the band between the probe bands. Short of the target, the end band
-    nearest it is taken."""
-    low, high = PROBE_BANDS
-    table = {}
-    for band in range(BANDS):
-        share = (band - low) / (high - low)
-        for code in (0, FINE_FULL):
-            start = inverse_square(probe[low, code])
-            table[band, code] = 1 / math.sqrt(
-                start + share * (inverse_square(probe[high, code]) - start))
-    try:
-        return target_band(table)
-    except StageError:
-        return 0 if table[0, 0] < F_TARGET else BANDS - 1
-
-
 def start_fine(curve_segments):
     """Fine code of the target frequency on the whole top's curve, from
     1/f^2 taken as linear between the measured codes."""
@@ -874,25 +843,21 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup = stage_setup(vdd, header, netlist, temp, fit_only)
     base = Path(run_dir).resolve() / "model"
+    bands = measure_bands(setup, base)
 
-    # The fine curve runs beside the band table on the band the probe
-    # predicts, and again once the table names another band
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        sampler_job = pool.submit(sampler_bench, setup, base)
-        bands_job = pool.submit(measure_bands, setup, base)
-        guess = predicted_band(probe_bands(setup, base))
-        curve = pool.submit(measure_curve, setup, base, guess).result()
-        bands = bands_job.result()
-        curve_runs = 1
-        if bands["band"] != guess:
-            curve = measure_curve(setup, base, bands["band"])
-            curve_runs = 2
-        code_delays = code_delay_bench(setup, base / "code_delay", bands["tank_level"])
-        sampler = sampler_job.result()
+    # Fine curve, dither and divider in the target band on the whole top,
+    # beside the sampler and code delay benches
+    def blocks():
+        sampler = sampler_bench(setup, base)
+        return sampler, code_delay_bench(setup, base / "code_delay", bands["tank_level"])
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        curve_job = pool.submit(measure_curve, setup, base, bands["band"])
+        blocks_job = pool.submit(blocks)
+        curve = curve_job.result()
+        sampler, code_delays = blocks_job.result()
     figures = finish(corner, setup, base, bands, curve, sampler, code_delays,
                      command, fit_only, started, before)
-    figures["fit_predicted_band"] = guess
-    figures["curve_runs"] = curve_runs
 
     # Bench CPU, this process and every simulator run
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -273,13 +273,7 @@ f = 1 / (2 pi sqrt(L C)). Further decks give the divider delay from the tank's
 zero crossing to the divided edge, the sampler's flip point, metastability
 window and noise estimate, and the delays from a logic edge to a bank unit
 turning on and off (fine segment fs0, fine bit fb0, dither unit du0 and coarse
-bit co4), one short deck a bit.
-
-The fine curve runs beside the band table on the band that a probe run
-predicts. The probe reads both fine ends of bands 0 and 31, and 1/f^2 is taken
-as linear in the band between them. The table decides the band, and the curve
-runs again in that band where the prediction missed (`curve_runs` = 2). The
-sampler sweep starts at once. The bench prints its CPU as `cpu_s`.
+bit co4), one short deck a bit. The bench prints its CPU as `cpu_s`.
 
 ### 4.3 Logic bench
 
@@ -476,7 +470,11 @@ bank were edited further before 6814655.
 | Same run: model against transistors (`step_error_pct`) | 29.2%: first flip after 46 cycles in the model, started at the end windows' zero, against 65 | 20% | same run |
 | Forced-alternation copy, START 50, 210 tracking cycles (`locked`) | 0: every one of the 30 end windows misses; last window: peak 1.45 ps, mean +0.27 ps from the flip point, drift -0.0211 ps a cycle, decision balance 0.00, integral moved 0.001 LSB; first flip only after 175 cycles; supply drift 13.8 uA | must be 0 | `make loop-alternate` on commit 9ade877 (130 minutes for the copy's loop bench), beside `make loop-long` and then CI; 4,745 s of wall time, 5,453 s of CPU |
 | Forced-alternation copy, START 50, 210 tracking cycles, first attempt | no figures: the copy's loop bench reached its 90-minute limit after tracking cycle 200 | must be 0 | `make loop-alternate` on commit 627cd52, beside `make loop-long` |
-| Model bench with its fine curve beside the band table (`cpu_s`, wall time) | tt 1,000 s and 433 s, ss 896 s and 407 s, ff 1,209 s and 492 s (1,082 and 1,188 s, 950 and 1,062 s, 1,378 and 1,391 s in the loaded fresh-clone CI run of 9ade877); fit files equal to that run's line for line apart from the command line, every figure equal except three code delays that moved by 0.0002 ps or less (design note 10.15) | none | `signoff sim signoff/gondo.toml model --corner X` on the tree of the commit that adds it, the three at once on a quiet machine |
+| Model bench with its fine curve beside the band table on a probe-predicted band (`cpu_s`, wall time), a cut not kept | tt 1,000 s and 433 s, ss 896 s and 407 s, ff 1,209 s and 492 s (1,082 and 1,188 s, 950 and 1,062 s, 1,378 and 1,391 s in the loaded fresh-clone CI run of 9ade877); fit files equal to that run's apart from the command line (design note 10.15) | none | `signoff sim signoff/gondo.toml model --corner X` on commit 5dc7f17, the three at once on a quiet machine |
+| `.ci/run` on a fresh clone of commit 5dc7f17, empty HOME | stopped by hand after 68 minutes: the loop at tt held at cycle 76 after 28.6 minutes and tracked from 47.7 minutes at more than 24 s a cycle, so it could not finish within its 90 minutes; the unchanged tuning bench took 1,598, 1,477 and 1,773 s of CPU (1,120, 986 and 1,240 s in the run of 627cd52) and bench model 1,783, 1,591 and 2,205 s | 120 min (hard), 75 min (budget) | that run, alone on the machine |
+| Analog top open loop, CPU a DCO cycle and a simulated ns (`cpu_s_per_dco_cycle`, `cpu_s_per_ns`) | 0.854 s and 1.366 s, 672 devices | none | `signoff sim signoff/gondo.toml timing --corner tt` on commit 5dc7f17, alone, right after that run |
+| Same two figures for the top of commit 2b1d02f, run again | 0.518 s and 0.829 s, 467 devices (0.309 s and 0.495 s when first run) | none | `signoff sim signoff/gondo.toml timing --corner tt` on a clone of commit 2b1d02f, right after |
+| Model bench with one code-delay deck a bank bit (`cpu_s`, wall time) | 1,112 s and 587 s at tt; fit file equal to that of the fresh-clone CI run of 9ade877 line for line, every figure equal | none | `signoff sim signoff/gondo.toml model --corner tt` on the final tree of this change, beside the run above |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
