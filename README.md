@@ -443,11 +443,11 @@ bank were edited further before 6814655.
 | Loop bench at ss and ff, whole (`locked`) | 1 at both: ten transistor cycles held (spur -77.49 and -64.30 dBc, power 24.45 and 27.72 mW) and the settling runs locked (66 and 68 cycles by the withdrawn settling definition); 3,283 and 2,930 s of wall time, 3,432 and 3,707 s of CPU | 1, -40 dBc | bench `loop` at ss in the unfinished `.ci/run` of commit 165210d below |
 | `.ci/run` on a fresh clone of commit 165210d, empty HOME | not finished when this table was last written: the loop benches at tt, ss and ff now all run whole beside the other benches, and the tt bench had its start codes after 15.9 min, HOLD after about 37 min and its second preset pair after about 48 min, so it nears its 90-minute limit (tracking cycle 50 of 170 after 70 min) | 120 min (hard), 30 min (aim) | the same run, machine otherwise idle |
 | CI of commit 6ad747c | passed (SIGNOFF OPEN) in 6,659 s, against the 120-minute hard limit; the bench outputs of a passing run are not kept | 120 min (hard), 30 min (aim) | CI's record of that landing |
-| Transistor loop at tt, 300 tracking cycles, preset pair 64 codes apart with half an LSB of fraction in each segment (`locked`) | 0: 5 of the 30 end windows miss (the last window meets every clause: peak 0.68 ps, mean +0.28 ps from the flip point of 39.54 ps, drift 0.0000 ps a cycle, integral moved 0.045 LSB); preset 1152.93 after one pair, zero word held 1152.55 (preset error 0.376 LSB), so the time error first reached the flip point only after 195 cycles (0.023 ps a cycle); LSB 28.07 kHz, Kp 1386 counts; supply drift 6.42 uA | 1 | `make loop-long` on the working tree after commit 6ad747c with that preset (the half-LSB fraction was not kept), run alone at raised priority beside three block-bench helpers; 5,147 s of wall time, 5,824 s of CPU; start codes after 316 s, preset 429 s, closure and 300 cycles 3,853 s |
+| Transistor loop at tt, 300 tracking cycles, preset pair 64 codes apart with half an LSB of fraction in each segment (`locked`) | 0: 5 of the 30 end windows miss (the last window meets every clause: peak 0.68 ps, mean +0.28 ps from the flip point of 39.54 ps, drift 0.0000 ps a cycle, integral moved 0.045 LSB); preset 1152.93 after one pair, zero word held 1152.55 (preset error 0.376 LSB), so the time error first reached the flip point only after 195 cycles (0.023 ps a cycle); LSB 28.07 kHz, Kp 1386 counts; supply drift 6.42 uA | 1 | `make loop-long` on the working tree after commit 6ad747c with that preset (the half-LSB fraction was not kept), run alone at raised priority beside three block-bench runs; 5,147 s of wall time, 5,824 s of CPU; start codes after 316 s, preset 429 s, closure and 300 cycles 3,853 s |
 | Same run: model against transistors (`step_error_pct`) | 20.5%: first flip after 235 cycles in the model against 195 on transistors | 20% | same run |
 | Whole analog top open loop at fixed words, time-error drift fitted over 40 cycles a segment | 1152.0: -0.162 ps a cycle at about 0.9 us; 1152.5: -0.089 at 1.4 us; 1153.0: +0.004 at 1.8 us; 1152.25: -0.131 at 2.2 us; 1152.0 again: -0.106 at 2.65 us, so the same code ran 0.056 ps a cycle (0.32 LSB) slower 1.7 us later; dithered words read within 0.06 LSB of the static line | none | the live loop run at tt, band 13, driven by hand from a script outside the project (design note 10.5) |
 | Block benches after the CPU cuts (tuning, carry, drift, fine_mismatch) | tuning: every figure unchanged at tt, ss and ff except `band_settle_ns` at ss (169 to 168 ns), 811, 741 and 880 s of CPU; carry: 0.0134 LSB and 0.153 ps at tt, 0.189 and 0.051 at ss, 0.282 and 0.156 at ff, 625 to 652 s of CPU; drift: 0.0035, 0.0035 and 0.0052 LSB/us unchanged with the LSB read over 70 ns (run with a two-pass band search that was not kept); fine_mismatch samples 1 and 2: 0.399 and 0.344 LSB (0.391 and 0.337 before), about 170 s of CPU a sample | as above | `signoff sim signoff/gondo.toml BENCH --corner X` on the working tree after commit 6ad747c (carry at ss and ff and fine_mismatch partly through the bench's own entry point with signoff's header and netlist), with other runs on the machine |
-| `.ci/run` on a fresh clone of commit a545d11, empty HOME | passed, SIGNOFF OPEN (15 of 29 spec items, 3 of 3 faults), 6,192 s: build and ctest, then the benches 5,192 s and the faults 966 s; signoff ran eight benches at a time, so the loop at ff started only after 22 minutes and set the end of the bench phase | 120 min (hard), 30 min (aim) | that run, with a helper's probed DCO run at nice 15 on the machine for most of it |
+| `.ci/run` on a fresh clone of commit a545d11, empty HOME | passed, SIGNOFF OPEN (15 of 29 spec items, 3 of 3 faults), 6,192 s: build and ctest, then the benches 5,192 s and the faults 966 s; signoff ran eight benches at a time, so the loop at ff started only after 22 minutes and set the end of the bench phase | 120 min (hard), 30 min (aim) | that run, with a probed DCO run at nice 15 on the machine for most of it |
 | Same run: transistor loop at tt, 170 tracking cycles (`locked`) | 0: 22 of the 30 end windows miss, the windows ending at cycles 164 to 170 meet every clause (last window: peak 0.67 ps, mean +0.17 ps from the flip point of 39.54 ps, drift -0.0005 ps a cycle, integral moved 0.016 LSB); preset 1152.58 after one pair, zero word held 1152.51 (preset error 0.07 LSB); first flip after 73 cycles at 0.055 ps a cycle; LSB 28.38 kHz, Kp 1371 counts; supply drift 2.62 uA; 3,883 s of wall time (start codes after 247 s, preset 465 s, closure and 170 cycles 2,713 s), 4,483 s of CPU | 1 | same run |
 | Same run: model against transistors (`step_error_pct`) | 0.0%: first flip after 73 cycles in both loops | 20% | same run |
 | Same run: loop at ss and ff (`locked`) | 1 at both: ten transistor cycles held (mean +0.02 and -0.12 ps from the flip point; power 24.45 and 27.72 mW; spur -71.36 and -64.21 dBc) and the settling runs locked from a 5.07 and 5.54 ps start (63 and 200 cycles by the withdrawn settling definition, the last cycle beyond a tenth of the start error, so one cycle of the limit cycle at ff made 200 of 68); one preset pair at each; 4,211 and 3,861 s of wall time, 2,888 and 3,504 s of CPU | 1 | same run |
