@@ -1168,8 +1168,9 @@ time step. At tt, ss and ff (`signoff sim`, machine loaded by other runs) the
 fit files equal those of the fresh-clone CI run of 9ade877, and every figure
 is the same except three code delays, which move by 0.0002 ps or less. The
 deck's CPU fell from 137, 105 and 129 s to 17, 20 and 19 s in runs side by
-side. The benches model, loop and carry now print `cpu_s`, and every bench
-but the loop at tt lowers its priority to nice 19 in place of 10.
+side. The benches model, loop, carry, fine_mismatch and stress now print
+`cpu_s` from one helper (`benches/usage.py`), and every bench but the loop at
+tt lowers its priority to nice 19 in place of 10.
 
 A second cut ran the fine curve beside the band table, on the band that a
 probe of bands 0 and 31 predicts (1/f^2 linear in the band), and again where
@@ -1220,9 +1221,10 @@ figure; band_history stays pending.
 10.17 Cuts measured and not taken
 ---------------------------------
 
-Each cut below was run at tt, ss and ff with `signoff sim` on a machine loaded
-by other runs and judged against the fresh-clone CI runs of 9ade877 and
-627cd52. They are kept here for the CPU budget (loop_cpu_budget).
+Each cut below was judged against the fresh-clone CI runs of 9ade877 and
+627cd52. Unless the table says otherwise, it was run at tt, ss and ff with
+`signoff sim` on a machine loaded by other runs. They are kept here for the
+CPU budget (loop_cpu_budget).
 
 .. list-table::
    :header-rows: 1
@@ -1249,8 +1251,8 @@ by other runs and judged against the fresh-clone CI runs of 9ade877 and
      - Band 21 at ff in place of 20 (note 10.16)
      - Moves the band
    * - drift
-     - Windows over 1 us from tracking in place of 2 us
-     - About 38% less CPU
+     - Windows over 1 us from tracking in place of 2 us (not run)
+     - About 38% less CPU, estimated from the run's length
      - Judges one window in place of 21
    * - carry
      - DCO step a third of the shared step in place of a quarter
@@ -1263,14 +1265,17 @@ by other runs and judged against the fresh-clone CI runs of 9ade877 and
        ff against 0.3. At 1e-3 one mismatch sample in 20 moved 0.037 LSB
      - A noisier read where the margin is 0.012 LSB
    * - model
-     - Shorter band dwells, four band runs in place of two, sampler sweeps
-       started 40 ns earlier
+     - Shorter band dwells (read from the CI runs' waves cut short), four
+       band runs in place of two (the CI runs' tables of bench model and of
+       the loop bench's stage compared), sampler sweeps started 40 ns
+       earlier (run at tt)
      - Band ends moved 30 to 620 kHz, up to 1.1 MHz, and fit_meta_tau_ps
        from 96.18 to 89.37 ps
      - Each moves the fit
    * - loop
      - The loop bench's own stage measures only the bands around the target,
-       repeating the table's own runs cut short
+       repeating the table's own runs cut short (the stage alone, with the
+       model's step and the settling runs after it, no whole loop run)
      - Start codes, flip point and fit rows equal at every corner, the
        model's step and the settling runs equal. About 23, 43 and 31% less
        stage CPU

@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carry_sim  # noqa: E402
 from priority import yield_cpu  # noqa: E402
+from usage import bench_cpu_seconds  # noqa: E402
 from carry_sim import fail  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -283,7 +284,7 @@ def run(args, band):
     figures["carry_kick_ps"] = worst_kick * 1e12
     figures["carry_cpu_s"] = carry_sim.cpu_seconds() - cpu
     figures["carry_wall_s"] = time.time() - started
-    figures["cpu_s"] = carry_sim.bench_cpu_seconds()
+    figures["cpu_s"] = bench_cpu_seconds()
     return figures
 
 

@@ -55,11 +55,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def bench_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return cpu_seconds() + usage.ru_utime + usage.ru_stime
-
-
 def fill(template, run_dir, fields):
     run_dir.mkdir(parents=True, exist_ok=True)
     text = string.Template(template.read_text()).substitute(fields)

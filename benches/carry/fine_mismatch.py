@@ -13,6 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import carry_sim  # noqa: E402
 from priority import yield_cpu  # noqa: E402
+from usage import bench_cpu_seconds  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Running tank at tt
@@ -71,7 +72,7 @@ def main():
     print(f"carry_step_error_lsb = {abs(worst['step'] - 1):.4f}")
     print(f"fine_mismatch_cpu_s = {carry_sim.cpu_seconds() - cpu:.1f}")
     print(f"fine_mismatch_wall_s = {time.time() - started:.1f}")
-    print(f"cpu_s = {carry_sim.bench_cpu_seconds():.1f}")
+    print(f"cpu_s = {bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

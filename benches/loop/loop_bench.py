@@ -31,6 +31,7 @@ from sources import reference_edges, register_source, register_writes, schedule
 from waves import parse_figures
 from behavioural.fitted import FitError, fitted_flip  # benches/ is on the path
 from priority import yield_cpu
+from usage import bench_cpu_seconds
 
 
 # ----------------------------------------------------------------------------
@@ -358,10 +359,7 @@ def main():
             figures["model_kp_counts"] = model["kp_counts"]
             figures["step_error_pct"] = abs(model["first_flip_cycles"] - cycles) / cycles * 100
 
-    figures["bench_cpu_s"] = sum(
-        use.ru_utime + use.ru_stime
-        for use in (resource.getrusage(resource.RUSAGE_SELF),
-                    resource.getrusage(resource.RUSAGE_CHILDREN)))
+    figures["bench_cpu_s"] = bench_cpu_seconds()
     figures["bench_wall_s"] = time.time() - started
     figures["cpu_s"] = figures["bench_cpu_s"]
     print_all(figures)

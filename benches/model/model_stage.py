@@ -17,6 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import bank_codes  # noqa: E402
+from usage import bench_cpu_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
@@ -859,10 +860,7 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
     figures = finish(corner, setup, base, bands, curve, sampler, code_delays,
                      command, fit_only, started, before)
 
-    # Bench CPU, this process and every simulator run
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+    figures["cpu_s"] = bench_cpu_seconds()
     return figures
 
 

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
 from priority import yield_cpu  # noqa: E402
+from usage import bench_cpu_seconds  # noqa: E402
 DECK = ROOT / "benches" / "stress" / "stress_deck.sp"
 BANKS = ("coarse_bank", "fine_bank", "dither_bank")
 MOSFETS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
@@ -373,6 +374,7 @@ def main():
     print(f"bank_v_max = {worst_v[1]:.4f}")
     print(f"bank_forward_v = {worst_forward[1]:.4f}")
     print(f"stress_cpu_s = {cpu_total:.1f}")
+    print(f"cpu_s = {bench_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
