@@ -90,10 +90,10 @@ behavioural: build
 timing: build
 	signoff sim signoff/gondo.toml timing --corner tt
 
-# The tt loop with 300 tracking cycles, outside CI. The 90 cycles more than
-# CI's 210 take about 20 minutes more than the loop bench's 90-minute limit
-# allows, so the run reads a copy of the configuration, generated here, whose
-# loop bench has 130 minutes (90 scaled by 300/210); nothing else differs.
+# The tt loop with 300 tracking cycles, outside CI. The 75 cycles more than
+# CI's 225 take longer than the loop bench's 90-minute limit allows, so the
+# run reads a copy of the configuration, generated here, whose loop bench has
+# 130 minutes (more than 90 scaled by 300/225); nothing else differs.
 # Gives the loop bench (the first bench, minutes = 90) of configuration $(1)
 # 130 minutes, and fails if that line is not there
 loop_minutes_130 = sed -i '0,/^minutes = 90$$/s//minutes = 130/' $(1) && \
@@ -111,9 +111,9 @@ loop-alternate: build
 	rm -rf $(ALTERNATE) && mkdir -p $(ALTERNATE)
 	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(ALTERNATE)
 	cd $(ALTERNATE) && patch -p1 < tests/faults/alternate_decisions.patch
-	# Beside another loop run the 210 cycles took more than the loop
-	# bench's 90 minutes (stopped after cycle 200 on commit 627cd52), so
-	# this copy's loop bench has 130, as loop-long's
+	# Beside another loop run 210 cycles took more than the loop bench's
+	# 90 minutes (stopped after cycle 200 on commit 627cd52), so this
+	# copy's loop bench has 130, as loop-long's
 	$(call loop_minutes_130,$(ALTERNATE)/signoff/gondo.toml)
 	$(MAKE) -C $(ALTERNATE) meas cosim JOBS=$(JOBS)
 	# The model stage needs the unpatched logic to find its start codes

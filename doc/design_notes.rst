@@ -1281,3 +1281,50 @@ CPU budget (loop_cpu_budget).
        stage CPU
      - The start codes came about 40 s later at tt and ff, and the fit file
        gained a second writer
+
+10.18 Tracking cycles from the measured settling, and where the loop's CPU goes
+-------------------------------------------------------------------------------
+
+The verdict judges every window ending in the last 30 cycles, each 100
+cycles long, so a run locks only if it lasts the settling and 130 cycles
+more. At tt with START 50 the loop settles after 95 cycles (the first cycle
+from which every window meets every clause), so 210 cycles left the 13
+windows that start before cycle 95 among the end windows: those are the 13
+misses of note 10.12. The loop bench now tracks for 95 + 130 = 225 cycles.
+
+The simulation is deterministic, so a shorter run repeats the start of a
+longer one. The bench's own judge, applied to the waves and trace of `make
+loop-long` on commit 9ade877 cut at cycle 210, gave the figures of the
+fresh-clone CI run of commit 627cd52 one for one (13 of 30 end windows
+missed, drift -0.0007 ps a cycle, supply drift 4.84 uA). Cut at cycle 225 it
+gave `locked` = 1: none of the 30 end windows missed, last window peak
+0.85 ps, mean +0.11 ps from the flip point, drift -0.0009 ps a cycle,
+integral moved 0.023 LSB, preset error 0.060 LSB; power 26.05 mW, spur
+-72.21 dBc, supply drift 2.91 uA against 2 (supply_settled stays pending).
+`gondo_model step` with that run's fit, from the zero word of the 225-cycle
+end windows (1152.44), first flipped after 61 cycles against the
+transistors' 65. These are predictions for CI's run of the same tree. The
+same 300-cycle run misses the drift clause in the windows ending at 238 to
+275 (note 10.13), so a run longer than 237 cycles would not lock as the
+loop stands; lock_long_drift stays pending with that figure. The count of
+225 comes from the settling and the verdict, not from where those misses lie.
+
+Where the CPU goes: 150 ns open-loop runs of the timing deck (the whole top
+from dco_en, run by hand from the bench's deck with `rusage all`). Alone,
+ngspice spent 63.8 of 88.6 s loading devices, 8.5 s factoring and 2.6 s
+solving, with 42,530 Newton iterations over 13,768 time points (13,043
+accepted, 3.26 iterations a point) and 87 accepted points a ns, so the 12.5 ps
+step limit binds. Device bypass (`.options bypass=1`) took 15,028 points and
+the same CPU. A step limit of 16.7 ps took 17% fewer iterations, 25 ps 33%
+fewer, and none (trtol alone) 57% fewer at 28 points a ns, but the
+trapezoidal error grows with the step (0.13% slow at 50 steps a cycle, about
+0.23% at 37.5) and moves every DCO figure, so the step was not changed. Eight
+copies at once took 83.6 to 109.6 s each, 11% more than one alone on
+average. Of the 672 devices of the top, the fine bank holds 278 and the
+dither bank 128. Before tracking, the divided edges start only at HOLD
+(cycle 76), so a preset segment taken at HOLD in place of the first code
+step would save about six cycles. The tt loop's length is thus set by device
+loading at the shared step over 225 tracking cycles and 76 cycles of the
+product's start, and CI's room for it depends on the machine's speed that
+day (a pure-Python loop of 20 million additions took 2.25 s at these runs,
+1.75 to 2.58 s on other days).

@@ -40,9 +40,11 @@ CLOSED_HOLD   = 2             # HOLD_CYCLES written to end the hold
 # The loop slews about 0.06 ps a cycle on its proportional step, and the
 # integral winds up while it slews, so the settling grows faster than the
 # start error. 4 ps is twice the flip-point clause, so a loop that does not
-# pull in fails it. At tt the first flip comes after about 73 cycles, and a
-# 100-cycle window and the END_WINDOWS end windows follow it.
-TRACK_CYCLES  = 210
+# pull in fails it. At tt with START 50 the first flip comes after 65
+# cycles and the loop settles after 95 (the first cycle from which every
+# window meets every clause), and the verdict needs a 100-cycle window and
+# END_WINDOWS end windows after that: 95 + 100 + 30 = 225.
+TRACK_CYCLES  = 225
 START_ERROR   = 4e-12         # divided edge later than the flip point at closure
 LAST          = 100           # cycles of each judged window
 # Every window ending in the run's last END_WINDOWS cycles must meet every

@@ -194,7 +194,9 @@ time point at each corner.
    edge 4 ps later than the sampler's flip point. The sampler loads the
    divider more while it evaluates, so the step moves the divided edge by
    more than the shift; the bench measures the next edges and trims the
-   phase, then ends the hold, and the loop tracks for 210 reference cycles.
+   phase, then ends the hold, and the loop tracks for 225 reference cycles:
+   the 95 cycles of settling measured at tt, a 100-cycle window and the
+   30 end windows of the verdict.
 4. `gondo_model step` runs from the same preset word and start error, with
    its band moved to the zero-drift word that the transistor loop held over
    its last 100 cycles and Kp set to the same step in hertz.
