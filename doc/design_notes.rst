@@ -1303,7 +1303,11 @@ integral moved 0.023 LSB, preset error 0.060 LSB; power 26.05 mW, spur
 -72.21 dBc, supply drift 2.91 uA against 2 (supply_settled stays pending).
 `gondo_model step` with that run's fit, from the zero word of the 225-cycle
 end windows (1152.44), first flipped after 61 cycles against the
-transistors' 65. These are predictions for CI's run of the same tree. The
+transistors' 65 (run by hand with the step and gain rounded). These were
+predictions for CI's run of the same tree, and the fresh-clone CI run of
+commit 361f4b0 printed the same loop figures one for one, with the model's
+first flip after 62 cycles (step_error_pct 4.6%); the loop bench at tt took
+4,832 s of its 90 minutes of wall time there. The
 same 300-cycle run misses the drift clause in the windows ending at 238 to
 275 (note 10.13), so a run longer than 237 cycles would not lock as the
 loop stands; lock_long_drift stays pending with that figure. The count of

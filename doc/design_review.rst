@@ -392,7 +392,8 @@ below lists each finding in the same form as section 2.
      - Settling is the first cycle from which every 100-cycle window meets
        every clause.
      - The settling runs at ss and ff (61 and 53 cycles) and the tt loop
-       (95 cycles in a run with 13 end windows missed).
+       (95 cycles, so it tracks for 95 + 130 = 225 cycles, and locks with
+       every end window met in the fresh-clone CI run of commit 361f4b0).
    * - R30
      - CI of commit a545d11 took 6,192 s of its 7,200 s, and the benches
        hold about 29,000 s of CPU with the phase-noise, buffer, drawn-bank

@@ -477,6 +477,13 @@ bank were edited further before 6814655.
 | Analog top open loop, CPU a DCO cycle and a simulated ns (`cpu_s_per_dco_cycle`, `cpu_s_per_ns`) | 0.854 s and 1.366 s, 672 devices | none | `signoff sim signoff/gondo.toml timing --corner tt` on commit 5dc7f17, alone, right after that run |
 | Same two figures for the top of commit 2b1d02f, run again | 0.518 s and 0.829 s, 467 devices (0.309 s and 0.495 s when first run) | none | `signoff sim signoff/gondo.toml timing --corner tt` on a clone of commit 2b1d02f, right after |
 | Model bench with one code-delay deck a bank bit (`cpu_s`, wall time) | 1,112 s and 587 s at tt; fit file equal to that of the fresh-clone CI run of 9ade877 line for line, every figure equal | none | `signoff sim signoff/gondo.toml model --corner tt` on the final tree of this change, beside the run above |
+| `.ci/run` on a fresh clone of commit 361f4b0, empty HOME | passed, SIGNOFF OPEN (20 of 29 spec items, 3 of 3 faults), 5,776 s: benches 4,833 s, faults 900 s; lock_typical, lock_corners, power, spur and model_agreement met wherever they are judged | 120 min (hard), 75 min (budget) | that run, machine otherwise idle |
+| Same run: transistor loop at tt, START 50, 225 tracking cycles (`locked`) | 1: 0 of the 30 end windows miss (last window: peak 0.85 ps, mean +0.11 ps from the flip point of 39.54 ps, drift -0.0009 ps a cycle, integral moved 0.023 LSB, preset error 0.060 LSB); settled after 95 cycles; first flip after 65 cycles from a 3.42 ps start; preset 1152.50 after one pair, zero word held 1152.44; LSB 28.28 kHz, Kp 1376 counts; power 26.05 mW, spur -72.21 dBc, supply drift 2.91 uA | 1, 40 mW, -40 dBc, 2 uA (missed) | same run |
+| Same run: model against transistors at tt (`step_error_pct`) | 4.6%: first flip after 62 cycles in the model against 65 | 20% | same run |
+| Same run: loop at ss and ff (`locked`, `ten_held`, `step_error_pct`) | 1 at both: ten transistor cycles held (16 DCO cycles a reference cycle, 10 of 10 corrections right, 6 early and 4 late at ss, 4 and 6 at ff, mean +0.03 and -0.17 ps from the flip point, peak 0.33 and 0.53 ps, integral moved 0.004 and 0.006 LSB, zero 0.063 and -0.077 LSB from the preset; power 24.45 and 27.72 mW, spur -71.36 and -63.60 dBc); settling runs on the fitted DCO and divider locked after 61 and 53 cycles from 5.07 and 5.53 ps; pull-in 5.6% from the model at ss (18 cycles, 17 in the model) and 0.0% at ff (21 and 21) | 1, -40 dBc, 20% | same run |
+| Same run: loop bench CPU and wall time | tt 5,455 s and 4,832 s (start codes after 302 s, preset 513 s, closure and 225 cycles 3,226 s); ss 3,165 s and 3,147 s; ff 4,029 s and 3,505 s | 4,500 s at tt, 3,000 s at ss and ff together (architecture budget) | same run |
+| Same run: block benches (tt, ss, ff) | tuning 1.413 and 1.809, 1.343 and 1.737, 1.488 and 1.884 GHz, overlap 78.65, 78.77 and 78.71%, band settling 137, 168 and 104 ns, 1,044, 974 and 1,202 s of CPU; carry 0.013, 0.189 and 0.282 LSB, kick 0.153, 0.051 and 0.156 ps, 796, 819 and 783 s; drift 0.0035, 0.0035 and 0.0052 LSB/us, 1,309, 1,226 and 1,298 s; stress 1.817, 1.724 and 1.912 V, forward bias 0.032, 0.032 and 0.031 V, 333, 410 and 280 s; model lock 24.07, 23.97 and 33.71 us, bandwidth 1.060, 1.026 and 1.086 MHz, peaking 0.475, 0.473 and 0.518 dB, 1,093, 942 and 1,329 s; fine_mismatch worst 0.955 LSB (sample 10), 17 of 20 samples above 0.3 | as in the rows above | same run |
+| Transistor loop at tt, START 50: the waves of the 300-cycle run judged up to cycles 210 and 225 | up to 210: the figures of the fresh-clone CI run of 627cd52 one for one (13 of 30 end windows missed, supply drift 4.84 uA); up to 225: those of the CI run of 361f4b0 above one for one, made before it (design note 10.18) | 1 | the loop bench's judge called on the waves and trace of `make loop-long` on commit 9ade877, each cut at that cycle, by a script outside the project |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
