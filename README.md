@@ -484,6 +484,9 @@ bank were edited further before 6814655.
 | Same run: loop bench CPU and wall time | tt 5,455 s and 4,832 s (start codes after 302 s, preset 513 s, closure and 225 cycles 3,226 s); ss 3,165 s and 3,147 s; ff 4,029 s and 3,505 s | 4,500 s at tt, 3,000 s at ss and ff together (architecture budget) | same run |
 | Same run: block benches (tt, ss, ff) | tuning 1.413 and 1.809, 1.343 and 1.737, 1.488 and 1.884 GHz, overlap 78.65, 78.77 and 78.71%, band settling 137, 168 and 104 ns, 1,044, 974 and 1,202 s of CPU; carry 0.013, 0.189 and 0.282 LSB, kick 0.153, 0.051 and 0.156 ps, 796, 819 and 783 s; drift 0.0035, 0.0035 and 0.0052 LSB/us, 1,309, 1,226 and 1,298 s; stress 1.817, 1.724 and 1.912 V, forward bias 0.032, 0.032 and 0.031 V, 333, 410 and 280 s; model lock 24.07, 23.97 and 33.71 us, bandwidth 1.060, 1.026 and 1.086 MHz, peaking 0.475, 0.473 and 0.518 dB, 1,093, 942 and 1,329 s; fine_mismatch worst 0.955 LSB (sample 10), 17 of 20 samples above 0.3 | as in the rows above | same run |
 | Transistor loop at tt, START 50: the waves of the 300-cycle run judged up to cycles 210 and 225 | up to 210: the figures of the fresh-clone CI run of 627cd52 one for one (13 of 30 end windows missed, supply drift 4.84 uA); up to 225: those of the CI run of 361f4b0 above one for one, made before it (design note 10.18) | 1 | the loop bench's judge called on the waves and trace of `make loop-long` on commit 9ade877, each cut at that cycle, by a script outside the project |
+| Transistor loop at tt, START 50, 300 tracking cycles, final tree (`locked`) | 0: the figures of `make loop-long` on commit 9ade877 one for one (15 of the 30 end windows miss, last window drift -0.0023 ps a cycle, peak 0.80 ps; zero word 1152.57; supply drift 6.79 uA); model against transistors 29.2% (46 cycles against 65, from the end windows' zero) | 1, 20% | `make loop-long` on commit 374c02c, beside `make loop-alternate` and `make loop-ten-off`; 4,642 s of wall time (start codes after 237 s, preset 406 s, closure and 300 cycles 3,343 s), 5,239 s of CPU |
+| Forced-alternation copy, START 50, 225 tracking cycles, final tree (`locked`) | 0: every one of the 30 end windows misses (last window: peak 1.75 ps, drift -0.0232 ps a cycle, mean -0.03 ps from the flip point, decision balance 0.00, integral moved 0.001 LSB); first flip only after 175 cycles; supply drift 14.2 uA | must be 0 | `make loop-alternate` on commit 374c02c, same time; 3,834 s of wall time, 4,387 s of CPU |
+| Ten cycles closed two LSB above the zero at ss, final tree (`ten_held`) | 0: mean 3.72 ps from the flip point (limit 2), peak 1.26 ps (limit 1), 0 early and 10 late decisions; the other clauses held | must be 0 | `make loop-ten-off` on commit 374c02c, same time; 1,712 s of wall time, 2,214 s of CPU |
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
