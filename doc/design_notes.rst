@@ -1313,22 +1313,24 @@ same 300-cycle run misses the drift clause in the windows ending at 238 to
 loop stands; lock_long_drift stays pending with that figure. The count of
 225 comes from the settling and the verdict, not from where those misses lie.
 
-Where the CPU goes: 150 ns open-loop runs of the timing deck (the whole top
-from dco_en, run by hand from the bench's deck with `rusage all`). Alone,
+Where the CPU goes: the bench's timing deck (the whole top from reset) cut
+to 150 ns and run by hand with `rusage all`. Alone,
 ngspice spent 63.8 of 88.6 s loading devices, 8.5 s factoring and 2.6 s
 solving, with 42,530 Newton iterations over 13,768 time points (13,043
 accepted, 3.26 iterations a point) and 87 accepted points a ns, so the 12.5 ps
 step limit binds. Device bypass (`.options bypass=1`) took 15,028 points and
 the same CPU. A step limit of 16.7 ps took 17% fewer iterations, 25 ps 33%
-fewer, and none (trtol alone) 57% fewer at 28 points a ns, but the
-trapezoidal error grows with the step (0.13% slow at 50 steps a cycle, about
-0.23% at 37.5) and moves every DCO figure, so the step was not changed. Eight
-copies at once took 83.6 to 109.6 s each, 11% more than one alone on
-average. Of the 672 devices of the top, the fine bank holds 278 and the
+fewer, and 100 ps, where trtol sets the step, 57% fewer at 28 points a ns
+(these three ran side by side, so only their counts compare). The
+trapezoidal error grows with the square of the step (0.13% slow at 50 steps
+a cycle, so about 0.23% at 37.5, not run) and moves every DCO figure, so the
+step was not changed. Eight copies at once took 83.6 to 109.6 s each, 11%
+more than one alone on average. Of the 672 devices of the top, the fine bank holds 278 and the
 dither bank 128. Before tracking, the divided edges start only at HOLD
-(cycle 76), so a preset segment taken at HOLD in place of the first code
-step would save about six cycles. The tt loop's length is thus set by device
+(cycle 76, read from the time errors of the CI run of 627cd52), so a preset
+segment taken at HOLD in place of the first code step would save about six
+cycles (estimated from the same run, not tried). The tt loop's length is thus set by device
 loading at the shared step over 225 tracking cycles and 76 cycles of the
 product's start, and CI's room for it depends on the machine's speed that
-day (a pure-Python loop of 20 million additions took 2.25 s at these runs,
-1.75 to 2.58 s on other days).
+day (a pure-Python loop of 20 million additions took 2.25 s before these
+runs, 1.75 to 2.58 s on other days).
