@@ -1334,3 +1334,51 @@ loading at the shared step over 225 tracking cycles and 76 cycles of the
 product's start, and CI's room for it depends on the machine's speed that
 day (a pure-Python loop of 20 million additions took 2.25 s before these
 runs, 1.75 to 2.58 s on other days).
+
+10.19 The CPU budget per bench, and what is still over it
+---------------------------------------------------------
+
+Failure: the fresh-clone CI run of commit a545d11 took 6,192 s, and its
+benches held about 29,000 s of CPU, so CI had no room for the phase-noise,
+buffer, drawn-bank and flow benches still to come (review R30). The budget of
+GONDO architecture, section 8, gives each bench a CPU limit summed over its
+corners.
+
+What was cut: the model bench's code-delay bench runs one 14 ns deck a bank
+bit in place of one 50 ns deck of all four banks (note 10.15, 137 to 17 s at
+tt); every bench but the loop at tt runs at nice 19, so the tt loop, which
+sets the end of the bench phase, keeps its core; every bench prints `cpu_s`
+from one helper. The loop bench's run length went the other way: 225
+tracking cycles in place of 170, so that the run lasts its settling and the
+verdict's windows (note 10.18), and START 50 in place of 32 (R26).
+
+What was tried and not taken is in note 10.17. One more variant was written
+and not judged: the drift bench's Gray scan ended by the simulator itself
+once two adjacent bands bracket 1.6 GHz. Its validation runs at the three
+corners were cut off with the machine and not repeated, because the scan cut
+of note 10.17, which it resembles, saved 5, 3 and 0%.
+
+The run-to-run spread is larger than every cut: the same CI content
+(commits 361f4b0 and 1f93820, which differ only in documents) took 5,776 s
+and 4,477 s in two fresh-clone runs on an otherwise idle machine, with the tt
+loop at 5,455 and 4,106 s of CPU. Each bench's CPU is thus compared with its
+budget in one run, and the figures before and after are compared figure for
+figure, not by CPU.
+
+Where a bench stays over its budget, the reason, in the CI run named in the
+README's budget table:
+
+- Loop at tt: its first tracking cycle comes after the product's own
+  sequence from reset (START 50, R26; the start codes, one preset round,
+  RESTART and 76 cycles of HOLD and acquisition) at about 10 s of CPU a
+  cycle, set by device loading at the shared 12.5 ps step (note 10.18).
+  Shortening START or HOLD changes the loop being judged.
+- Loop at ss and ff: each runs its stage, one preset pair and ten
+  transistor cycles from the same start; the stage repeats the model's
+  band table in four runs (cut measured in note 10.17, not taken).
+- Other benches: tuning measures every band (range and overlap are
+  transistor figures), drift judges 21 windows, fine_mismatch runs 20
+  samples at about 200 s each, and the carry and model cuts of note 10.17
+  moved their figures.
+- Faults: the fine_unit_pullup_minimum fault reruns the carry bench at every
+  corner, two at a time, so the carry bench's wall time counts twice.
