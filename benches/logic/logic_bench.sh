@@ -36,3 +36,11 @@ test -f "$fit" || fail "no $fit"
 test -f benches/logic/reset_test.sh || fail "no benches/logic/reset_test.sh"
 reset_output=$(bash benches/logic/reset_test.sh) || fail "the reset test failed"
 grep -E '^unknown_outputs = [0-9]+$' <<< "$reset_output" || fail "no unknown_outputs line from the reset test"
+
+# CPU of the bench: user and system time of this shell and of every child it
+# waited for (the build, the bench and the reset test), as `times` gives them
+times > "$build/logic_bench_times.txt"   # run in this shell, not a subshell
+cpu_s=$(awk '{ for (i = 1; i <= NF; i++) {
+                 split($i, t, "m"); sub("s", "", t[2]); s += t[1] * 60 + t[2] } }
+             END { printf "%.1f", s }' "$build/logic_bench_times.txt")
+echo "cpu_s = $cpu_s"
