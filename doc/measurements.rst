@@ -800,6 +800,27 @@ bank were edited further before 6814655.
      - passed in 4,589 s
      - 120 min (hard), 75 min (budget)
      - CI's record
+   * - ``.ci/run`` on a fresh clone of commit 3d4b8f4, empty HOME
+     - passed, SIGNOFF OPEN (20 of 29 spec items, 3 of 3 faults), 4,178 s:
+       benches 3,501 s, faults 649 s; the lock check was N/A, because the
+       clone had no lock folder beside it; every figure of the benches and
+       the loop as in the run of 361f4b0 (the README's results table)
+     - 120 min (hard), 75 min (budget)
+     - that run, machine otherwise idle
+   * - Same run: loop bench CPU and wall time
+     - tt 3,884 s and 3,480 s (start codes after 4.0 min, preset 314 s,
+       closure and 225 cycles 2,386 s, so the closed run from 1,094 s); ss
+       2,674 s and 2,712 s; ff 3,120 s and 2,788 s
+     - 4,500 s at tt, 3,000 s at ss and ff together, 15 min to the first
+       tracking cycle (architecture budget)
+     - same run
+   * - Same run: CPU of the other benches (tt, ss, ff)
+     - tuning 774, 715, 860 s; carry 687, 685, 742 s; drift 1,009, 912,
+       1,064 s; stress 221, 310, 216 s; model 892, 760, 1,043 s;
+       fine_mismatch 20 samples at tt, 2,584 s (107 to 152 s a sample);
+       13,473 s in all
+     - 12,000 s together (architecture budget)
+     - same run
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
