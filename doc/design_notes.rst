@@ -1076,7 +1076,7 @@ the first cycle from which every 100-cycle window meets every clause, and
 divider then settle after 61 cycles at ss and 53 at ff.
 
 10.12 The tt loop with START 50 misses the drift clause in 13 windows
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 With START of 50 the tt loop took its preset 0.07 LSB from the zero it held
 and first reached the flip point after 65 cycles from its 3.4 ps start
