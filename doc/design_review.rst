@@ -335,7 +335,7 @@ finding in the same form as section 2.
      - Read against the runs and the sampler deck.
 
 5 Review of the landed DCO and corner loops
-==========================================
+===========================================
 
 The landed netlists and benches were read against the architecture, dco_core
 with its bias was simulated alone at tt, ss and ff to time the tail gate's
