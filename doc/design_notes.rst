@@ -1358,32 +1358,36 @@ once two adjacent bands bracket 1.6 GHz. Its validation runs at the three
 corners were cut off with the machine and not repeated, because the scan cut
 of note 10.17, which it resembles, saved 5, 3 and 0%.
 
-The run-to-run spread is larger than every cut: the same CI content
-(commits 361f4b0, 1f93820 and 3d4b8f4, which differ only in documents) took
-5,776, 4,477 and 4,178 s in three fresh-clone runs on an otherwise idle
-machine, with the tt loop at 5,455, 4,106 and 3,884 s of CPU, and printed the
-same figures. Each bench's CPU is thus compared with its budget in one run,
-and the figures before and after are compared figure for figure, not by
-CPU.
+The run-to-run spread is larger than every cut: the same CI content (commits
+361f4b0, 1f93820, 3d4b8f4 and 493cb55, which differ only in documents and in
+the logic bench's `cpu_s` line) took 5,776, 4,477, 4,178 and 4,841 s in four
+fresh-clone runs on an otherwise idle machine, with the tt loop at 5,455,
+4,106, 3,884 and 4,531 s of CPU, and printed the same figures. The
+deterministic part of the tt loop from its start codes to its preset round
+took 540 s of wall time in the run of 3d4b8f4 and 703 s in that of 493cb55,
+the next run, with the loop at nice 0 and every other bench at nice 19. Each
+bench's CPU is thus compared with its budget in one run, and the figures
+before and after are compared figure for figure, not by CPU.
 
 In the fresh-clone run of 3d4b8f4, CI took 4,178 s, within its 75 minutes,
-and the loop at tt took 3,884 s of CPU, within its 4,500. The rest stayed
-over:
+and the loop at tt took 3,884 s of CPU, within its 4,500. In that of 493cb55
+they took 4,841 s and 4,531 s, both over. The rest stayed over in both, the
+figures below from the run of 493cb55:
 
-- Loop at tt: its closed run started 18.2 minutes after the bench, against
-  15 to the first tracking cycle. Before it come the product's own 76
-  cycles from reset to HOLD (with START 50, R26), the start codes and one
-  preset round, at about 10 s of CPU a cycle, set by device loading at the
-  shared 12.5 ps step (note 10.18). Shortening START or HOLD changes the
-  loop being judged.
-- Loop at ss and ff, 2,674 and 3,120 s against 3,000 together: each runs its
+- Loop at tt: its closed run started 24.3 minutes after the bench (18.2 in the
+  run of 3d4b8f4), against 15 to the first tracking cycle. Before it come the
+  product's own 76 cycles from reset to HOLD (with START 50, R26), the start
+  codes and one preset round, at about 10 s of CPU a cycle, set by device
+  loading at the shared 12.5 ps step (note 10.18). Shortening START or HOLD
+  changes the loop being judged.
+- Loop at ss and ff, 2,724 and 3,266 s against 3,000 together: each runs its
   stage, one preset pair and ten transistor cycles from the same start; the
   stage repeats the model's band table in four runs (cut measured in note
   10.17, not taken).
-- Other benches, 13,473 s against 12,000: tuning measures every band (range
+- Other benches, 13,132 s against 12,000: tuning measures every band (range
   and overlap are transistor figures), drift judges 21 windows,
-  fine_mismatch runs 20 samples of 107 to 152 s each, and the carry and
+  fine_mismatch runs 20 samples of 110 to 137 s each, and the carry and
   model cuts of note 10.17 moved their figures.
-- Faults, 649 s of wall time against 600: the fine_unit_pullup_minimum fault
+- Faults, 765 s of wall time against 600: the fine_unit_pullup_minimum fault
   reruns the carry bench at every corner, two at a time, so the carry
   bench's wall time counts twice.

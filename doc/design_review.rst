@@ -402,11 +402,10 @@ below lists each finding in the same form as section 2.
      - A CPU budget per bench (GONDO architecture, section 8), each cut
        checked by the same bench's figures before and after at every
        corner.
-     - Partly met. The fresh-clone CI run of 3d4b8f4 took 4,178 s, within
-       75 minutes, and the tt loop 3,884 s of CPU, within 4,500; the tt
-       loop's first tracking cycle (after 18.2 minutes), the loop at ss and
-       ff, the other benches and the faults stay over their budgets, each
-       with its reason. Pending: loop_cpu_budget (design notes 10.14, 10.15,
+     - Open. The fresh-clone CI run of 3d4b8f4 took 4,178 s, within 75
+       minutes, and that of 493cb55, the same CI content, 4,841 s; in the
+       second every bench stays over its budget (the tt loop 4,531 s of CPU
+       against 4,500), each with its reason. Pending: loop_cpu_budget (design notes 10.14, 10.15,
        10.17 and 10.19; README, section 5).
 
 6 Checked and found consistent

@@ -821,6 +821,28 @@ bank were edited further before 6814655.
        13,473 s in all
      - 12,000 s together (architecture budget)
      - same run
+   * - ``.ci/run`` on a fresh clone of commit 493cb55, empty HOME (the CI
+       content of 3d4b8f4 with the logic bench's ``cpu_s`` line)
+     - passed, SIGNOFF OPEN (20 of 29 spec items, 3 of 3 faults), 4,841 s:
+       benches 4,045 s, faults 765 s; the lock check was N/A, because the
+       clone had no lock folder beside it; every figure of the benches and
+       the loop as in the run of 3d4b8f4
+     - 120 min (hard), 75 min (budget)
+     - that run, machine otherwise idle
+   * - Same run: loop bench CPU and wall time
+     - tt 4,531 s and 4,045 s (start codes after 4.7 min, preset 472 s,
+       closure and 225 cycles 2,588 s, so the closed run from 1,457 s); ss
+       2,724 s and 2,782 s; ff 3,266 s and 2,848 s
+     - 4,500 s at tt, 3,000 s at ss and ff together, 15 min to the first
+       tracking cycle (architecture budget)
+     - same run
+   * - Same run: CPU of the other benches (tt, ss, ff)
+     - tuning 842, 747, 897 s; carry 667, 686, 626 s; drift 984, 850, 944 s;
+       stress 264, 359, 219 s; model 867, 740, 1,028 s; fine_mismatch 20
+       samples at tt, 2,410 s (110 to 137 s a sample); logic 0.6 s; 13,132 s
+       in all
+     - 12,000 s together (architecture budget)
+     - same run
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time

@@ -57,7 +57,7 @@ edge of ref_clk. The pins are listed below.
 
 The table below gives the operating conditions and the main figures. Where a
 figure is measured, min and max are the extremes over the ss, tt and ff
-corners and typ is the tt figure, all from the fresh-clone CI run of 3d4b8f4.
+corners and typ is the tt figure, all from the fresh-clone CI run of 493cb55 (the same in that of 3d4b8f4).
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ Every row of the specification and of the project is listed below with its
 figure at each corner, its limit and its state. A row is met when `signoff`
 judges it met at every corner it names, and pending rows stand in
 `signoff/pending` with their reasons. The figures are from the schematic,
-because no layout exists yet, and come from the fresh-clone CI run of 3d4b8f4 unless the run column says
+because no layout exists yet, and come from the fresh-clone CI run of 493cb55 (the same in that of 3d4b8f4) unless the run column says
 otherwise. The log of every run is in `doc/measurements.rst`.
 
 | Row | Figure | tt | ss | ff | Limit | State | Run |
@@ -138,42 +138,47 @@ row must fail at some corner for the fault to count as caught.
 planted faults. The table gives its wall time and each bench's CPU (`cpu_s`),
 per corner as tt / ss / ff, against the budget of GONDO architecture,
 section 8, which sums a bench over its corners. Each column is one fresh-clone
-`.ci/run`. The runs of 361f4b0 and 3d4b8f4 have the same CI content (the
-commits between them change documents only) and printed every figure the
-same, yet the second took 28% less wall time: the machine's speed on the day
-moves every CPU figure by that much (design note 10.19), more than any cut
-made here. The cuts themselves came before 361f4b0 (design note 10.15).
+`.ci/run`. The runs of 361f4b0, 3d4b8f4 and 493cb55 have the same CI content
+(the commits between them change documents, and the logic bench's `cpu_s`
+line) and printed every other figure the same, yet took 5,776, 4,178 and
+4,841 s: the machine's speed on the day moves every CPU figure by up to 28%
+(design note 10.19), more than any cut made here. The cuts themselves came
+before 361f4b0 (design note 10.15).
 
-| Bench | Budget, s of CPU | a545d11 | 361f4b0 | 3d4b8f4 | State in 3d4b8f4 |
-|---|---|---|---|---|---|
-| loop at tt | 4,500 | 4,483 (170 cycles, START 32) | 5,455 | 3,884 | within |
-| loop at tt: closed run from the bench's start | 15 min to the first tracking cycle | 19.5 min | 26.8 min | 18.2 min | over |
-| loop at ss and ff | 3,000 together | 2,888 + 3,504 | 3,165 + 4,029 | 2,674 + 3,120 = 5,794 | over |
-| tuning | | 1,114 / 1,021 / 1,247 | 1,044 / 974 / 1,202 | 774 / 715 / 860 | |
-| carry | | 948 / 992 / 974 | 796 / 819 / 783 | 687 / 685 / 742 | |
-| drift | | 1,389 / 1,298 / 1,416 | 1,309 / 1,226 / 1,298 | 1,009 / 912 / 1,064 | |
-| stress | | 378 / 493 / 314 | 333 / 410 / 280 | 221 / 310 / 216 | |
-| model | | 1,147 / 996 / 1,414 | 1,093 / 942 / 1,329 | 892 / 760 / 1,043 | |
-| fine_mismatch, 20 samples at tt | | 169 to 205 s of wall a sample | not read | 2,584 (107 to 152 a sample) | |
-| logic, tt | | not printed | not printed | not printed (0.5 s in a later `signoff sim` of the built model) | |
-| all benches but the loop | 12,000 | 15,141 without fine_mismatch | 13,838 without fine_mismatch | 13,473 | over |
-| faults, s of wall time | 600 | 966 | 900 | 649 | over |
-| benches, s of wall time | | 5,192 | 4,833 | 3,501 | |
-| `.ci/run`, s of wall time | 4,500 (75 min) | 6,192 | 5,776 | 4,178 | within |
+| Bench | Budget, s of CPU | a545d11 | 361f4b0 | 3d4b8f4 | 493cb55 | State in 493cb55 |
+|---|---|---|---|---|---|---|
+| loop at tt | 4,500 | 4,483 (170 cycles, START 32) | 5,455 | 3,884 | 4,531 | over |
+| loop at tt: closed run from the bench's start | 15 min to the first tracking cycle | 19.5 min | 26.8 min | 18.2 min | 24.3 min | over |
+| loop at ss and ff | 3,000 together | 2,888 + 3,504 | 3,165 + 4,029 | 2,674 + 3,120 | 2,724 + 3,266 = 5,990 | over |
+| tuning | | 1,114 / 1,021 / 1,247 | 1,044 / 974 / 1,202 | 774 / 715 / 860 | 842 / 747 / 897 | |
+| carry | | 948 / 992 / 974 | 796 / 819 / 783 | 687 / 685 / 742 | 667 / 686 / 626 | |
+| drift | | 1,389 / 1,298 / 1,416 | 1,309 / 1,226 / 1,298 | 1,009 / 912 / 1,064 | 984 / 850 / 944 | |
+| stress | | 378 / 493 / 314 | 333 / 410 / 280 | 221 / 310 / 216 | 264 / 359 / 219 | |
+| model | | 1,147 / 996 / 1,414 | 1,093 / 942 / 1,329 | 892 / 760 / 1,043 | 867 / 740 / 1,028 | |
+| fine_mismatch, 20 samples at tt | | 169 to 205 s of wall a sample | not read | 2,584 (107 to 152 a sample) | 2,410 (110 to 137 a sample) | |
+| logic, tt | | not printed | not printed | not printed | 0.6 | |
+| all benches but the loop | 12,000 | 15,141 without fine_mismatch | 13,838 without fine_mismatch | 13,473 | 13,132 | over |
+| faults, s of wall time | 600 | 966 | 900 | 649 | 765 | over |
+| benches, s of wall time | | 5,192 | 4,833 | 3,501 | 4,045 | |
+| `.ci/run`, s of wall time | 4,500 (75 min) | 6,192 | 5,776 | 4,178 | 4,841 | over |
 
 The closed run starts at the loop bench's wall time less that of its closure
 and tracking (`bench_wall_s` less `closed_wall_s`), and its first tracking
 cycle comes after the closure, so later still. The run of a545d11 had a probed
-DCO run on the machine for most of it, and tracked the tt loop for 170 cycles at START 32, which did not
-lock; the later runs track 225 cycles at START 50, which lock (design notes
-10.12 and 10.18). Reserved for the benches still to come: phase_noise 3,600,
-buffer 900, drawn banks 1,200 and flow 900 s of CPU, 6,600 s in all. An
-estimate from the run of 3d4b8f4, not a run: its benches used 23,151 s of CPU
-in 3,501 s of wall time on eight cores, leaving about 4,860 s idle, so the
-reserved 6,600 s spread over the cores would lengthen the bench phase by about
-220 s, to about 4,400 s of CI at that run's speed and past 75 minutes at the
-speed of the run of 361f4b0. Each bench over its budget is listed with
-its reason in `signoff/pending` (loop_cpu_budget) and design note 10.19.
+DCO run on the machine for most of it, and tracked the tt loop for 170 cycles
+at START 32, which did not lock; the later runs track 225 cycles at START 50,
+which lock (design notes 10.12 and 10.18). Every run passed CI's 120-minute
+limit. Of the runs in the table only that of 3d4b8f4 kept within the
+75-minute budget; that of 1f93820, the same CI content, took 4,477 s. Reserved
+for the benches still to come: phase_noise 3,600, buffer 900, drawn banks
+1,200 and flow 900 s of CPU, 6,600 s in all. An estimate from the two latest
+runs, not a run: their benches used 23,151 and 23,654 s of CPU in 3,501 and
+4,045 s of wall time on eight cores, leaving about 4,860 and 8,700 s of CPU
+idle, most of it in their last 12 and 21 minutes, when only the loop bench
+at tt and ff still ran. The reserved 6,600 s fit there only as benches that
+run beside the loop without slowing it, and on a day like that of 493cb55 CI is over 75 minutes without
+them. Each bench over its budget is listed with its
+reason in `signoff/pending` (loop_cpu_budget) and design note 10.19.
 
 ## 6 Logic
 
