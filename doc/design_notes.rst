@@ -1347,8 +1347,9 @@ corners.
 What was cut: the model bench's code-delay bench runs one 14 ns deck a bank
 bit in place of one 50 ns deck of all four banks (note 10.15, 137 to 17 s at
 tt); every bench but the loop at tt runs at nice 19, so the tt loop, which
-sets the end of the bench phase, keeps its core; every bench prints `cpu_s`
-from one helper. The loop bench's run length went the other way: 225
+sets the end of the bench phase, keeps its core; every simulating bench
+prints `cpu_s` from one helper (`benches/usage.py`), and the logic bench from
+its shell's `times`. The loop bench's run length went the other way: 225
 tracking cycles in place of 170, so that the run lasts its settling and the
 verdict's windows (note 10.18), and START 50 in place of 32 (R26).
 

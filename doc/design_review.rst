@@ -404,9 +404,9 @@ below lists each finding in the same form as section 2.
        corner.
      - Open. The fresh-clone CI run of 3d4b8f4 took 4,178 s, within 75
        minutes, and that of 493cb55, the same CI content, 4,841 s; in the
-       second every bench stays over its budget (the tt loop 4,531 s of CPU
-       against 4,500), each with its reason. Pending: loop_cpu_budget (design notes 10.14, 10.15,
-       10.17 and 10.19; README, section 5).
+       second every budget is exceeded (the tt loop 4,531 s of CPU against
+       4,500), each with its reason. Pending: loop_cpu_budget (design
+       notes 10.14, 10.15, 10.17 and 10.19; README, section 5).
 
 6 Checked and found consistent
 ==============================

@@ -155,7 +155,7 @@ before 361f4b0 (design note 10.15).
 | drift | | 1,389 / 1,298 / 1,416 | 1,309 / 1,226 / 1,298 | 1,009 / 912 / 1,064 | 984 / 850 / 944 | |
 | stress | | 378 / 493 / 314 | 333 / 410 / 280 | 221 / 310 / 216 | 264 / 359 / 219 | |
 | model | | 1,147 / 996 / 1,414 | 1,093 / 942 / 1,329 | 892 / 760 / 1,043 | 867 / 740 / 1,028 | |
-| fine_mismatch, 20 samples at tt | | 169 to 205 s of wall a sample | not read | 2,584 (107 to 152 a sample) | 2,410 (110 to 137 a sample) | |
+| fine_mismatch, 20 samples at tt | | 169 to 205 a sample | not read | 2,584 (107 to 152 a sample) | 2,410 (110 to 137 a sample) | |
 | logic, tt | | not printed | not printed | not printed | 0.6 | |
 | all benches but the loop | 12,000 | 15,141 without fine_mismatch | 13,838 without fine_mismatch | 13,473 | 13,132 | over |
 | faults, s of wall time | 600 | 966 | 900 | 649 | 765 | over |
@@ -176,8 +176,8 @@ runs, not a run: their benches used 23,151 and 23,654 s of CPU in 3,501 and
 4,045 s of wall time on eight cores, leaving about 4,860 and 8,700 s of CPU
 idle, most of it in their last 12 and 21 minutes, when only the loop bench
 at tt and ff still ran. The reserved 6,600 s fit there only as benches that
-run beside the loop without slowing it, and on a day like that of 493cb55 CI is over 75 minutes without
-them. Each bench over its budget is listed with its
+run beside the loop without slowing it, and on a day like that of 493cb55 CI
+is over 75 minutes without them. Each bench over its budget is listed with its
 reason in `signoff/pending` (loop_cpu_budget) and design note 10.19.
 
 ## 6 Logic
