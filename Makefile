@@ -142,6 +142,36 @@ loop-ten-off: build
 	cat $(TEN_OFF)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
 	grep -qx "ten_held = 0" $(TEN_OFF)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
 
+# The loop bench on a copy whose START register resets to 20 cycles
+# (tests/faults/start_reset_short.patch), outside CI. The bench writes no
+# START, so the short reset value is simulated: at ss the ten transistor
+# cycles must print ten_held = 0, and at tt the run prints the tail current's
+# drift over its end windows (supply_settled).
+START_SHORT := $(BUILD)/start_short
+start_short_copy = rm -rf $(1) && mkdir -p $(1) && \
+  tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(1) && \
+  (cd $(1) && patch -p1 < tests/faults/start_reset_short.patch) && \
+  $(MAKE) -C $(1) meas cosim model JOBS=$(JOBS)
+loop-start-short: build
+	$(call start_short_copy,$(START_SHORT))
+	# signoff sim exits 1 on the rows this copy misses; the bench's own
+	# ten_held line below decides, and a bench that printed none fails there
+	cd $(START_SHORT) && { signoff sim signoff/gondo.toml \
+	  loop --corner ss --out $(BUILD)/signoff/loop || true; }
+	cat $(START_SHORT)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
+	grep -qx "ten_held = 0" $(START_SHORT)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
+
+loop-start-short-tt: build
+	$(call start_short_copy,$(START_SHORT)_tt)
+	cd $(START_SHORT)_tt && { signoff sim signoff/gondo.toml \
+	  loop --corner tt --out $(BUILD)/signoff/loop || true; }
+	cat $(START_SHORT)_tt/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+	awk '$$1 == "tail_drift_ua" { found = 1; missed = ($$3 > 2) } \
+	  END { exit !(found && missed) }' \
+	  $(START_SHORT)_tt/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+
+.PHONY: loop-start-short loop-start-short-tt
+
 # The lock transient of the last loop-long run, transistors against the
 # model, plotted to doc/lock_transient.png (needs matplotlib)
 lock-plot:

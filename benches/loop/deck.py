@@ -7,7 +7,7 @@ import string
 from settings import (CODE_NODES, COSIM, DECK, DRIVEN_NODES, DRIVER_EDGE,
                       DRIVER_OHMS, INPUT_NODES, KICK_BAND, KICK_CURRENT,
                       KICK_TICK, KICK_WIDTH, REGISTER_NODES, ROOT,
-                      TRACE_WIDTHS, WAVES, fail)
+                      TAIL_CURRENT, TRACE_WIDTHS, WAVES, fail)
 from sources import pwl_points
 from behavioural.fitted import FitError, fitted_top  # benches/ is on the path
 
@@ -118,6 +118,7 @@ def write_deck(run_dir, args, edges, stop, live=False):
             kick = ("vwindow ref_window 0 pwl("
                     + pwl_points([e + 50e-12 for e in edges], 0, 1, 1e-12, 5e-9) + ")")
         traced = trace_nodes()
+        waves = list(WAVES)
     elif args.fitted:
         try:
             fitted_top(args.fitted, args.coarse, run_dir / "analog_fitted.sp")
@@ -128,6 +129,7 @@ def write_deck(run_dir, args, edges, stop, live=False):
         top = "analog_fitted"
         kick = ""
         traced = trace_nodes()
+        waves = list(WAVES)
     else:
         cells = (f".include {args.netlist}\n"
                  f".include {ROOT}/analog/dco.sp\n"
@@ -136,6 +138,7 @@ def write_deck(run_dir, args, edges, stop, live=False):
         kick = kick_lines(half, run_dir / "kick_ticks.txt")
         kick_ticks(run_dir / "kick_ticks.txt", stop)
         traced = trace_nodes() + ["kick_on"]
+        waves = WAVES + [TAIL_CURRENT]
     resistors = [f"rdrive_{node} drive_{node} {node} {DRIVER_OHMS}"
                  for node in DRIVEN_NODES]
     if live:
@@ -151,7 +154,7 @@ def write_deck(run_dir, args, edges, stop, live=False):
                            '.model register_source d_source input_file="registers.txt"')
         control = "\n".join([
             ".control", "run", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-            f"wrdata waves.txt {' '.join(WAVES)}",
+            f"wrdata waves.txt {' '.join(waves)}",
             f"eprvcd {' '.join(traced)} > trace.vcd", ".endc"])
     fields = {
         "header": f".include {args.header}" if args.header else "",
@@ -172,12 +175,13 @@ def write_deck(run_dir, args, edges, stop, live=False):
         "driver_edge": f"{DRIVER_EDGE:.3e}",
         "driver_resistors": "\n".join(resistors),
         "stop": f"{stop:.6e}",
+        "saves": " ".join(waves + ["v(early)"]),
         "control": control,
     }
     text = string.Template(DECK.read_text()).substitute(fields)
     (run_dir / "deck.sp").write_text(text)
     write_spiceinit(run_dir)
-    return text, traced
+    return text, traced, waves
 
 
 def write_spiceinit(run_dir):

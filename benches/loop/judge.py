@@ -6,8 +6,8 @@ import math
 
 from settings import (DIVIDE_RATIO, DRIFT_LIMIT, END_WINDOWS, FLIP_BAND,
                       FRAC_ONE, LAST, LOCKED_FLAG, PRESET_BAND, REF_PERIOD,
-                      SLIP_SEEN, START_STATE, TE_BAND, TEN_CYCLES, TRACK_STATE,
-                      WORD_MOVE, fail, progress)
+                      SLIP_SEEN, START_STATE, TAIL_CURRENT, TE_BAND, TEN_CYCLES,
+                      TRACK_STATE, WORD_MOVE, fail, progress)
 from waves import (cycle_currents, fit_line, measure, read_trace, state_cycle,
                    time_errors)
 
@@ -106,14 +106,20 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
     end_missed = [back for back in ending if not met[back]]
     locked = stayed and slip_free and not end_missed
 
-    # Supply current drift, the worst of the same end windows
+    # Tail and supply current drift, the worst of the same end windows. The
+    # supply current moves by about 10 uA rms a cycle with the bank codes'
+    # activity, so only the tail device's own current can show a settling tail.
     starts = [t for _, t, _ in rows if t + REF_PERIOD <= stop][-(LAST + len(ending) - 1):]
-    currents = cycle_currents(run_dir / "waves.txt", starts)
-    supply_drift = 0.0
-    for back in ending:
-        window = currents[len(currents) - back - LAST:len(currents) - back]
-        slope, _ = fit_line(list(enumerate(window)))
-        supply_drift = max(supply_drift, abs(slope) * LAST)
+    transistors = not (args.behavioural or args.fitted)
+    names = ("i(vdd)", TAIL_CURRENT) if transistors else ("i(vdd)",)
+    drifts = []
+    for currents in cycle_currents(run_dir / "waves.txt", starts, names):
+        worst = 0.0
+        for back in ending:
+            window = currents[len(currents) - back - LAST:len(currents) - back]
+            slope, _ = fit_line(list(enumerate(window)))
+            worst = max(worst, abs(slope) * LAST)
+        drifts.append(worst)
 
     # Kick against the DCO enable
     enable = edges[state_cycle(trace, START_STATE)]
@@ -138,12 +144,14 @@ def judge(args, run_dir, edges, stop, preset, preset_word, kp, flip):
         "settle_cycles": settle,
         "te_rms_ps": rms * 1e12,
         "decision_balance": balance,
-        "supply_drift_ua": supply_drift * 1e6,
+        "supply_drift_ua": drifts[0] * 1e6,
         "logic_locked": int(bool(trace[-1]["status"] & LOCKED_FLAG)),
         "settled_windows": settled,
         "end_windows": len(ending),
         "end_windows_missed": len(end_missed),
     }
+    if transistors:
+        figures["tail_drift_ua"] = drifts[1] * 1e6
     if pull_in is not None:
         figures["first_flip_cycles"] = pull_in
         figures["pull_in_slew_ps"] = (errors[0] - flip) / pull_in * 1e12

@@ -12,11 +12,14 @@ from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, CLOSED_HOLD,
                       FRACTION, FRAC_ONE, GAIN, HOLD_FOREVER, HOLD_REGISTER,
                       HOLD_STATE, LIVE_CYCLES, NORM_FIELD, PRESET_HOLD,
                       PRESET_SKIP, PROGRESS_CYCLES, REF_PERIOD, RUN,
-                      SETTLE_FIELD, START_REGISTER, STORED_GAIN,
-                      START_CYCLES, TRACK_ONLY, WALL_PER_NS, fail,
-                      progress)
+                      SETTLE_FIELD, STORED_GAIN, START_RESET,
+                      TRACK_ONLY, WALL_PER_NS, fail, progress)
 from sources import Reference, RegisterPort
 from waves import fit_line, read_trace, state_cycle, time_errors
+
+# Further looks for HOLD, each this many cycles on
+HOLD_LOOKS = 8
+HOLD_LOOK_CYCLES = 25
 
 
 # ----------------------------------------------------------------------------
@@ -37,12 +40,12 @@ class LiveLoop:
         self.reference = Reference(args.vdd, LIVE_CYCLES)
         self.port = RegisterPort(args.vdd)
         self.stop = self.reference.edges[-1]
-        text, self.traced = write_deck(self.run_dir, args, self.reference.edges,
-                                       self.stop, live=True)
+        text, self.traced, waves = write_deck(self.run_dir, args, self.reference.edges,
+                                              self.stop, live=True)
         sources = {"vref": self.reference.value}
         if args.behavioural:
             sources["vwindow"] = self.reference.window
-        self.spice = Spice(self.run_dir, text, sources)
+        self.spice = Spice(self.run_dir, text, sources, waves)
         self.fine = None
         self.segments = 0
 
@@ -96,8 +99,7 @@ class LiveLoop:
         those codes. The codes must be in place before RUN: BIAS loads the
         fine code, and a band or fine step once the bypass has opened would
         settle with the tail filter's 20 us time constant."""
-        writes = [(BIAS_REGISTER, BIAS_CYCLES), (START_REGISTER, START_CYCLES),
-                  (HOLD_REGISTER, HOLD_FOREVER)]
+        writes = [(BIAS_REGISTER, BIAS_CYCLES), (HOLD_REGISTER, HOLD_FOREVER)]
         self.run_to(self.port.write(self.reference.edges[2] + REF_PERIOD / 2, writes))
         waiting = time.time()
         coarse, fine = codes()
@@ -106,11 +108,19 @@ class LiveLoop:
         control = RUN | STORED_GAIN | BAND_OVERRIDE | FINE_OVERRIDE | TRACK_ONLY
         taken = self.write([(COARSE, SETTLE_FIELD | coarse), (FINE, NORM_FIELD | fine),
                             (FRACTION, 0), (CONTROL, control)])
-        hold = taken + 1 + BIAS_CYCLES + START_CYCLES + 3
+        hold = taken + 1 + BIAS_CYCLES + START_RESET + 3
         progress(f"DCO start at band {coarse}, fine {fine}, about "
                  f"{self.minutes(self.reference.edges[hold] - self.spice.now()):.0f} min to HOLD")
         self.run_to(self.reference.edges[hold] + 1e-9)
         states = self.trace()
+
+        # A START longer than its expected reset value reaches HOLD later
+        for _ in range(HOLD_LOOKS):
+            if states[-1]["state"] == HOLD_STATE:
+                break
+            hold += HOLD_LOOK_CYCLES
+            self.run_to(self.reference.edges[hold] + 1e-9)
+            states = self.trace()
         if states[-1]["state"] != HOLD_STATE:
             fail(f"the sequencer is in state {states[-1]['state']}, not HOLD, "
                  f"at cycle {states[-1]['cycle']}")

@@ -67,7 +67,7 @@ ${driver_resistors}
 * ============================================================================
 * Run
 * ============================================================================
-.save v(ref_clk) v(xanalog.div_p) v(xanalog.div_n) v(clk_out) i(vdd) v(early)
+.save ${saves}
 .tran 1p ${stop} 0 {dco_tmax}
 ${control}
 .end

@@ -23,10 +23,12 @@ DIVIDE_RATIO  = 16
 FRAC_ONE      = 4096          # integral word LSB in fraction counts
 BETA          = 9.5e3         # tracking proportional step, Hz
 BIAS_CYCLES   = 13
-# START is the register's reset value at every corner. A shorter START left
-# the tail gate off its final level when the bypass opened, and the filter
-# then carried that residue through the preset segments.
-START_CYCLES  = 50
+# START is never written: the run takes the register's reset value, so that a
+# wrong reset value is simulated. A shorter START left the tail gate off its
+# final level when the bypass opened, and the filter then carried that
+# residue through the preset segments. START_RESET only tells the bench when
+# to look for HOLD.
+START_RESET   = 50
 PRESET_HOLD   = 12            # open-loop cycles fitted in each preset segment
 PRESET_SKIP   = 20e-9         # tank settling after a code step, before the fit
 CLOSE_FIT     = 4             # cycles fitted at the preset, and after the step
@@ -97,7 +99,7 @@ KICK_WIDTH    = 200e-12
 
 # Register map and sequencer states
 CONTROL, COARSE, FINE, FRACTION, GAIN = 0, 1, 2, 3, 4
-BIAS_REGISTER, START_REGISTER, HOLD_REGISTER, STATUS = 7, 8, 9, 14
+BIAS_REGISTER, HOLD_REGISTER, STATUS = 7, 9, 14
 RUN, STORED_GAIN, BAND_OVERRIDE, FINE_OVERRIDE, TRACK_ONLY = 1, 2, 4, 8, 16
 START_STATE, HOLD_STATE, TRACK_STATE = 2, 7, 9
 SETTLE_FIELD = 30 << 8        # reset values of the fields that share
@@ -114,7 +116,9 @@ REGISTER_NODES = (["reg_write"] + [f"reg_address{k}" for k in range(4)]
 INPUT_NODES = ["ref_d", "rst_d", "early_d", "div_clk_d", "div_q_d"] + REGISTER_NODES
 TRACE_WIDTHS = (27, 25)
 WAVES = ["v(ref_clk)", "v(xanalog.div_p)", "v(xanalog.div_n)", "v(clk_out)", "i(vdd)"]
-WAVE_VECTORS = ["ref_clk", "xanalog.div_p", "xanalog.div_n", "clk_out", "vdd#branch"]
+# Drain current of the DCO tail, saved from the device itself so that no
+# element is added to the circuit; the transistor top only
+TAIL_CURRENT = "@m.xanalog.xdco.xcore.xmtail.msky130_fd_pr__pfet_01v8[id]"
 REF_RISE, REF_WIDTH = 100e-12, 4.9e-9
 
 

@@ -8,7 +8,7 @@ from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, COARSE,
                       CONTROL, FINE, FINE_OVERRIDE, FRACTION, FRAC_ONE, GAIN,
                       HOLD_REGISTER, NORM_FIELD, REF_PERIOD, REF_RISE,
                       REF_WIDTH, REGISTER_NODES, RUN, SETTLE_FIELD,
-                      START_CYCLES, START_REGISTER, STATUS, STORED_GAIN,
+                      START_RESET, STATUS, STORED_GAIN,
                       TRACK_ONLY, fail)
 
 
@@ -25,7 +25,6 @@ def register_writes(coarse, preset_word, hold, kp):
         (FRACTION, fraction),
         (GAIN, kp),
         (BIAS_REGISTER, BIAS_CYCLES),
-        (START_REGISTER, START_CYCLES),
         (HOLD_REGISTER, hold),
         (CONTROL, control),
     ]
@@ -70,7 +69,7 @@ def register_source(path, writes, edges):
 def schedule(writes):
     """Estimated reference cycles of the DCO start and of the hold's start."""
     dco_start = 2 + len(writes) + 1 + BIAS_CYCLES
-    return dco_start, dco_start + START_CYCLES + 2
+    return dco_start, dco_start + START_RESET + 2
 
 
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import ctypes.util
 import os
 import threading
 
-from settings import WAVE_VECTORS, WAVES, fail
+from settings import WAVES, fail
 
 
 # ----------------------------------------------------------------------------
@@ -20,7 +20,7 @@ class Spice:
     move the reference before it goes on; the sources named in `sources`
     take their values from Python functions of time."""
 
-    def __init__(self, run_dir, text, sources):
+    def __init__(self, run_dir, text, sources, waves=WAVES):
         path = ctypes.util.find_library("ngspice")
         if not path:
             fail("libngspice is missing")
@@ -30,6 +30,7 @@ class Spice:
         self.lib = ctypes.CDLL(path)
         self.run_dir = run_dir
         self.sources = sources
+        self.waves = list(waves)
         self.log = open(run_dir / "ngspice.log", "w")
         self.errors = []
         self.lines = []
@@ -132,10 +133,10 @@ class Spice:
         times = self.vector("time")
         first = max(bisect.bisect_left(times, start) - 1, 0)
         last = bisect.bisect_right(times, stop) + 1
-        columns = [times[first:last]] + [self.vector(name)[first:last]
-                                         for name in WAVE_VECTORS]
+        columns = [times[first:last]] + [self.vector(vector_name(name))[first:last]
+                                         for name in self.waves]
         with open(path, "w") as handle:
-            handle.write(" ".join(["time"] + WAVES) + "\n")
+            handle.write(" ".join(["time"] + self.waves) + "\n")
             written = -1.0
             for row in zip(*columns):
                 # A breakpoint set on one of the simulator's own can give two
@@ -150,6 +151,16 @@ class Spice:
         self.window(self.run_dir / "waves.txt", 0.0, self.now())
         self.check("writing the results")
         self.log.close()
+
+
+def vector_name(wave):
+    """Library vector of a wave as the deck names it: v(n) is n, i(v) is
+    v#branch, and a device quantity keeps its name."""
+    if wave.startswith("v(") and wave.endswith(")"):
+        return wave[2:-1]
+    if wave.startswith("i(") and wave.endswith(")"):
+        return wave[2:-1] + "#branch"
+    return wave
 
 
 class VectorInfo(ctypes.Structure):

@@ -129,19 +129,22 @@ def time_errors(run_dir, vdd, start, stop, waves="waves.txt"):
     return read_time_errors(path)
 
 
-def cycle_currents(path, starts):
-    """Mean of i(vdd) over each reference cycle from the given starts."""
+def cycle_currents(path, starts, names=("i(vdd)",)):
+    """Mean of each named current over each reference cycle from the given
+    starts, one list a name."""
     with open(path) as handle:
-        names = handle.readline().split()
-        if "i(vdd)" not in names:
-            fail(f"no i(vdd) column in {path}")
-        column = names.index("i(vdd)")
-        sums = [0.0] * len(starts)
+        header = handle.readline().split()
+        for name in names:
+            if name not in header:
+                fail(f"no {name} column in {path}")
+        columns = [header.index(name) for name in names]
+        sums = [[0.0] * len(starts) for _ in names]
         previous = None
         window = 0
         for line in handle:
             fields = line.split()
-            moment, current = float(fields[0]), float(fields[column])
+            moment = float(fields[0])
+            currents = [float(fields[column]) for column in columns]
             if previous is not None:
                 while window < len(starts) and previous[0] >= starts[window] + REF_PERIOD:
                     window += 1
@@ -152,11 +155,12 @@ def cycle_currents(path, starts):
                 if high > low:
                     # Steps are short against a cycle, so a step that
                     # straddles a window edge is split at its mean value
-                    sums[window] += (high - low) * (previous[1] + current) / 2
-            previous = (moment, current)
+                    for total, before, now in zip(sums, previous[1], currents):
+                        total[window] += (high - low) * (before + now) / 2
+            previous = (moment, currents)
     if previous is None or previous[0] < starts[-1] + REF_PERIOD * 0.99:
         fail(f"{path.name} ends before the last judged cycle")
-    return [total / REF_PERIOD for total in sums]
+    return [[total / REF_PERIOD for total in named] for named in sums]
 
 
 def fit_line(points):
