@@ -408,7 +408,82 @@ below lists each finding in the same form as section 2.
        4,500), each with its reason. Pending: loop_cpu_budget (design
        notes 10.14, 10.15, 10.17 and 10.19; README, section 5).
 
-6 Checked and found consistent
+6 Review of the CPU budget's first round
+========================================
+
+Revision 6 of the architecture was read in draft against the landed
+netlists, benches and sequencer, and against the ngspice sources of d_cosim,
+dac_bridge and the time-step loop. A fresh-clone CI run of commit 8665180 was
+made, and the tt loop bench was run alone right after it. The draft was
+corrected before it was adopted. The table below lists each finding in the
+same form as section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The draft started the tt loop from preset codes and settled voltages.
+       Out of reset the sequencer holds dco_en low through IDLE and BIAS, so
+       the tail filter's input is pulled to vdd, which is also the p-well of
+       the bypass switch. Its junctions on the gate node then drive 0.3 to
+       0.5 mA into about 21 pF, 130 to 210 LSB that decay with 0.76 us.
+     - critical
+     - The loop bench keeps the product's start from reset. Only BIAS, during
+       which the DCO is off, is written shorter than its reset value.
+     - Architecture revision 6, section 8. The loop bench writes BIAS as 13
+       cycles and nothing else of the start sequence.
+   * - R32
+     - The draft's 60-minute CI could not be met. The fresh-clone CI of
+       8665180 took 5,162 s, which is the tt loop's 4,310 s of wall time
+       plus 816 s of faults, and every other bench ended inside the tt
+       loop's time.
+     - critical
+     - CI within 75 minutes on a quiet machine with every bench of the
+       specification, the tt loop's first tracking cycle within 12 minutes,
+       and the faults within 600 s.
+     - Open. README, section 5, and pending loop_cpu_budget give the
+       figures of the fresh-clone CI run with the phase-noise and buffer
+       benches in it.
+   * - R33
+     - The draft budgeted a tracking cycle at twice an open-loop cycle from a
+       stale comment. In the runs of 3d4b8f4 and 493cb55 an open-loop preset
+       cycle took 8.7 and 13 s and a tracking cycle 9.9 and 10.7 s.
+     - major
+     - Tracking is budgeted at the measured 10 to 11.5 s a cycle. The loop
+       bench prints ``tracking_wall_per_cycle_s`` and
+       ``first_tracking_wall_s``.
+     - The loop bench's figures in every CI run.
+   * - R34
+     - The draft would have validated a warm start edge for edge, but the
+       loop deck's zero word wanders by about 0.1 LSB rms between 40-cycle
+       segments and each divided edge scatters by 0.17 to 0.2 ps with the
+       solver's step history.
+     - minor
+     - Withdrawn with R31. Two runs are compared by their verdict figures
+       (end-window zero word, preset error, first flip) with tolerances from
+       a measured run-to-run spread.
+     - Design notes 10.13 and 15.1.
+   * - R35
+     - The loop bench wrote START as 50 itself, equal to the reset value, so
+       a wrong reset value was never simulated. A reset value of 20 leaves
+       about 1.5 mV on the tail gate at the bypass opening, 850 times the
+       tail_drift limit, and every CI row would still pass. Separately,
+       supply_settled judged the whole supply current, whose 100-cycle slope
+       scatters by about 3.5 uA with the bank codes' activity, against its
+       2 uA limit.
+     - major
+     - The loop bench writes no START. supply_settled reads the DCO tail
+       device's own drain current over each judged window, saved from the
+       device with no element added, and the supply's slope stays printed.
+     - STATUS_R35
+
+7 Checked and found consistent
 ==============================
 
 The reviewers found the centre frequency, band step, fine LSB, range against

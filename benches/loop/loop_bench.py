@@ -300,10 +300,12 @@ def main():
     step_kp = kp
     if corner_runs:
         first, shift, trim = live.close(preset_word, kp, flip, 0.0)
+        tracking = time.time()
         ten_stop = live.track(first, TEN_CYCLES + 1, last=False)
         step_kp = min(PULL_GAIN * kp, GAIN_MAX)
         step_cycle = live.step_phase(step_kp, PULL_ERROR)
         stop = live.track(step_cycle, PULL_CYCLES)
+        tracked = time.time()
         figures, zero_word = judge_ten(args, live.run_dir, live.reference.edges, ten_stop,
                                        flip, preset_word, kp)
         pull, step_word, start_error = judge_pull(args, live.run_dir, live.reference.edges,
@@ -312,7 +314,9 @@ def main():
         figures["pull_kp_counts"] = step_kp
     else:
         first, shift, trim = live.close(preset_word, kp, flip, args.start_error)
+        tracking = time.time()
         stop = live.track(first, args.track_cycles)
+        tracked = time.time()
         figures, zero_word, start_error = judge(
             args, live.run_dir, live.reference.edges, stop, preset, preset_word, kp, flip)
         step_word = preset_word
@@ -328,6 +332,9 @@ def main():
     figures["start_codes_wait_s"] = live.waited
     figures["preset_wall_s"] = preset["wall"]
     figures["closed_wall_s"] = time.time() - closing
+    figures["first_tracking_wall_s"] = tracking - started
+    figures["tracking_wall_per_cycle_s"] = ((tracked - tracking) * REF_PERIOD
+                                            / (stop - live.reference.edges[first]))
     figures["simulated_ns"] = stop * 1e9
     fit = stage.finish()[1] if stage is not None else None
 

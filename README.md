@@ -312,9 +312,11 @@ transistors in one ngspice transient, run through libngspice so that the
 bench can halt it, read the waves, write registers and move the reference's
 phase before it goes on. The analog top runs with the logic in d_cosim
 (Verilated by `ngspice vlnggen`), and the sequencer drives pd, dco_en, bypass
-and div_rst. START lasts its reset value of 50 cycles at every corner, as in
-the product, so the tail gate has settled through the mirror diode before
-the bypass opens at RESTART. Every bank input and control is driven
+and div_rst. The bench never writes START, so the run takes the register's
+reset value (50 cycles) and a wrong reset value is simulated. Only BIAS, in
+which the DCO is off, is written shorter (13 cycles). START lets the tail
+gate settle through the mirror diode before the bypass opens at RESTART.
+Every bank input and control is driven
 through the output resistance and edge of a sky130_fd_sc_hd__buf_2, and the
 logic's pins load ref_clk, div_clk, div_q and early. The tank is kicked with
 200 fC once the tail gate is within 150 mV of the mirror diode, on the next
@@ -357,8 +359,13 @@ time point at each corner.
 
 The loop counts as locked (`locked` = 1) only when every clause below holds
 in every 100-cycle window that ends in the run's last 30 cycles, so the
-verdict does not hang on the cycle at which the run stops. The supply
-current's drift (`supply_drift_ua`) is the worst of the same windows.
+verdict does not hang on the cycle at which the run stops. The drift of the
+DCO tail device's drain current (`tail_drift_ua`, row supply_settled) is the
+worst fitted change over the same windows. It is saved from the device
+itself, so no element is added to the circuit. The whole supply current
+moves by about 10 uA rms a cycle with the bank codes' activity, so its own
+drift (`supply_drift_ua`) is printed beside it but cannot show a settling
+tail.
 `settle_cycles` is the first cycle from which every 100-cycle window meets
 every clause (-1 when the last window misses), so a cycle of the bang-bang
 limit cycle cannot move it.
