@@ -179,6 +179,41 @@ drift-broken: meas
 .PHONY: drift-broken
 
 # ============================================================================
+# Output buffer
+# ============================================================================
+# Running tank figures at every corner, which buffer_bench.py holds as its
+# source's constants
+.PHONY: buffer-tank buffer-dco buffer-broken
+buffer-tank:
+	signoff sim signoff/gondo.toml buffer_tank --corner tt,ss,ff --samples 0 \
+	  -j 1 --out $(BUILD)/signoff/buffer_tank
+
+# The buffer at tt with the running DCO in front, outside CI. Its duty must
+# lie within 0.5% of the source-driven figure of the same run.
+BUFFER_DCO_LOG := $(BUILD)/signoff/buffer_dco/spec/buffer_dco/tt/command.log
+buffer-dco:
+	signoff sim signoff/gondo.toml buffer_dco --corner tt --samples 0 -j 1 \
+	  --out $(BUILD)/signoff/buffer_dco
+	awk '$$1 == "dco_duty_difference_pct" { found = 1; near = ($$3 <= 0.5 && $$3 >= -0.5) } \
+	  END { exit !(found && near) }' $(BUFFER_DCO_LOG)
+
+# The buffer bench at tt on a copy whose spine pull-up is at half width
+# (tests/faults/buffer_spine_pullup_half.patch), outside CI. Its duty must
+# fall outside 47 to 53%.
+HALF_PULLUP := $(BUILD)/half_pullup
+buffer-broken:
+	rm -rf $(HALF_PULLUP) && mkdir -p $(HALF_PULLUP)
+	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(HALF_PULLUP)
+	cd $(HALF_PULLUP) && patch -p1 < tests/faults/buffer_spine_pullup_half.patch
+	# signoff sim exits 1 on the row this copy misses; the figure below decides
+	cd $(HALF_PULLUP) && { signoff sim signoff/gondo.toml \
+	  buffer --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/buffer || true; }
+	cat $(HALF_PULLUP)/$(BUILD)/signoff/buffer/spec/buffer/tt/command.log
+	awk '$$1 == "duty_pct" { found = 1; missed = ($$3 < 47 || $$3 > 53) } \
+	  END { exit !(found && missed) }' \
+	  $(HALF_PULLUP)/$(BUILD)/signoff/buffer/spec/buffer/tt/command.log
+
+# ============================================================================
 # Whole check
 # ============================================================================
 check: build test
