@@ -74,8 +74,8 @@ XMN3S   s3        out2_n    vss       vss  sky130_fd_pr__nfet_01v8 w=6   l=0.15 
 XMP3S   s3        out2_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=15  l=0.15 nf=3  ad=2.9   as=2.9   pd=21.16 ps=21.16  ; taper of three
 XMN4S   s4        s3        vss       vss  sky130_fd_pr__nfet_01v8 w=18  l=0.15 nf=4  ad=2.61  as=3.915 pd=19.16 ps=28.74  ; taper of three
 XMP4S   s4        s3        vdd       vdd  sky130_fd_pr__pfet_01v8 w=45  l=0.15 nf=9  ad=7.25  as=7.25  pd=52.9  ps=52.9   ; sets clk_out duty, 5 um moves it about 1%
-XMN5S   clk_out   s4        vss       vss  sky130_fd_pr__nfet_01v8 w=50  l=0.15 nf=10 ad=7.25  as=8.7   pd=52.9  ps=63.48  ; 60 ps edges into 1 pF
-XMP5S   clk_out   s4        vdd       vdd  sky130_fd_pr__pfet_01v8 w=125 l=0.15 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5  ; 60 ps edges into 1 pF
+XMN5S   clk_out   s4        vss       vss  sky130_fd_pr__nfet_01v8 w=50  l=0.15 nf=10 ad=7.25  as=8.7   pd=52.9  ps=63.48  ; 83 ps fall into 1 pF at tt
+XMP5S   clk_out   s4        vdd       vdd  sky130_fd_pr__pfet_01v8 w=125 l=0.15 nf=25 ad=18.85 as=18.85 pd=137.5 ps=137.5  ; 105 ps rise into 1 pF at tt
 
 * ----------------------------------------------------------------------------
 * Divider clock

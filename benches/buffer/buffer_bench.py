@@ -20,10 +20,11 @@ DCO_DECK = HERE / "buffer_dco_deck.sp"
 # ----------------------------------------------------------------------------
 # Running tank at each corner
 # ----------------------------------------------------------------------------
-# From make buffer-tank: the DCO with its bias at the band nearest 1.6 GHz,
-# fine 1024, over the last 20 ns of a 120 ns run, and the peak differential
-# impedance of the tank and banks without the pair (rp, ohm). Amplitudes
-# are a side, in volts; phases are against the fundamental, in degrees.
+# From make buffer-tank on commit af61ff1: the DCO with its bias at the band
+# nearest 1.6 GHz, fine 1024, over the last 20 ns of a 120 ns run, and the
+# peak differential impedance of the tank and banks without the pair (rp,
+# ohm). Amplitudes are a side, in volts; phases are against the fundamental,
+# in degrees.
 TANK = {
     "tt": {"level": 0.6088, "amplitude": 0.5818, "second": 0.0033,
            "second_phase": 80.7, "third": 0.0073, "third_phase": 298.3,
