@@ -1392,3 +1392,35 @@ figures below from the run of 493cb55:
 - Faults, 765 s of wall time against 600: the fine_unit_pullup_minimum fault
   reruns the carry bench at every corner, two at a time, so the carry
   bench's wall time counts twice.
+
+12 Output buffer
+================
+
+The bench ``buffer`` drives clk_buffer from a source that copies the running
+tank at the band nearest 1.6 GHz at each corner, and loads it with the 1 pF
+spine and the divider's first two stages. The untrimmed buffer meets 47 to
+53% at every corner (50.12% at tt, 50.97% at ss, 49.28% at ff) and over the
+20 mismatch samples at tt (48.63 to 51.05%, sigma 0.68%), in the runs of
+``signoff sim signoff/gondo.toml buffer`` on commit c7bc097, so no device of
+clk_buffer was resized. With the DCO itself in front (``make buffer-dco``, same
+commit) the duty is 50.13% against 50.12% from the source.
+
+Over the samples the duty follows the offset between the self-bias points of
+the converter's first inverters (gate_p less gate_n at the operating point)
+at -0.020% per mV, with a correlation of -0.89. The CML stage's own offset
+hardly shows, because both of its outputs are coupled through capacitors.
+
+12.1 The operating-point figures were missing
+---------------------------------------------
+
+The first deck printed the CML and self-bias offsets after ``op``, but its
+``.save`` line held only the clock nodes and the supply current, so ngspice
+had no such vectors and every run was void. The deck now saves those nodes.
+
+12.2 The spine driver's edges are slower than its sizing
+--------------------------------------------------------
+
+XMN5S and XMP5S were sized for 60 ps edges into 1 pF. The bench measures 105 ps
+rise and 83 ps fall (10 to 90%) at tt, 124 and 110 ps at ss, and 87 and 63 ps
+at ff. No row judges the edges and the duty is met, so the devices stay and
+their comments give the measured figures.
