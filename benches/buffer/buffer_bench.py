@@ -44,8 +44,8 @@ FREQ = 1.6e9
 SETTLE = 20e-9
 MEASURE = 20e-9
 DRIFT_LIMIT = 0.1            # duty of the window's halves, percent
-# The DCO reaches its settled swing about 80 ns after the kick
 KICK_AT = 1e-9
+# The DCO reaches its settled swing about 80 ns after the kick
 DCO_SETTLE = 100e-9
 
 
