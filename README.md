@@ -515,6 +515,28 @@ carry in the running DCO against the ideal step (`carry_kick_ps`). The bench
 `fine_mismatch` (`benches/carry/fine_mismatch.py`) measures the same steps on
 the bank alone, once for each of 20 mismatch samples at tt.
 
+### 8.9 Buffer bench
+
+The bench `buffer` (`benches/buffer/buffer_bench.py`) drives clk_buffer from
+a differential source that copies the running tank at the band nearest
+1.6 GHz at the corner: its level, amplitude, second and third harmonics, and
+half the tank's peak impedance on each side as the source resistance. Those
+figures are constants in the bench, read by `make buffer-tank` from the DCO
+with its bias and from an AC run of the tank and banks without the pair. The
+buffer drives the 1 pF spine at clk_out and the divider's TSPC and static
+stages at clk, with the 8 fF wire load of the analog top. `duty_pct` is the
+share of the period that clk_out spends above vdd/2 over 20 ns after 20 ns
+of settling, and the bench also prints the edges, the divider clock's duty
+and the buffer's supply current. Each run takes about 7 s of CPU, so the
+20 mismatch samples of duty_mismatch fit in CI.
+
+With the DCO itself in front (`make buffer-dco`, tt, band 13, fine 1024) the
+duty is 50.13% against 50.12% from the source, so the source stands in for
+the tank within 0.02%. `make buffer-broken` runs the bench on a copy whose
+spine pull-up is at half width (`tests/faults/buffer_spine_pullup_half.patch`),
+where the duty falls to 41.15%. The same patch is the planted fault that
+must fail duty_corners in CI.
+
 ## 9 Use
 
 From a fresh clone, `make` and `make check` do all the set-up: both call
