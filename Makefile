@@ -179,6 +179,68 @@ drift-broken: meas
 .PHONY: drift-broken
 
 # ============================================================================
+# Corner crossings
+# ============================================================================
+# Each block's shortest bench at the crossings of the supply and temperature
+# ranges that CI's three corners leave out, outside CI. The runs read a copy of
+# the configuration, generated here, with four more corners; nothing else
+# differs. The four model runs go one at a time, because the model stage runs
+# two simulators side by side. The eight drift and stress runs then go two at a
+# time, in the order of CROSSING_SINGLE. A run that fails or misses a row does
+# not stop the others. Its line in the table printed at the end reads "missed"
+# or "no figure", and the target then exits non-zero.
+CROSSINGS        := $(BUILD)/crossings.toml
+CROSSING_RUNS    := $(BUILD)/signoff/crossings
+CROSSING_CORNERS := ss_cold ff_hot ff_rc_high ss_rc_low
+CROSSING_MODEL   := $(foreach corner,$(CROSSING_CORNERS),model@$(corner))
+CROSSING_SINGLE  := $(foreach bench,drift stress,$(foreach corner,$(CROSSING_CORNERS),$(bench)@$(corner)))
+
+# Appends the four crossings to configuration $(1)
+define crossing_corners
+	printf '%s\n' '' \
+	  '[[corner]]' 'name    = "ss_cold"'    'process = "ss"' 'vdd     = 1.71' \
+	  'temp    = -40' 'res     = "high"' 'cap     = "high"' '' \
+	  '[[corner]]' 'name    = "ff_hot"'     'process = "ff"' 'vdd     = 1.71' \
+	  'temp    = 125' 'res     = "low"'  'cap     = "low"'  '' \
+	  '[[corner]]' 'name    = "ff_rc_high"' 'process = "ff"' 'vdd     = 1.89' \
+	  'temp    = -40' 'res     = "high"' 'cap     = "high"' '' \
+	  '[[corner]]' 'name    = "ss_rc_low"'  'process = "ss"' 'vdd     = 1.71' \
+	  'temp    = 125' 'res     = "low"'  'cap     = "low"' >> $(1)
+endef
+
+# Runs bench $(1) at crossing $(2) with $(3) cores into its own folder, and
+# keeps its exit status and wall time beside it
+define crossing_run
+	mkdir -p $(CROSSING_RUNS)/status
+	start=$$(date +%s); \
+	signoff sim $(CROSSINGS) $(1) --corner $(2) -j $(3) \
+	  --out $(CROSSING_RUNS)/$(1)_$(2) > $(CROSSING_RUNS)/status/$(1)_$(2).log 2>&1; \
+	echo "exit = $$?" > $(CROSSING_RUNS)/status/$(1)_$(2).status; \
+	echo "wall_s = $$(( $$(date +%s) - start ))" >> $(CROSSING_RUNS)/status/$(1)_$(2).status
+endef
+
+crossings: build
+	rm -rf $(CROSSING_RUNS)
+	cp signoff/gondo.toml $(CROSSINGS)
+	$(call crossing_corners,$(CROSSINGS))
+	signoff validate $(CROSSINGS)
+	$(MAKE) -j 1 $(CROSSING_MODEL)
+	$(MAKE) -j 2 $(CROSSING_SINGLE)
+	$(MAKE) crossings-table
+
+# The model bench gets two cores, the others one
+crossing_bench  = $(word 1,$(subst @, ,$(1)))
+crossing_corner = $(word 2,$(subst @, ,$(1)))
+$(CROSSING_MODEL) $(CROSSING_SINGLE):
+	$(call crossing_run,$(call crossing_bench,$@),$(call crossing_corner,$@),$(if $(filter model,$(call crossing_bench,$@)),2,1))
+
+# The table of the last crossings run
+crossings-table:
+	python3 benches/crossings/crossings_table.py $(CROSSING_RUNS) $(CROSSING_CORNERS)
+
+.PHONY: crossings crossings-table $(CROSSING_MODEL) $(CROSSING_SINGLE)
+
+# ============================================================================
 # Whole check
 # ============================================================================
 check: build test
