@@ -179,6 +179,36 @@ drift-broken: meas
 .PHONY: drift-broken
 
 # ============================================================================
+# Phase noise
+# ============================================================================
+# The phase-noise bench at tt, plotted to doc/phase_noise.png by
+# benches/phase_noise/plot_phase_noise.py. The plot needs matplotlib, which
+# CI does not use.
+.PHONY: phase-noise-plot phase-noise-broken
+phase-noise-plot:
+	signoff sim signoff/gondo.toml phase_noise --corner tt --out $(BUILD)/signoff/phase_noise_plot
+	python3 benches/phase_noise/plot_phase_noise.py \
+	  $(BUILD)/signoff/phase_noise_plot/spec/phase_noise/tt/phase_noise.csv doc/phase_noise.png
+
+# The phase-noise bench at tt on a copy whose trap capacitor C2 is tiny
+# (tests/faults/dht_trap_capacitor_tiny.patch), outside CI. The second
+# harmonic is no longer shorted, so the common-mode minimum must move more
+# than 10% from twice the DCO frequency.
+NO_TRAP := $(BUILD)/no_trap
+phase-noise-broken:
+	rm -rf $(NO_TRAP) && mkdir -p $(NO_TRAP)
+	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(NO_TRAP)
+	cd $(NO_TRAP) && patch -p1 < tests/faults/dht_trap_capacitor_tiny.patch
+	# signoff sim exits 1 on the stretch row this copy may miss; the figure
+	# below decides
+	cd $(NO_TRAP) && { signoff sim signoff/gondo.toml \
+	  phase_noise --corner tt --out $(BUILD)/signoff/phase_noise || true; }
+	cat $(NO_TRAP)/$(BUILD)/signoff/phase_noise/spec/phase_noise/tt/command.log
+	awk '$$1 == "cm_min_over_2f0" { found = 1; moved = ($$3 > 1.1 || $$3 < 0.9) } \
+	  END { exit !(found && moved) }' \
+	  $(NO_TRAP)/$(BUILD)/signoff/phase_noise/spec/phase_noise/tt/command.log
+
+# ============================================================================
 # Whole check
 # ============================================================================
 check: build test
