@@ -16,7 +16,9 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "phase_noise"))
 import bank_codes  # noqa: E402
+import dco_noise  # noqa: E402
 from usage import bench_cpu_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -734,8 +736,15 @@ def write_fit(path, corner, command, values, table):
                 f"logic edge through {DRIVER_CELL} to half the charge, {source}")
     key("dither_unit_lsb", f"{values['dither_unit']:.4f}",
         f"at band {values['band']}, fine {DITHER_CODE}")
-    key("dco_white_fm_dbc_1mhz", "none",
-        "not measured, the phase-noise bench comes later")
+    noise = values["noise"]
+    if noise is None:
+        key("dco_white_fm_dbc_1mhz", "none", "not measured in this stage")
+    else:
+        where = f"band {noise['band']}, fine {noise['fine']}"
+        key("dco_white_fm_dbc_1mhz", f"{dco_noise.decibels(noise['white_1mhz']):.2f}",
+            f"estimate from .noise and the ISF, white sources at 1 MHz, {where}")
+        key("dco_flicker_corner_hz", f"{noise['corner']:.4e}",
+            "estimate, offset where up-converted low-frequency noise equals white")
     lines.append("# band, fine code, frequency in Hz at the dither centre")
     for band in range(BANDS):
         for code in FINE_GRID:
@@ -852,20 +861,37 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
         sampler = sampler_bench(setup, base)
         return sampler, code_delay_bench(setup, base / "code_delay", bands["tank_level"])
 
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    # The DCO's phase noise runs beside them and ends before the blocks
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         curve_job = pool.submit(measure_curve, setup, base, bands["band"])
         blocks_job = pool.submit(blocks)
+        noise_job = pool.submit(dco_phase_noise, setup, base, bands)
         curve = curve_job.result()
         sampler, code_delays = blocks_job.result()
+        noise = noise_job.result()
     figures = finish(corner, setup, base, bands, curve, sampler, code_delays,
-                     command, fit_only, started, before)
+                     command, fit_only, started, before, noise)
 
     figures["cpu_s"] = bench_cpu_seconds()
     return figures
 
 
+def dco_phase_noise(setup, base, bands):
+    """Phase noise of the DCO alone in the target band, at the fine code that
+    the band's two ends and the tank equation give for the target."""
+    band, ends = bands["band"], bands["ends"]
+    low, high = inverse_square(ends[band, 0]), inverse_square(ends[band, FINE_FULL])
+    fine = round((inverse_square(F_TARGET) - low) / (high - low) * FINE_FULL)
+    fine = min(max(fine, 0), FINE_FULL)
+    try:
+        return dco_noise.measure(setup, base / "phase_noise", band, fine, "dht",
+                                 period=1 / F_TARGET, symmetric=True)
+    except dco_noise.NoiseError as error:
+        fail(f"DCO phase noise: {error}")
+
+
 def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
-           fit_only, started, before):
+           fit_only, started, before, noise=None):
     """Fit file and model from the block measurements; the figures in
     print order."""
     vdd = setup["vdd"]
@@ -906,7 +932,7 @@ def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
               "flip": sampler["flip"], "noise_s": sampler["noise_s"],
               "meta_window": sampler["meta_window"],
               "meta_delay": sampler["meta_delay"], "switching": switching,
-              "dither_unit": unit_c / lsb_c, "band": band}
+              "dither_unit": unit_c / lsb_c, "band": band, "noise": noise}
     fit_path = base / "gondo.fit"
     write_fit(fit_path, corner,
               command or "python3 benches/loop/loop_bench.py --stage model",
@@ -922,6 +948,11 @@ def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
                         for name in MODEL_FIGURES})
     coarse_settled = [d[0] for key, d in code_delays.items()
                       if key[0].startswith("co") and key not in unsettled]
+    if noise is not None:
+        figures["fit_dco_white_fm_dbc_1mhz"] = dco_noise.decibels(noise["white_1mhz"])
+        figures["fit_dco_flicker_corner_khz"] = noise["corner"] / 1e3
+        figures["fit_dco_noise_cpu_s"] = noise["cpu"]
+        figures["fit_dco_noise_wall_s"] = noise["wall"]
     figures.update({
         "fit_target_band": band,
         "fit_kfine_khz": kfine / 1e3,
