@@ -31,12 +31,14 @@ const char* const kUsage =
     "            -> lock_us, lock_us_mean, runs, unsettled_runs, lock_flag_us,\n"
     "               unflagged_runs, false_lock_cycles\n"
     "  transfer  [--cycles N]\n"
-    "            -> bandwidth_mhz, peaking_db, jitter_est_ps (with DCO noise in the fit),\n"
-    "               input_jitter_ps, peaking_error_db\n"
+    "            -> bandwidth_mhz, peaking_db, input_jitter_ps, peaking_error_db, and with\n"
+    "               DCO noise and edge scatter in the fit jitter_est_ps, jitter_model_ps,\n"
+    "               jitter_ref_ps, jitter_dco_white_ps, jitter_dco_flicker_ps,\n"
+    "               jitter_sampler_ps, jitter_dithering_ps, jitter_deterministic_ps\n"
     "  step      --preset-word W --step-ps S (--kp K | --beta-hz H) [--zero-word Z]\n"
     "            [--band B] [--cycles N] [--out CSV]\n"
     "            -> settle_cycles (when settled), first_flip_cycles, pull_in_slew_ps,\n"
-    "               start_error_ps, final_error_ps, band, kp_counts\n"
+    "               start_error_ps, final_error_ps, te_rms_ps, band, kp_counts\n"
     "  speed     [--cycles N] -> ref_cycles_per_s\n";
 
 struct Context {
@@ -144,14 +146,46 @@ Results run_transfer_command(const Options& o, std::ostream& err) {
     Context c = context_of(o, err);
     long cycles = positive(o, "cycles", 1L << 23);
     TransferRun t = run_transfer(c.fit, c.seed, cycles);
+
+    // The bang-bang gain depends on every source, so the transfer comes
+    // from the same run as the jitter
+    std::string sources = "reference";
+    if (c.fit.sampler_noise_s > 0) sources += ", sampler";
+    if (c.fit.dco_white_fm_dbc_1mhz) sources += ", DCO white FM";
+    if (c.fit.dco_flicker_corner_hz) sources += ", DCO flicker FM";
+    err << "note: bandwidth_mhz and peaking_db come from one run with these noise sources on: "
+        << sources << "\n";
+
     Results r;
     r.add("bandwidth_mhz", t.figures.bandwidth_hz * 1e-6);
     r.add("peaking_db", t.figures.peaking_db);
-    // Integrated jitter only with the DCO's own noise in the fit
-    if (c.fit.dco_white_fm_dbc_1mhz)
-        r.add("jitter_est_ps", t.jitter_s * 1e12);
-    else
-        err << "note: no jitter_est_ps, because the fit gives no DCO phase noise\n";
+
+    // Integrated jitter only with every part in the fit
+    std::vector<std::string> missing;
+    if (!c.fit.dco_white_fm_dbc_1mhz) missing.push_back("dco_white_fm_dbc_1mhz");
+    if (!c.fit.dco_flicker_corner_hz) missing.push_back("dco_flicker_corner_hz");
+    if (!c.fit.deterministic_jitter_s) missing.push_back("deterministic_jitter_s");
+    if (missing.empty()) {
+        double deterministic = *c.fit.deterministic_jitter_s;
+        double estimate = std::hypot(t.jitter_s, deterministic);
+        r.add("jitter_est_ps", estimate * 1e12);
+        r.add("jitter_model_ps", t.jitter_s * 1e12);
+        r.add("jitter_ref_ps", t.parts.reference_s * 1e12);
+        r.add("jitter_dco_white_ps", t.parts.dco_white_s * 1e12);
+        r.add("jitter_dco_flicker_ps", t.parts.dco_flicker_s * 1e12);
+        r.add("jitter_sampler_ps", t.parts.sampler_s * 1e12);
+        r.add("jitter_dithering_ps", t.parts.dithering_s * 1e12);
+        r.add("jitter_deterministic_ps", deterministic * 1e12);
+        err << "note: jitter_est_ps is an estimate, 10 kHz to 50 MHz: the model's output jitter\n"
+               "  with the sampler's noise from .noise, the DCO's phase noise from .noise and\n"
+               "  its impulse sensitivity function, and bang-bang dithering, plus in power the\n"
+               "  transistor deck's deterministic edge scatter. Each source's part is the output\n"
+               "  power coherent with it in that one run; jitter_dithering_ps is the rest.\n";
+    } else {
+        std::string names;
+        for (const std::string& name : missing) names += (names.empty() ? "" : ", ") + name;
+        err << "note: no jitter_est_ps, because the fit gives none for " << names << "\n";
+    }
     r.add("input_jitter_ps", t.input_sigma_s * 1e12);
     r.add("peaking_error_db", t.peak_error_db);
     return r;
@@ -218,6 +252,7 @@ Results run_step_command(const Options& o, std::ostream& err) {
     r.add("pull_in_slew_ps", s.start_error_s * 1e12 / static_cast<double>(s.first_flip_cycles));
     r.add("start_error_ps", s.start_error_s * 1e12);
     r.add("final_error_ps", (s.final_error_s - c.fit.sampler_flip_s) * 1e12);
+    r.add("te_rms_ps", s.final_rms_s * 1e12);
     r.add("band", setup.band);
     r.add("kp_counts", setup.kp);
     return r;

@@ -51,7 +51,8 @@ const char* const kKeys[] = {"corner",             "fref_hz",            "divide
                              "meta_window_s",      "meta_delay_s",       "coarse_delay_on_s",
                              "coarse_delay_off_s", "fine_delay_on_s",    "fine_delay_off_s",
                              "dither_delay_on_s",  "dither_delay_off_s", "dither_unit_lsb",
-                             "dco_white_fm_dbc_1mhz"};
+                             "dco_white_fm_dbc_1mhz", "dco_flicker_corner_hz",
+                             "deterministic_jitter_s"};
 
 }  // namespace
 
@@ -153,6 +154,22 @@ Fit parse_fit(const std::string& text, const std::string& name) {
                              "dco_white_fm_dbc_1mhz must be negative (dBc/Hz) or none");
         fit.dco_white_fm_dbc_1mhz = dbc;
     }
+    auto optional_key = [&](const char* key) -> std::optional<double> {
+        auto it = values.find(key);
+        if (it == values.end() || it->second.first == "none") return std::nullopt;
+        return number_of(key);
+    };
+    fit.dco_flicker_corner_hz = optional_key("dco_flicker_corner_hz");
+    if (fit.dco_flicker_corner_hz) {
+        int at = values["dco_flicker_corner_hz"].second;
+        if (!(*fit.dco_flicker_corner_hz > 0))
+            fail(at, "dco_flicker_corner_hz must be positive (Hz) or none");
+        if (!fit.dco_white_fm_dbc_1mhz)
+            fail(at, "dco_flicker_corner_hz needs dco_white_fm_dbc_1mhz, which is none");
+    }
+    fit.deterministic_jitter_s = optional_key("deterministic_jitter_s");
+    if (fit.deterministic_jitter_s)
+        at_least("deterministic_jitter_s", *fit.deterministic_jitter_s, 0);
 
     // Table
     for (int band = 0; band < kBands; ++band) {

@@ -34,6 +34,8 @@ struct Fit {
     BankDelays dither_delay;
     double dither_unit_lsb = 0;
     std::optional<double> dco_white_fm_dbc_1mhz;  // empty when the file says none
+    std::optional<double> dco_flicker_corner_hz;  // 1/f^3 corner; none or absent
+    std::optional<double> deterministic_jitter_s; // transistor edge scatter; none or absent
 
     // Same fine grid in every band; frequency[band][point]
     std::vector<double> fine_grid;

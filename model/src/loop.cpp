@@ -45,10 +45,16 @@ Loop::Loop(const Fit& fit, const LoopSettings& settings)
       fine_(fine_weights(), fit.fine_delay, fine_word(seen_.fine, seen_.fine_segments)),
       dither_(dither_weights(), fit.dither_delay, seen_.dither) {
     // White FM: a phase random walk of variance fm^2 L(fm) dt cycles^2,
-    // drawn as one frequency deviation a reference cycle.
+    // drawn as one frequency deviation a reference cycle. Its one-sided
+    // density is S_nu = 2 fm^2 L(fm), and flicker FM adds S_nu fc / f.
     if (settings.dco_noise && fit.dco_white_fm_dbc_1mhz) {
         double level = std::pow(10.0, *fit.dco_white_fm_dbc_1mhz / 10.0);
         dco_sigma_hz_ = 1e6 * std::sqrt(level / period_);
+        if (fit.dco_flicker_corner_hz) {
+            double white_density = 2 * 1e12 * level;
+            flicker_.emplace(white_density * *fit.dco_flicker_corner_hz, period_,
+                             derived_seed(settings.seed, 3));
+        }
     }
 
     if (settings.keep_bank_history)
@@ -89,13 +95,17 @@ const Cycle& Loop::step() {
     cycle_.codes = seen_;
 
     // DCO noise for this cycle
+    double white_hz = 0, flicker_hz = 0;
     if (dco_sigma_hz_ > 0) {
-        noise_hz_ = dco_sigma_hz_ * gaussian_(dco_random_);
+        white_hz = dco_sigma_hz_ * gaussian_(dco_random_);
+        if (flicker_) flicker_hz = flicker_->next();
+        noise_hz_ = white_hz + flicker_hz;
         update_frequency(t_rise_);
     }
 
     // Sampler and falling edge
-    t_sample_ = t_rise_ + fit_.sampler_flip_s - fit_.sampler_noise_s * gaussian_(sampler_random_);
+    double sampler_noise = fit_.sampler_noise_s * gaussian_(sampler_random_);
+    t_sample_ = t_rise_ + fit_.sampler_flip_s - sampler_noise;
     sample_pending_ = true;
     run_until(t_fall_);
     now_ = t_fall_;
@@ -110,6 +120,9 @@ const Cycle& Loop::step() {
     cycle_.n = n_;
     cycle_.t_ref = t_rise_;
     cycle_.jitter = jitter;
+    cycle_.sampler_noise = sampler_noise;
+    cycle_.dco_white_hz = white_hz;
+    cycle_.dco_flicker_hz = flicker_hz;
     cycle_.t_div = nearest_divided_edge(t_rise_);
     cycle_.error = cycle_.t_div - t_rise_;
     cycle_.early = decision_;

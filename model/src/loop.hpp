@@ -5,11 +5,13 @@
 
 #include "bank.hpp"
 #include "fit.hpp"
+#include "flicker.hpp"
 #include "logic.hpp"
 #include "phase.hpp"
 
 #include <cstdint>
 #include <deque>
+#include <optional>
 #include <random>
 #include <vector>
 
@@ -19,7 +21,7 @@ struct LoopSettings {
     std::uint64_t seed = 1;
     double ref_jitter_s = 0.8e-12;     // rms, white
     double start_phase_cycles = 0;     // DCO phase when it is enabled
-    bool dco_noise = true;             // white FM from the fit, when it has one
+    bool dco_noise = true;             // white and flicker FM from the fit, when it has them
     bool keep_bank_history = false;    // every change of the codes in effect
 };
 
@@ -36,6 +38,9 @@ struct Cycle {
     long n = 0;
     double t_ref = 0;        // rising edge n, jitter and shifts included
     double jitter = 0;       // its white jitter alone
+    double sampler_noise = 0;  // sampler noise v of this decision, s
+    double dco_white_hz = 0;   // DCO white FM over this cycle
+    double dco_flicker_hz = 0; // DCO flicker FM over this cycle
     double t_div = 0;        // nearest divided edge at the sampler, NaN if none
     double error = 0;        // t_div - t_ref, NaN if none
     bool early = false;      // decision launched at this edge
@@ -97,6 +102,7 @@ private:
     std::mt19937_64 sampler_random_;
     std::normal_distribution<double> gaussian_{0.0, 1.0};
     double dco_sigma_hz_ = 0;
+    std::optional<FlickerFm> flicker_;
 
     // Time and reference
     double now_ = 0;

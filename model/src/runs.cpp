@@ -169,7 +169,7 @@ TransferRun run_transfer(const Fit& fit, std::uint64_t seed, long cycles) {
         tracked = loop.step().status.state == static_cast<int>(State::track) ? tracked + 1 : 0;
     }
 
-    std::vector<double> input, output;
+    std::vector<double> input, output, white, flicker, sampler;
     double sum = 0, square = 0;
     for (long n = 0; n < cycles; ++n) {
         const Cycle& c = loop.step();
@@ -178,6 +178,9 @@ TransferRun run_transfer(const Fit& fit, std::uint64_t seed, long cycles) {
                              " (state " + state_text(c.status.state) + ")");
         input.push_back(c.jitter);
         output.push_back(c.t_div - static_cast<double>(c.n) * loop.reference_period());
+        white.push_back(c.dco_white_hz);
+        flicker.push_back(c.dco_flicker_hz);
+        sampler.push_back(c.sampler_noise);
         sum += c.error;
         square += c.error * c.error;
     }
@@ -198,9 +201,26 @@ TransferRun run_transfer(const Fit& fit, std::uint64_t seed, long cycles) {
     double averages = static_cast<double>(spectrum.segments) *
                       std::floor(2 * kSmoothing * run.figures.peak_hz / bin + 1);
     run.peak_error_db = 4.34 * std::sqrt((1 - coherence) / (2 * averages * coherence));
+
+    // Integrated jitter and its parts
+    double top = std::min(50e6, fit.fref_hz / 2);
     CrossSpectrum fine_spectrum = welch(output, output, kJitterSegment, fit.fref_hz);
-    run.jitter_s = std::sqrt(integrate_density(fine_spectrum.frequency, fine_spectrum.syy, 10e3,
-                                               std::min(50e6, fit.fref_hz / 2)));
+    double total = integrate_density(fine_spectrum.frequency, fine_spectrum.syy, 10e3, top);
+    run.jitter_s = std::sqrt(total);
+    auto part = [&](const std::vector<double>& source) {
+        CrossSpectrum s = welch(source, output, kJitterSegment, fit.fref_hz);
+        return integrate_density(s.frequency, coherent_density(s), 10e3, top);
+    };
+    double reference = part(input);
+    double dco_white = part(white);
+    double dco_flicker = part(flicker);
+    double sampler_part = part(sampler);
+    run.parts.reference_s = std::sqrt(reference);
+    run.parts.dco_white_s = std::sqrt(dco_white);
+    run.parts.dco_flicker_s = std::sqrt(dco_flicker);
+    run.parts.sampler_s = std::sqrt(sampler_part);
+    run.parts.dithering_s =
+        std::sqrt(std::max(0.0, total - reference - dco_white - dco_flicker - sampler_part));
     return run;
 }
 
@@ -304,9 +324,12 @@ StepRun run_step(const Fit& fit, std::uint64_t seed, const StepSetup& setup) {
         error.push_back(c.error);
     }
     run.start_error_s = error.front() - fit.sampler_flip_s;
-    double sum = 0;
+    double sum = 0, square = 0;
     for (std::size_t k = error.size() - kFinalCycles; k < error.size(); ++k) sum += error[k];
     run.final_error_s = sum / kFinalCycles;
+    for (std::size_t k = error.size() - kFinalCycles; k < error.size(); ++k)
+        square += (error[k] - run.final_error_s) * (error[k] - run.final_error_s);
+    run.final_rms_s = std::sqrt(square / kFinalCycles);
 
     // First flip, from the side the step starts on. A zero step starts on
     // the flip point and has neither a flip nor a settling time.

@@ -70,9 +70,22 @@ struct LockRun {
 LockRun run_lock(const Fit& fit, const GainCode& code, double start_phase_cycles,
                  int preset_error_counts, std::uint64_t seed, long cycles, int band = -1);
 
+// Output jitter, 10 kHz to 50 MHz, split by source. Each source's part is the
+// output power coherent with its own sequence, |Sxy|^2 / Sxx, in the one run
+// with every source on, so the bang-bang gain is the one of the full input
+// jitter. The rest has no source of its own: the detector's dithering.
+struct JitterParts {
+    double reference_s = 0;
+    double dco_white_s = 0;
+    double dco_flicker_s = 0;
+    double sampler_s = 0;
+    double dithering_s = 0;
+};
+
 struct TransferRun {
     TransferFigures figures;
     double jitter_s = 0;         // output jitter, 10 kHz to 50 MHz
+    JitterParts parts;
     double input_sigma_s = 0;    // rms time error at the sampler in tracking
     double peak_error_db = 0;    // standard error of |H| at the peak, from its coherence
 };
@@ -110,6 +123,7 @@ struct StepRun {
     long first_flip_cycles = 0;  // first cycle at or past the flip point, from closure
     double start_error_s = 0;    // first tracking decision's error against the flip point
     double final_error_s = 0;    // mean of the last 100 cycles
+    double final_rms_s = 0;      // rms about that mean, the noiseless limit cycle
     double offset_hz = 0;        // added to the band for the zero-drift word
     std::vector<Cycle> trace;
 };

@@ -191,4 +191,20 @@ double integrate_density(const std::vector<double>& frequency, const std::vector
     return total;
 }
 
+// Carter's bias of the estimated coherence, (1 - g^2)^2 / n, is taken off,
+// with n the segments over 1.056, their variance factor for a Hann window at
+// half overlap.
+std::vector<double> coherent_density(const CrossSpectrum& spectrum) {
+    double averages = static_cast<double>(spectrum.segments) / 1.056;
+    std::vector<double> density(spectrum.frequency.size(), 0.0);
+    for (std::size_t k = 0; k < density.size(); ++k) {
+        double sxx = spectrum.sxx[k], syy = spectrum.syy[k];
+        if (!(sxx > 0 && syy > 0)) continue;
+        double coherence = std::norm(spectrum.sxy[k]) / (sxx * syy);
+        double bias = (1 - coherence) * (1 - coherence) / averages;
+        density[k] = std::max(0.0, coherence - bias) * syy;
+    }
+    return density;
+}
+
 }  // namespace gondo::model

@@ -35,6 +35,11 @@ struct TransferFigures {
 // From H = Sxy / Sxx; the -3 dB point is interpolated in dB against log f
 TransferFigures transfer_figures(const CrossSpectrum& spectrum);
 
+// Density of y coherent with x, |Sxy|^2 / Sxx in each bin less the
+// estimate's own bias (0 where Sxx is 0). For independent inputs through
+// linear paths these parts add up to Syy less what no input explains.
+std::vector<double> coherent_density(const CrossSpectrum& spectrum);
+
 // Integral of a sampled density from f_low to f_high, trapezoidal with the
 // ends interpolated, so it is exact for a piecewise-linear density.
 double integrate_density(const std::vector<double>& frequency,

@@ -134,3 +134,29 @@ TEST(bad_lines_fail_with_their_reason) {
     CHECK_THROWS(ModelError, parse_fit(replaced(keys, "= none", "= -3 dB") + rows, "word.fit"),
                  "needs one value");
 }
+
+// Flicker corner and edge scatter may be absent or none; numbers are checked
+TEST(optional_noise_keys) {
+    Fit plain = good();
+    CHECK(!plain.dco_flicker_corner_hz && !plain.deterministic_jitter_s);
+    std::string keys = fit_keys(1.0, "-118"), rows = fit_rows();
+    Fit none = parse_fit(keys + "dco_flicker_corner_hz = none\ndeterministic_jitter_s = none\n" + rows,
+                         "none.fit");
+    CHECK(!none.dco_flicker_corner_hz && !none.deterministic_jitter_s);
+    Fit full = parse_fit(keys + "dco_flicker_corner_hz = 3e5\ndeterministic_jitter_s = 2.5e-13\n" + rows,
+                         "full.fit");
+    CHECK(full.dco_flicker_corner_hz && full.deterministic_jitter_s);
+    CHECK_NEAR(*full.dco_flicker_corner_hz, 3e5, 1e-9);
+    CHECK_NEAR(*full.deterministic_jitter_s * 1e15, 250, 1e-9);
+
+    CHECK_THROWS(ModelError, parse_fit(keys + "dco_flicker_corner_hz = 0\n" + rows, "z.fit"),
+                 "must be positive");
+    CHECK_THROWS(ModelError, parse_fit(keys + "dco_flicker_corner_hz = fast\n" + rows, "w.fit"),
+                 "is not a number");
+    CHECK_THROWS(ModelError, parse_fit(fit_keys() + "dco_flicker_corner_hz = 3e5\n" + rows, "o.fit"),
+                 "needs dco_white_fm_dbc_1mhz");
+    CHECK_THROWS(ModelError, parse_fit(keys + "deterministic_jitter_s = -1e-13\n" + rows, "d.fit"),
+                 "is below 0");
+    CHECK_THROWS(ModelError, parse_fit(keys + "deterministic_jitter_s =\n" + rows, "e.fit"),
+                 "needs one value");
+}

@@ -72,3 +72,47 @@ TEST(welch_density_of_white_noise_holds_its_variance) {
     double lower = integrate_density(s.frequency, s.syy, 0, 2.5e7);
     CHECK_NEAR(lower / power, 0.5, 0.02);
 }
+
+// Two white inputs through known filters and a white rest: each coherent
+// part holds its filter's power, and an input not in y holds none
+TEST(coherent_parts_split_the_output_by_source) {
+    std::mt19937_64 random(11);
+    std::normal_distribution<double> gaussian(0.0, 1.0);
+    std::size_t n = 1 << 20;
+    std::vector<double> a(n), b(n), stranger(n), y(n);
+    for (std::size_t i = 0; i < n; ++i) {
+        a[i] = gaussian(random);
+        b[i] = gaussian(random);
+        stranger[i] = gaussian(random);
+    }
+    for (std::size_t i = 1; i < n; ++i)
+        y[i] = 0.5 * a[i] + 0.3 * a[i - 1] - 0.2 * b[i] + 0.4 * gaussian(random);
+    double fs = 1e8, top = fs / 2;
+    auto part = [&](const std::vector<double>& x) {
+        CrossSpectrum s = welch(x, y, 4096, fs);
+        return integrate_density(s.frequency, coherent_density(s), 0, top);
+    };
+    CrossSpectrum whole = welch(y, y, 4096, fs);
+    double total = integrate_density(whole.frequency, whole.syy, 0, top);
+    CHECK_NEAR(total, 0.25 + 0.09 + 0.04 + 0.16, 0.01);
+    CHECK_NEAR(part(a) / 0.34, 1.0, 0.02);
+    CHECK_NEAR(part(b) / 0.04, 1.0, 0.05);
+    CHECK(part(stranger) < 0.001);
+}
+
+// The estimate's own bias is taken off: with 255 segments, an input that
+// explains 1% of y reads within 10% of that, where the raw |Sxy|^2 / Sxx
+// would add about 0.4% of y.
+TEST(coherent_part_of_a_weak_source_is_unbiased) {
+    std::mt19937_64 random(5);
+    std::normal_distribution<double> gaussian(0.0, 1.0);
+    std::size_t n = 1 << 19;
+    std::vector<double> weak(n), y(n);
+    for (std::size_t i = 0; i < n; ++i) {
+        weak[i] = gaussian(random);
+        y[i] = 0.1 * weak[i] + gaussian(random);
+    }
+    CrossSpectrum s = welch(weak, y, 4096, 1e8);
+    double part = integrate_density(s.frequency, coherent_density(s), 0, 5e7);
+    CHECK_NEAR(part / 0.01, 1.0, 0.1);
+}

@@ -181,3 +181,57 @@ TEST(speed_prints_one_figure) {
     CHECK(name == "ref_cycles_per_s" && eq == "=");
     CHECK(value > 1e4);
 }
+
+// Parts of the jitter add up in power to the model's figure, the edge
+// scatter is added to it, and a fit without them prints no jitter
+TEST(transfer_names_the_jitter_parts) {
+    std::string fit = kScratch + "/noisy.fit";
+    std::string text = slurp(kFit);
+    auto at = text.find("dco_white_fm_dbc_1mhz = none");
+    CHECK(at != std::string::npos);
+    if (at == std::string::npos) return;
+    text.replace(at, 29, "dco_white_fm_dbc_1mhz = -118\ndco_flicker_corner_hz = 3e5\n"
+                         "deterministic_jitter_s = 0.2e-12");
+    std::ofstream(fit) << text;
+    Run r = tool("transfer --fit '" + fit + "' --cycles 262144");
+    CHECK(r.rc == 0);
+    double power = 0;
+    for (const char* name : {"jitter_ref_ps", "jitter_dco_white_ps", "jitter_dco_flicker_ps",
+                             "jitter_sampler_ps", "jitter_dithering_ps"}) {
+        double part = figure(r.out, name);
+        CHECK(part >= 0);
+        power += part * part;
+    }
+    double model = figure(r.out, "jitter_model_ps");
+    CHECK_NEAR(std::sqrt(power), model, 1e-6 * model);
+    CHECK(figure(r.out, "jitter_dco_white_ps") > 0.1);
+    CHECK(figure(r.out, "jitter_dco_flicker_ps") > 0.05);
+    CHECK_NEAR(figure(r.out, "jitter_deterministic_ps"), 0.2, 1e-9);
+    CHECK_NEAR(figure(r.out, "jitter_est_ps"), std::hypot(model, 0.2), 1e-6);
+    CHECK(has(r.err, "DCO flicker FM"));
+    CHECK(has(r.err, "estimate"));
+
+    Run plain = tool("transfer --fit '" + kFit + "' --cycles 262144");
+    CHECK(plain.rc == 0);
+    for (const char* name : {"jitter_est_ps", "jitter_model_ps", "jitter_ref_ps"})
+        CHECK(std::isnan(figure(plain.out, name)));
+    CHECK(has(plain.err, "no jitter_est_ps, because the fit gives none for dco_white_fm_dbc_1mhz, "
+                         "dco_flicker_corner_hz, deterministic_jitter_s"));
+}
+
+// The noiseless limit cycle: rms about the mean of the trace's last 100 rows
+TEST(step_prints_its_limit_cycle) {
+    std::string csv = kScratch + "/limit.csv";
+    Run r = tool(kStep + " --beta-hz 9500 --step-ps 4 --out '" + csv + "'");
+    CHECK(r.rc == 0);
+    std::vector<double> errors = flip_errors(csv);
+    CHECK(errors.size() == 1000);
+    if (errors.size() < 100) return;
+    double mean = 0, square = 0;
+    for (std::size_t k = errors.size() - 100; k < errors.size(); ++k) mean += errors[k] / 100;
+    for (std::size_t k = errors.size() - 100; k < errors.size(); ++k)
+        square += (errors[k] - mean) * (errors[k] - mean) / 100;
+    double rms = figure(r.out, "te_rms_ps");
+    CHECK(square > 0);
+    CHECK_NEAR(rms, std::sqrt(square), 1e-6);
+}
