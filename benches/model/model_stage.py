@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 DCO_DECK = HERE / "dco_deck.sp"
 SAMPLER_DECK = HERE / "sampler_deck.sp"
+SAMPLER_NOISE_DECK = HERE / "sampler_noise_deck.sp"
 CODE_DECK = HERE / "code_deck.sp"
 MEAS = ROOT / "build" / "meas" / "gondo_meas"
 MODEL = ROOT / "build" / "model" / "gondo_model"
@@ -39,7 +40,6 @@ FINE_GRID = list(range(0, 2048, 128)) + [FINE_FULL]
 BANDS = 32
 DITHER_UNITS = bank_codes.DITHER_UNITS
 DITHER_CENTRE = bank_codes.DITHER_CENTRE
-BOLTZMANN = 1.380649e-23
 
 # ----------------------------------------------------------------------------
 # DCO table settings, seconds
@@ -73,8 +73,12 @@ FINE_OFFSETS = [(-10 + k) * 1e-12 for k in range(21)]
 META_STEP = 0.1e-12
 META_STEPS = 6
 CAPTURE_MARGIN = 0.2e-9      # flop setup ahead of the capturing falling edge
-NOISE_GAMMA = 1.0            # channel noise factor, high for short channels
 NOISE_DROP = 0.4             # output fall that ends integration, about |Vtp|
+NOISE_POINTS = 3             # bias points across the integration window
+NOISE_PER_DECADE = 20
+NOISE_START = 10e3           # low end of the jitter band
+NOISE_SPAN = 100             # top of the sweep, in units of 1 / integration time
+DRAIN_SENSE = 1e3            # volts a drain ampere in the noise deck
 
 # ----------------------------------------------------------------------------
 # Code delay settings
@@ -114,7 +118,7 @@ def fill(template, run_dir, fields):
     write_spiceinit(run_dir)
 
 
-def run_ngspice(run_dir):
+def run_ngspice(run_dir, output="waves.txt"):
     result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=run_dir, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT)
@@ -123,8 +127,8 @@ def run_ngspice(run_dir):
            if "error" in line.lower().replace("reltol", "")]
     if result.returncode != 0 or bad:
         fail(f"ngspice failed in {run_dir}: {bad[:5]}")
-    if not (run_dir / "waves.txt").exists():
-        fail(f"no waveform written in {run_dir}")
+    if not (run_dir / output).exists():
+        fail(f"no {output} written in {run_dir}")
 
 
 def measure(arguments):
@@ -330,7 +334,8 @@ def latest_before(edges, moment):
 
 def divider_delays(waves, vdd, start):
     """Tank crossing to divided edge, through the buffer and both dividers,
-    for every divided edge after start: [(total, buffer, prescaler)]."""
+    for every divided edge after start: [(total, buffer, prescaler,
+    clock period before the launching clock edge)]."""
     names = ["v(xanalog.xp)", "v(xanalog.xn)", "v(xanalog.clk)",
              "v(xanalog.d2)", "v(xanalog.div_p)", "v(xanalog.div_n)"]
     columns = read_waves(waves, names)
@@ -345,7 +350,11 @@ def divider_delays(waves, vdd, start):
         d2 = latest_before(d2_edges, edge)
         clk = latest_before(clk_edges, d2)
         crossing = latest_before(tank_edges, clk)
-        rows.append((edge - crossing, clk - crossing, d2 - clk))
+        earlier = [moment for moment in clk_edges if moment < clk]
+        if len(earlier) < 2:
+            fail(f"no clock period before the divided edge at {edge:.4e} s")
+        period = (clk - earlier[-2]) / 2
+        rows.append((edge - crossing, clk - crossing, d2 - clk, period))
     if len(rows) < 2:
         fail(f"only {len(rows)} divided edges in {waves.parent.name}")
     # The buffer's delay moves a few picoseconds with the tank level. A
@@ -357,12 +366,26 @@ def divider_delays(waves, vdd, start):
     return rows
 
 
+def divider_scatter(rows):
+    """rms of the clock-to-divided delay about its line against the clock
+    period, over the divided edges of fixed codes. The clock is the buffer's
+    full-swing output, so the code acts on this delay only through the
+    period, and what is left is where the solver placed each edge."""
+    points = [(period, total - buffer) for total, buffer, _, period in rows]
+    if len(points) < 4:
+        fail(f"only {len(points)} divided edges for the divider scatter")
+    slope, intercept = fit_line(points)
+    square = sum((delay - intercept - slope * period) ** 2 for period, delay in points)
+    return math.sqrt(square / (len(points) - 2))
+
+
 # ----------------------------------------------------------------------------
 # Sampler bench
 # ----------------------------------------------------------------------------
 GM_VECTOR = "@m.xbbpd.xinp.msky130_fd_pr__nfet_01v8[gm]"
 SAMPLER_SAVES = ["v(ref_clk)", "v(div_p)", "v(div_n)", "v(early)",
-                 "v(xbbpd.set_b)", "v(xbbpd.reset_b)", GM_VECTOR]
+                 "v(xbbpd.set_b)", "v(xbbpd.reset_b)", "v(xbbpd.xp)",
+                 "v(xbbpd.xn)", GM_VECTOR]
 
 
 def sampler_run(setup, run_dir, edges, stop):
@@ -498,7 +521,7 @@ def sampler_bench(setup, base):
     load_shift = (sum(evaluating) / len(evaluating)
                   - sum(precharge) / len(precharge))
 
-    # Noise estimate: pair channel noise over the integration time
+    # Noise at the decision closest to the flip, from .noise
     closest = min(fine_rows[1:], key=lambda row: abs(row[0] - flip))
     times = fine_waves["time"]
     divided = [p - n for p, n in zip(fine_waves["v(div_p)"], fine_waves["v(div_n)"])]
@@ -518,14 +541,90 @@ def sampler_bench(setup, base):
              if t_ref <= t <= fallen[0]]
     if len(gains) < 2 or min(gains) <= 0:
         fail("no input pair gm over the integration window")
-    gm = sum(gains) / len(gains)
-    kelvin = setup["temp"] + 273.15
-    noise_v = math.sqrt(4 * BOLTZMANN * kelvin * NOISE_GAMMA / (gm * integration))
+    level = (value_at(times, fine_waves["v(div_p)"], closest[3])
+             + value_at(times, fine_waves["v(div_n)"], closest[3])) / 2
+    noise = sampler_noise(setup, base, fine_waves, t_ref, integration, level)
     return {"flip": flip, "overlap": overlap, "tau": tau, "nominal": nominal,
             "meta_window": meta_window, "meta_delay": budget - nominal,
-            "load_shift": load_shift, "noise_s": noise_v / abs(slope),
-            "noise_v": noise_v, "gm": gm, "integration": integration,
-            "slope": abs(slope)}
+            "load_shift": load_shift, "noise_s": noise["volts"] / abs(slope),
+            "noise_v": noise["volts"], "noise_gm": noise["gm"],
+            "noise_white": noise["white"], "gm": sum(gains) / len(gains),
+            "integration": integration, "slope": abs(slope)}
+
+
+def read_noise(path):
+    """Frequency, input-referred and output density of a noise wrdata file."""
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 4:
+            fail(f"{path.name} line {number} has {len(words)} fields")
+        frequency, inoise, _, onoise = (float(word) for word in words)
+        rows.append((frequency, inoise, onoise))
+    if len(rows) < 10:
+        fail(f"{path.name} holds too few rows")
+    return rows
+
+
+def window_weight(f, integration):
+    """Power response of integration over the window, sinc^2(pi f T)."""
+    x = math.pi * f * integration
+    return 1.0 if x == 0 else (math.sin(x) / x) ** 2
+
+
+def sampler_noise(setup, base, waves, t_ref, integration, level):
+    """Input-referred rms voltage of one decision. At bias points across the
+    integration window, .noise gives the noise current into the held pair
+    drains and the pair's transconductance; their mean density over the mean
+    transconductance squared is integrated through the window's sinc^2 from
+    10 kHz up."""
+    times = waves["time"]
+    stop = NOISE_SPAN / integration
+    currents, transconductances = [], []
+    for point in range(NOISE_POINTS):
+        moment = t_ref + (point + 0.5) / NOISE_POINTS * integration
+        held = {name: value_at(times, waves[f"v(xbbpd.{name})"], moment)
+                for name in ("xp", "xn", "set_b", "reset_b")}
+        run_dir = base / f"sampler_noise_{point}"
+        fields = {"header": setup["header"], "netlist": setup["netlist"],
+                  "vdd": f"{setup['vdd']}", "common": f"{level:.6f}",
+                  "ref_level": f"{value_at(times, waves['v(ref_clk)'], moment):.6f}",
+                  "points": str(NOISE_PER_DECADE), "start": f"{NOISE_START:.3e}",
+                  "stop": f"{stop:.3e}",
+                  **{name: f"{value:.6f}" for name, value in held.items()}}
+        fill(SAMPLER_NOISE_DECK, run_dir, fields)
+        run_ngspice(run_dir, "noise.txt")
+        rows = read_noise(run_dir / "noise.txt")
+        frequency, inoise, onoise = rows[0]
+        if not (inoise > 0 and onoise > 0):
+            fail(f"no noise gain at {frequency:.3g} Hz in {run_dir.name}")
+        transconductances.append(onoise / inoise / DRAIN_SENSE)
+        currents.append([(f, (out / DRAIN_SENSE) ** 2) for f, _, out in rows])
+
+    # Input-referred density, log-log between the .noise points
+    gm = sum(transconductances) / len(transconductances)
+    grid = [f for f, _ in currents[0]]
+    density = [sum(c[k][1] for c in currents) / len(currents) / gm ** 2
+               for k in range(len(grid))]
+
+    def at(f):
+        k = min(max(1, sum(1 for g in grid if g <= f)), len(grid) - 1)
+        share = math.log(f / grid[k - 1]) / math.log(grid[k] / grid[k - 1])
+        return math.exp(math.log(density[k - 1])
+                        + share * math.log(density[k] / density[k - 1]))
+
+    # The sweep's own points up to a quarter of 1 / T, where sinc^2 is
+    # smooth, then a step of 1 / (50 T) through the lobes
+    points = [f for f in grid if f < 0.25 / integration]
+    f = points[-1]
+    while f < stop:
+        f = min(f + 0.02 / integration, stop)
+        points.append(f)
+    variance = sum((high - low) / 2 * (at(low) * window_weight(low, integration)
+                                       + at(high) * window_weight(high, integration))
+                   for low, high in zip(points, points[1:]))
+    return {"volts": math.sqrt(variance), "gm": gm,
+            "white": math.sqrt(at(1 / integration))}
 
 
 # ----------------------------------------------------------------------------
@@ -720,7 +819,7 @@ def write_fit(path, corner, command, values, table):
     key("sampler_flip_s", f"{values['flip']:.4e}",
         "time error where the decision flips")
     key("sampler_noise_s", f"{values['noise_s']:.3e}",
-        "estimate, pair channel noise over the integration time, not .noise")
+        "from .noise at bias points of the decision, over the window's sinc^2")
     key("meta_window_s", f"{values['meta_window']:.3e}",
         "decision unresolved at the capturing edge, from the regeneration fit")
     key("meta_delay_s", f"{values['meta_delay']:.4e}",
@@ -736,6 +835,8 @@ def write_fit(path, corner, command, values, table):
         f"at band {values['band']}, fine {DITHER_CODE}")
     key("dco_white_fm_dbc_1mhz", "none",
         "not measured, the phase-noise bench comes later")
+    key("deterministic_jitter_s", f"{values['scatter']:.3e}",
+        "divided edge scatter of the transistor deck at fixed codes, not noise")
     lines.append("# band, fine code, frequency in Hz at the dither centre")
     for band in range(BANDS):
         for code in FINE_GRID:
@@ -906,7 +1007,8 @@ def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
               "flip": sampler["flip"], "noise_s": sampler["noise_s"],
               "meta_window": sampler["meta_window"],
               "meta_delay": sampler["meta_delay"], "switching": switching,
-              "dither_unit": unit_c / lsb_c, "band": band}
+              "dither_unit": unit_c / lsb_c, "band": band,
+              "scatter": divider_scatter(delays)}
     fit_path = base / "gondo.fit"
     write_fit(fit_path, corner,
               command or "python3 benches/loop/loop_bench.py --stage model",
@@ -935,11 +1037,14 @@ def finish(corner, setup, base, bands, curve, sampler, code_delays, command,
         "fit_prescaler_delay_ps": sum(r[2] for r in delays) / len(delays) * 1e12,
         "fit_divider_spread_ps": (max(r[0] for r in delays)
                                   - min(r[0] for r in delays)) * 1e12,
+        "fit_divider_scatter_fs": values["scatter"] * 1e15,
         "fit_sampler_flip_ps": sampler["flip"] * 1e12,
         "fit_sampler_overlap_ps": sampler["overlap"] * 1e12,
         "fit_sampler_noise_fs": sampler["noise_s"] * 1e15,
         "fit_sampler_noise_uv": sampler["noise_v"] * 1e6,
         "fit_sampler_gm_ms": sampler["gm"] * 1e3,
+        "fit_sampler_noise_gm_ms": sampler["noise_gm"] * 1e3,
+        "fit_sampler_noise_nv": sampler["noise_white"] * 1e9,
         "fit_sampler_integration_ps": sampler["integration"] * 1e12,
         "fit_sampler_resolve_ps": sampler["nominal"] * 1e12,
         "fit_meta_tau_ps": sampler["tau"] * 1e12,
