@@ -187,11 +187,12 @@ TEST(speed_prints_one_figure) {
 TEST(transfer_names_the_jitter_parts) {
     std::string fit = kScratch + "/noisy.fit";
     std::string text = slurp(kFit);
-    auto at = text.find("dco_white_fm_dbc_1mhz = none");
+    auto at = text.find("\ndco_white_fm_dbc_1mhz ");
     CHECK(at != std::string::npos);
     if (at == std::string::npos) return;
-    text.replace(at, 29, "dco_white_fm_dbc_1mhz = -118\ndco_flicker_corner_hz = 3e5\n"
-                         "deterministic_jitter_s = 0.2e-12");
+    text.replace(at + 1, text.find('\n', at + 1) - at - 1,
+                 "dco_white_fm_dbc_1mhz = -118\ndco_flicker_corner_hz = 3e5\n"
+                 "deterministic_jitter_s = 0.2e-12");
     std::ofstream(fit) << text;
     Run r = tool("transfer --fit '" + fit + "' --cycles 262144");
     CHECK(r.rc == 0);
