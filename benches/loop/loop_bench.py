@@ -142,7 +142,7 @@ def compare(fit, base, coarse, preset_word, zero_word, beta, start_error):
                  f"{result.stderr.strip()}")
         return None
     figures = parse_figures(result.stdout, "gondo_model step")
-    for name in ("first_flip_cycles", "pull_in_slew_ps", "kp_counts"):
+    for name in ("first_flip_cycles", "pull_in_slew_ps", "kp_counts", "te_rms_ps"):
         if name not in figures:
             fail(f"gondo_model step printed no {name}")
     return figures
@@ -364,6 +364,9 @@ def main():
             figures["model_first_flip_cycles"] = model["first_flip_cycles"]
             figures["model_pull_in_slew_ps"] = model["pull_in_slew_ps"]
             figures["model_kp_counts"] = model["kp_counts"]
+            # The noiseless model's limit cycle over its last 100 cycles,
+            # beside te_rms_ps of the transistor loop's last 100
+            figures["model_te_rms_ps"] = model["te_rms_ps"]
             figures["step_error_pct"] = abs(model["first_flip_cycles"] - cycles) / cycles * 100
 
     figures["bench_cpu_s"] = bench_cpu_seconds()
