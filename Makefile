@@ -335,6 +335,21 @@ phase-noise-broken:
 	  END { exit !(found && moved) }' \
 	  $(NO_TRAP)/$(BUILD)/signoff/phase_noise/spec/phase_noise/tt/command.log
 
+# The jitter estimate at ss with the DCO's white FM 20 dB above its fitted
+# level, outside CI: the model's transfer on a copy of the ss fit of a model
+# run (signoff sim signoff/gondo.toml model --corner ss --out
+# $(BUILD)/signoff/model). jitter_est_ps must exceed the 2 ps of row jitter.
+JITTER_FIT  := $(BUILD)/signoff/model/spec/model/ss/model/gondo.fit
+NOISY_FIT   := $(BUILD)/noisy_dco.fit
+.PHONY: jitter-noisy-dco
+jitter-noisy-dco: model
+	test -f $(JITTER_FIT) || { echo "no ss fit at $(JITTER_FIT); run the model bench at ss first"; exit 1; }
+	awk '$$1 == "dco_white_fm_dbc_1mhz" && $$3 != "none" { $$3 = sprintf("%.2f", $$3 + 20); found = 1 } \
+	  { print } END { exit !found }' $(JITTER_FIT) > $(NOISY_FIT)
+	$(BUILD)/model/gondo_model transfer --fit $(NOISY_FIT) | tee $(BUILD)/noisy_dco.out
+	awk '$$1 == "jitter_est_ps" { found = 1; missed = ($$3 > 2) } \
+	  END { exit !(found && missed) }' $(BUILD)/noisy_dco.out
+
 # ============================================================================
 # Whole check
 # ============================================================================
