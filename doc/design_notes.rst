@@ -1393,6 +1393,64 @@ figures below from the run of 493cb55:
   reruns the carry bench at every corner, two at a time, so the carry
   bench's wall time counts twice.
 
+11 Phase noise by source
+========================
+
+The bench ``phase_noise`` (``benches/phase_noise/``) estimates the DCO's
+phase noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient. It runs for this tank and for the plain LC tank (m
+tied to ground, L2 and C2 removed) at the same tail current, each at the band
+and fine code nearest 1.6 GHz that its own code search gives:
+
+- The impulse sensitivity function of each node where a source injects (the
+  tank sides xp and xn, the tail and the common node m) from 20 small charge
+  kicks a node in one transient, one copy of the DCO a node beside an
+  unkicked copy, fitted by eight harmonics.
+- The core devices' drain noise from .noise at 32 points of the cycle,
+  without KLU, and the bias mirrors' noise at the tail gate through the
+  filter. The kit's resistors carry no noise in .noise, so the filter's
+  35.9 kohm and the gate resistor are added as 4kTR by hand, and the coils'
+  and banks' loss as the thermal noise of the tank's port admittance.
+- Flicker noise enters through the function's mean, white noise through its
+  rms; the two meet at the printed flicker corner.
+
+In the run of ``signoff sim signoff/gondo.toml phase_noise --corner tt`` on
+commit 4e1210e (685 s of CPU, 628 s of wall time on a loaded machine) this
+tank gives -118.43 dBc/Hz at 1 MHz: tail -120.86, bias -122.88, pair -130.85,
+passive -136.95, white parts together -129.73, flicker corner 20.6 MHz. The
+plain tank gives -115.89 (tail -118.19, bias -120.22, pair -130.71, passive
+-137.07, white -129.21, corner 54.4 MHz), so ``dht_gain_db`` is 2.53 dB
+against the stretch row's 3 dB. A stretch row gates nothing; the figure is
+printed as missed. The common mode's least impedance lies at 1.006 times
+2 f0 (R9), and the filter passes 33.7 nV/sqrt(Hz) of mirror noise and 22.2 of
+resistor noise to the tail gate at 100 kHz, 4.2 and 5.3 at 1 MHz. The plot
+``doc/phase_noise.png`` is drawn from this run.
+
+11.1 The gain is in the low-frequency sources
+---------------------------------------------
+
+Failure: the stretch row dht_advantage is missed by 0.47 dB at tt.
+
+What the run shows: the white parts of the two tanks differ by 0.5 dB, and
+at 1 MHz both tanks are set by up-converted tail and bias noise, which enter
+through the mean of the tail's function. That mean is -0.0180 rad/pC in this
+tank against -0.0245 in the plain tank (2.7 dB), and in both it is nearly the
+whole of the tail's function (rms 0.0185 and 0.0277 rad/pC). The second
+harmonic that this tank shorts at m is one path from the tail current to the
+frequency; the run does not separate the other paths, such as the tank's
+amplitude acting on the banks' MOS capacitors. No device was changed for the
+stretch row. In the loop the DCO's noise below the 1 MHz tracking bandwidth
+is suppressed, and the jitter row is met with margin (note 13).
+
+11.2 A recorded run in which the trap fails
+-------------------------------------------
+
+``make phase-noise-broken`` runs the bench at tt on a copy whose trap
+capacitor C2 is tiny (``tests/faults/dht_trap_capacitor_tiny.patch``), where
+the common-mode minimum must move more than 10% from 2 f0.
+In the run of commit 4e1210e the minimum moved to 1.196 times 2 f0 and
+dht_gain_db fell from 2.53 to 1.24 dB, so the target passed.
+
 12 Output buffer
 ================
 
@@ -1424,3 +1482,44 @@ XMN5S and XMP5S were sized for 60 ps edges into 1 pF. The bench measures 105 ps
 rise and 83 ps fall (10 to 90%) at tt, 124 and 110 ps at ss, and 87 and 63 ps
 at ff. No row judges the edges and the duty is met, so the devices stay and
 their comments give the measured figures.
+
+13 The jitter estimate
+======================
+
+The model prints ``jitter_est_ps``, integrated from 10 kHz to 50 MHz, only
+when its fit holds the DCO's noise and the deck's edge scatter, and labels it
+an estimate. Its inputs, all written into the fit by the model stage:
+
+- The DCO's white FM at 1 MHz and its flicker corner, from the phase-noise
+  module of note 11 (``benches/phase_noise/dco_noise.py``) run on this tank
+  at the target band and the fine code of 1.6 GHz. The model draws white FM
+  a reference cycle and adds flicker FM from the corner, a 1/f frequency
+  noise of the same density there (``model/src/flicker.cpp``).
+- The sampler's noise from .noise at three bias points of its decision,
+  integrated through the window's sinc^2 from 10 kHz up. It replaces the
+  earlier estimate from the pair's channel noise over the integration time.
+- The stated 0.8 ps rms reference jitter, and bang-bang dithering, which is
+  what the model's limit cycle does with all of the above.
+- The transistor deck's divided edge scatter at fixed codes, added in power
+  as ``jitter_deterministic_ps``. It is the rms of the clock-to-divided delay
+  about its line against the clock period: where the solver places each
+  edge, not noise, so it is never given as random jitter.
+
+The bandwidth and peaking rows come from the same run with every source on,
+because the bang-bang detector's gain depends on its input jitter. Each
+source's part is the output power coherent with it in that run, and
+``jitter_dithering_ps`` is the rest.
+
+In the run of ``signoff sim signoff/gondo.toml model --corner ss`` on commit
+4e1210e (908 s of CPU, of which 261 s for the DCO's noise), jitter_est_ps is
+0.325 ps against 2: reference 0.139, DCO white 0.072, DCO flicker 0.181,
+sampler 0.009, dithering 0.122 and deterministic 0.182 ps. The fit holds
+-128.90 dBc/Hz of white FM at 1 MHz and a 2.97 MHz flicker corner (band 7,
+fine 1087), 48 fs of sampler noise and 182 fs of edge scatter, and the
+tracking bandwidth at this input jitter is 0.997 MHz with 0.49 dB of peaking.
+
+The figure can fail: ``make jitter-noisy-dco`` runs the model's transfer on a
+copy of that ss fit with the DCO's white FM 20 dB higher, and prints 63.6 ps
+(bandwidth 0.21 MHz, peaking 31.9 dB: the detector's gain collapses). With
+10 dB more, a hand run of the same transfer printed 0.985 ps and 0.645 MHz,
+so the bandwidth row would fail before the jitter row.

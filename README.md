@@ -433,6 +433,17 @@ window and noise estimate, and the delays from a logic edge to a bank unit
 turning on and off (fine segment fs0, fine bit fb0, dither unit du0 and coarse
 bit co4), one short deck a bit. The bench prints its CPU as `cpu_s`.
 
+The sampler's noise comes from .noise at three bias points of its decision,
+integrated through the decision window. Beside the block decks the bench runs
+the phase-noise estimate of section 8.10 on this tank at the target band, and
+writes its white FM at 1 MHz and its flicker corner into the fit with the
+divided edge scatter of the fixed-code run. With those keys the model's
+transfer prints `jitter_est_ps` from 10 kHz to 50 MHz and its parts
+(reference, DCO white and flicker, sampler, bang-bang dithering and the
+deterministic edge scatter, added in power), and the bandwidth and peaking
+come from the same run with every source on. The loop bench's own stage
+writes no DCO noise, so its model prints no jitter.
+
 ### 8.3 Logic bench
 
 The bench `logic` (`benches/logic/logic_bench.sh`) runs the self-checking
@@ -537,6 +548,25 @@ spine pull-up is at half width (`tests/faults/buffer_spine_pullup_half.patch`),
 where the duty falls to 41.15%. The same patch is the planted fault that
 must fail duty_corners in CI.
 
+### 8.10 Phase-noise bench
+
+The bench `phase_noise` (`benches/phase_noise/phase_noise_bench.py`)
+estimates L(f) by source for this tank and for the plain LC tank (m tied to
+ground, L2 and C2 removed) at the same tail current, each at the code nearest
+1.6 GHz that its own search finds. The impulse sensitivity function of the
+tank sides, the tail and m comes from 20 charge kicks a node in one transient.
+The core devices' noise comes from .noise at 32 points of the cycle, the bias
+mirrors' from .noise of the bias and filter, and the resistors' as 4kTR added
+by hand, because the kit's resistors are silent in .noise. The coils' and
+banks' loss enters as the thermal noise of the tank's port admittance. The
+bench prints each source group's L(1 MHz), `dht_gain_db` (the plain tank less
+this one at 1 MHz), the flicker corner, the bias noise that the tail filter
+passes and `cm_min_over_2f0`, the frequency of the tank's least common-mode
+impedance over twice f0. Every figure is an estimate and is labelled so. The
+plot below is drawn by `make phase-noise-plot`.
+
+![Phase noise by source](doc/phase_noise.png)
+
 ## 9 Use
 
 From a fresh clone, `make` and `make check` do all the set-up: both call
@@ -556,6 +586,15 @@ listed below.
 | `make loop-ten-off` | The loop bench at ss on a copy that closes two LSB above the preset's zero (`tests/faults/ten_preset_two_lsb.patch`), outside CI; it must print `ten_held = 0` |
 | `make reset_test` | The Icarus reset test alone |
 | `make timing` | The timing bench at tt |
+| `make loop-start-short` | The loop bench at ss on a copy whose START resets to 20 cycles (`tests/faults/start_reset_short.patch`), outside CI; it must print `ten_held = 0` |
+| `make loop-start-short-tt` | The same copy at tt; its `tail_drift_ua` must exceed the 2 uA of supply_settled |
+| `make buffer-tank` | The running tank at tt, ss and ff, whose figures the buffer bench's source holds |
+| `make buffer-dco` | The buffer at tt with the running DCO in front; its duty must lie within 0.5% of the source-driven figure |
+| `make buffer-broken` | The buffer bench at tt on a copy whose spine pull-up is at half width; its duty must fall outside 47 to 53% |
+| `make phase-noise-plot` | The phase-noise bench at tt, plotted to `doc/phase_noise.png` (needs matplotlib) |
+| `make phase-noise-broken` | The phase-noise bench at tt on a copy whose trap capacitor C2 is tiny; `cm_min_over_2f0` must move more than 10% from 1 |
+| `make jitter-noisy-dco` | The model's transfer on a copy of the ss fit of a model run with the DCO's white FM 20 dB higher; `jitter_est_ps` must exceed 2 ps |
+| `make crossings` | The model, drift and stress benches at four corner crossings (section 4.1), outside CI, then their table |
 
 `.ci/run` gives the build an empty home, calls `tools/setup.sh` and
 `make check`, and prints its own wall time.
