@@ -35,26 +35,26 @@ XRLN    vdd       cml_n     vss sky130_fd_pr__res_high_po_1p41 l=1.4     ; 600 o
 * coupling and self-bias
 * Each first inverter is biased at its own trip point through a feedback
 * resistor, so the CML common mode and the inverter threshold never need to match.
-XCCP    cml_p     gate_p    sky130_fd_pr__cap_mim_m3_1 w=7 l=7           ; 100 fF against about 10 fF of gate
-XCCN    cml_n     gate_n    sky130_fd_pr__cap_mim_m3_1 w=7 l=7           ; 100 fF against about 10 fF of gate
+XCCP    cml_p     gate_p    sky130_fd_pr__cap_mim_m3_1 w=7 l=7           ; 100 fF against about 20 fF of gate
+XCCN    cml_n     gate_n    sky130_fd_pr__cap_mim_m3_1 w=7 l=7           ; 100 fF against about 20 fF of gate
 XRFP    gate_p    out1_n    vss sky130_fd_pr__res_xhigh_po_0p35 l=7      ; 51 k self-bias
 XRFN    gate_n    out1_p    vss sky130_fd_pr__res_xhigh_po_0p35 l=7      ; 51 k self-bias
 
 * first inverters
-XMN1P   out1_p    gate_n    vss       vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; small, it idles at its trip point
-XMP1P   out1_p    gate_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58   ; 2.5 to 1 puts the trip near vdd/2
-XMN1N   out1_n    gate_p    vss       vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58   ; mirror of XMN1P
-XMP1N   out1_n    gate_p    vdd       vdd  sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1  ad=0.725 as=0.725 pd=5.58  ps=5.58   ; mirror of XMP1P
+XMN1P   out1_p    gate_n    vss       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   ; 4x the keeper, at 1 um the keeper held it at ss and -40 C
+XMP1P   out1_p    gate_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  ; 2.5 to 1 puts the trip near vdd/2
+XMN1N   out1_n    gate_p    vss       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   ; mirror of XMN1P
+XMP1N   out1_n    gate_p    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  ; mirror of XMP1P
 
 * first keepers
-XMNK1P  out1_p    out1_n    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   ; half size, pulls the rails into antiphase
-XMPK1P  out1_p    out1_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; half size, pulls the rails into antiphase
+XMNK1P  out1_p    out1_n    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   ; quarter size, pulls the rails into antiphase
+XMPK1P  out1_p    out1_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; quarter size, pulls the rails into antiphase
 XMNK1N  out1_n    out1_p    vss       vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58   ; mirror of XMNK1P
 XMPK1N  out1_n    out1_p    vdd       vdd  sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; mirror of XMPK1P
 
 * second inverters
-XMN2P   out2_p    out1_n    vss       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   ; fanout of two from the first inverter
-XMP2P   out2_p    out1_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  ; fanout of two from the first inverter
+XMN2P   out2_p    out1_n    vss       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   ; same as the first inverter, drives the taper
+XMP2P   out2_p    out1_n    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  ; same as the first inverter, drives the taper
 XMN2N   out2_n    out1_p    vss       vss  sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58   ; mirror of XMN2P
 XMP2N   out2_n    out1_p    vdd       vdd  sky130_fd_pr__pfet_01v8 w=5   l=0.15 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58  ; mirror of XMP2P
 
