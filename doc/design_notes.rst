@@ -1402,7 +1402,10 @@ spine and the divider's first two stages. The untrimmed buffer meets 47 to
 53% at every corner (50.12% at tt, 50.97% at ss, 49.28% at ff) and over the
 20 mismatch samples at tt (48.63 to 51.05%, sigma 0.68%), in the runs of
 ``signoff sim signoff/gondo.toml buffer`` on commit c7bc097, so no device of
-clk_buffer was resized. With the DCO itself in front (``make buffer-dco``, same
+clk_buffer was resized for duty. The converter's first inverters were later
+widened for the cold slow corner (note 14.1), and the same run on commit
+fcf4bfd gives 50.15% at tt, 50.67% at ss, 49.35% at ff and 49.47 to 50.68%
+over the samples. With the DCO itself in front (``make buffer-dco``, same
 commit) the duty is 50.13% against 50.12% from the source.
 
 Over the samples the duty follows the offset between the self-bias points of
@@ -1424,3 +1427,155 @@ XMN5S and XMP5S were sized for 60 ps edges into 1 pF. The bench measures 105 ps
 rise and 83 ps fall (10 to 90%) at tt, 124 and 110 ps at ss, and 87 and 63 ps
 at ff. No row judges the edges and the duty is met, so the devices stay and
 their comments give the measured figures.
+
+14 Corner crossings
+===================
+
+``make crossings`` runs the model, drift and stress benches outside CI at four
+crossings of the supply, temperature and RC ranges that CI's three corners
+leave out. The corners are ss_cold (ss, 1.71 V, -40 C, high resistance and
+capacitance), ff_hot, ff_rc_high and ss_rc_low, appended to a copy of the
+configuration in ``build/crossings.toml``. This section records what those
+runs found and what was changed.
+
+14.1 The divider clock lost tank edges at ss_cold
+-------------------------------------------------
+
+On commit bf2bbbf, ``signoff sim build/crossings.toml model --corner ss_cold
+-j 2`` stopped in the model stage because the divider delay spread by 86.2 ps
+over the fine-curve run. The waves of that run hold 179 rising tank crossings
+but only 87 rising edges of the divider clock clk, 41 of d2 and 5 divided
+edges after the reset, one about every 20 ns instead of every 10 ns. The rows
+that the bench pairs for each divided edge are these.
+
+.. list-table:: Divided edges at ss_cold, commit bf2bbbf
+   :header-rows: 1
+
+   * - Edge (ns)
+     - Total (ps)
+     - Buffer (ps)
+     - Prescaler (ps)
+     - Clock period (ps)
+   * - 32.77
+     - 1429.8
+     - 420.6
+     - 124.4
+     - 931.7
+   * - 52.17
+     - 1449.8
+     - 447.2
+     - 118.1
+     - 1595.6
+   * - 70.95
+     - 1363.6
+     - 354.1
+     - 125.1
+     - 1264.6
+   * - 91.97
+     - 1431.6
+     - 433.6
+     - 113.5
+     - 1612.0
+   * - 112.02
+     - 1420.2
+     - 411.3
+     - 124.3
+     - 931.0
+
+The clock period read from clk runs from 931 to 1612 ps against a tank period
+of 617 to 633 ps, so the spread is not an artefact of edge pairing. The
+buffer itself dropped edges, and the prescaler and the static stages divided
+the clock they were given, with 884.4 to 884.8 ps from d2 to the divided edge
+on every row.
+
+``benches/buffer/chain_edges.py`` drives clk_buffer, the prescaler, the
+static divider and the sampler load from an ideal tank and counts the rising
+crossings at each node. With the header of that run (ss_cold), a 1.62 GHz tank
+of 0.6 V a side and clk_buffer.sp of bf2bbbf, the converter's first
+inverters follow all 45 tank cycles of the window, the second inverters 35
+and 32, clk 30 and clk_out 26. The first inverters see only about 0.4 V either
+side of their trip point through the coupling capacitors, while their
+half-size keepers are driven rail to rail. At ss and -40 C that small
+overdrive no longer overturns the keepers within half a period, and the
+first inverters' slow edges then fail the second keeper pair as well. With
+nominal resistance and capacitance at ss and -40 C the first inverters
+themselves followed only 27 of 45 cycles. At CI's ss corner (125 C, 1.71 V,
+high resistance and capacitance) every stage followed every cycle.
+
+The first inverters are now 2 um NMOS and 5 um PMOS (XMN1P, XMP1P, XMN1N,
+XMP1N), four times their unchanged keepers. The widths were chosen with the
+same deck at ss and -40 C with high and nominal resistance and capacitance, at
+1.62 and 1.9 GHz.
+
+.. list-table:: Chain at ss and -40 C, nominal R and C, 1.9 GHz
+   :header-rows: 1
+
+   * - First inverters
+     - 0.6 V a side
+     - 0.4 V a side
+     - 0.3 V a side
+   * - 1 and 2.5 um (bf2bbbf)
+     - fails
+     - not run
+     - not run
+   * - 1.5 and 3.75 um
+     - every cycle
+     - fails
+     - fails
+   * - 2 and 5 um, keepers also doubled
+     - fails
+     - not run
+     - not run
+   * - 2 and 5 um (fcf4bfd)
+     - every cycle
+     - every cycle
+     - every cycle
+
+On commit fcf4bfd the ss_cold model run passes the model stage. Its divided
+edges are 10, their delays 1294.5 to 1297.2 ps (spread 2.69 ps), the buffer
+287.1 ps and the prescaler 124.3 ps. The run gives lock_us 32.54,
+bandwidth_mhz 0.742, peaking_db 1.537 and jitter_est_ps 0.732, so the peaking
+row is missed at ss_cold by 0.54 dB. That miss was hidden before by the
+stage's stop and is not treated here.
+
+``signoff sim signoff/gondo.toml model --corner tt -j 2`` on bf2bbbf and on
+fcf4bfd compare as follows. The buffer delay at tt falls by 87 ps, and the
+sampled-loop figures move with the loop delay.
+
+.. list-table:: Model at tt
+   :header-rows: 1
+
+   * - Figure
+     - bf2bbbf
+     - fcf4bfd
+   * - lock_us
+     - 23.52
+     - 23.58
+   * - bandwidth_mhz
+     - 0.893
+     - 0.865
+   * - peaking_db
+     - 1.377
+     - 0.886
+   * - jitter_est_ps
+     - 0.575
+     - 0.576
+   * - fit_divider_delay_ps
+     - 1037.5
+     - 951.0
+   * - fit_buffer_delay_ps
+     - 297.5
+     - 211.0
+   * - fit_prescaler_delay_ps
+     - 99.6
+     - 99.7
+   * - fit_divider_spread_ps
+     - 3.64
+     - 1.00
+
+The tt run of bf2bbbf also misses the peaking row (1.377 dB against at most
+1 dB), against 0.475 dB in the CI run of 493cb55 quoted in the README, so
+the tt peaking had already moved before this change. Its cause was not looked
+into. The
+model has not been rerun at ss, ff or the other crossings on fcf4bfd, and
+the loop bench on transistors has not been rerun with the new buffer.
