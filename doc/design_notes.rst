@@ -1678,3 +1678,70 @@ the tt peaking had already moved before this change. Its cause was not looked
 into. The
 model has not been rerun at ss, ff or the other crossings on fcf4bfd, and
 the loop bench on transistors has not been rerun with the new buffer.
+
+15 The product's own START and a tail figure
+============================================
+
+The loop bench no longer writes START, so every run starts from the
+register's reset value, and supply_settled reads the DCO tail device's own
+drain current (saved from the device, with no element added), with the
+supply's slope still printed beside it. The two runs below break the reset
+value on purpose, and the tt run of commit 3af3096 shows the repaired bench
+on the product's own sequence.
+
+15.1 The tt loop without the START write
+----------------------------------------
+
+``signoff sim signoff/gondo.toml loop --corner tt`` on commit 3af3096, on a
+machine shared with three other loop and model runs, reached HOLD from cycle
+75 as before, but its preset round put the zero at 1152.82 against 1152.50 in
+the CI runs that wrote START as 50 (commit 361f4b0 and later). Writing the
+same value no longer halts the run at that moment, so the solver's step
+history differs from there on, and the fixed-code wander of note 10.8 (about
+0.1 LSB rms between segments, 0.32 LSB in note 10.5) moves the preset. The
+loop then held its zero word at 1152.57, so the preset was 0.249 LSB off
+(0.060 in the run of 361f4b0), and the first flip came after 111 cycles from
+a 4.51 ps start, against 150 in the model from the same start and words.
+step_error_pct was 35.1% against 20%. One of the 30 end windows (ending at
+cycle 197) missed a clause, so the run printed locked = 0, while the last
+window met every clause (peak 0.80 ps, +0.23 ps from the flip point, drift
+-0.0006 ps a cycle). tail_drift_ua was 1.47 uA against 2, and the supply's
+slope 5.70 uA. The first tracking cycle came 1,208 s after the bench's start
+(12 minutes is the budget) at 10.15 s a tracking cycle, and the bench took
+3,929 s of CPU.
+
+The pull-in is slow because a 0.25 LSB frequency error (about 7 kHz, 0.044 ps
+a cycle) is of the size of the proportional step's own slew (0.043 ps a
+cycle), so the first flip hangs on the zero word to a few hundredths of an
+LSB, while the zero word itself wanders by 0.1 LSB. The figures of the next
+fresh-clone CI run, whose content differs in the clock buffer (note 14.1),
+are in the README, section 4.
+
+15.2 The tail current scatters less than the supply
+---------------------------------------------------
+
+In the last 100 cycles of that run, ``benches/loop/current_scatter.py`` reads
+2.59 uA rms a cycle about the tail current's line, so a 100-cycle slope scatters by
+0.90 uA (one sigma), against 10.48 and 3.63 uA for the whole supply. Over the
+30 end windows the tail figure lies between 0.56 and 1.47 uA. With every
+window moved 5 ns off the reference edge the same waves give 0.56 to
+2.21 uA, so the row is met with little margin and the tail current's own
+cycle-to-cycle scatter, not a settling, sets its figure.
+
+15.3 Two recorded runs with START reset to 20
+---------------------------------------------
+
+``tests/faults/start_reset_short.patch`` makes START reset to 20 cycles on a
+copy, and the bench simulates it, because it writes no START. Both runs are
+on commit 4e1210e.
+
+- ``make loop-start-short`` (ss): HOLD from cycle 45, two preset rounds
+  (zero 1196.15, then 1194.43), and the ten transistor cycles printed
+  ten_held = 0, every decision late, 52.2 ps from the flip point and
+  drifting 6.29 ps a cycle, so locked = 0. The bench took 2,520 s of CPU.
+- ``make loop-start-short-tt``: the preset's zero at 1160.11, 7.3 LSB above
+  the run with START 50, and all 30 end windows missed (last window: peak
+  57.3 ps, 165.5 ps from the flip point, drift 1.16 ps a cycle, preset
+  error 0.54 LSB). tail_drift_ua was 3.62 uA, so supply_settled fails, while
+  the supply's slope was 1.14 uA, which the former supply figure would have
+  passed. The bench took 4,018 s of CPU.

@@ -481,7 +481,10 @@ same form as section 2.
      - The loop bench writes no START. supply_settled reads the DCO tail
        device's own drain current over each judged window, saved from the
        device with no element added, and the supply's slope stays printed.
-     - STATUS_R35
+     - Design note 15. ``make loop-start-short`` prints ten_held = 0 at ss
+       and ``make loop-start-short-tt`` prints tail_drift_ua = 3.62 uA at
+       tt on a copy whose START resets to 20, where the supply's slope was
+       1.14 uA (runs of commit 4e1210e).
 
 7 Checked and found consistent
 ==============================
