@@ -843,6 +843,106 @@ bank were edited further before 6814655.
        in all
      - 12,000 s together (architecture budget)
      - same run
+   * - ``.ci/run`` on a fresh clone of commit 8665180, empty HOME
+     - passed, SIGNOFF OPEN, 5,162 s: the spec group 4,311 s, which is the
+       tt loop's wall time, and the faults 816 s; the tt loop's start codes
+       after 217 s, one preset round 451 s, closure and 225 cycles 3,025 s
+       (13.0 s a cycle); 15 simulator processes at once
+     - 120 min (hard), 75 min (budget)
+     - that run, as its record gives it
+   * - Same run: CPU of the benches (tt, ss, ff)
+     - tuning 848, 791, 997 s; model 843, 732, 1,038 s; drift 1,168, 1,082,
+       1,254 s; carry 726, 732, 756 s; stress 284, 355, 265 s; loop 4,777,
+       2,704, 3,513 s; fine_mismatch 3,184 s
+     - architecture budget, section 8
+     - same run
+   * - Transistor loop at tt with START at its reset value (``locked``,
+       ``tail_drift_ua``, ``step_error_pct``)
+     - locked 0: 1 of 30 end windows missed (ending at cycle 197), the last
+       window met every clause (peak 0.80 ps, +0.23 ps from the flip point,
+       drift -0.0006 ps a cycle); settled after 98 cycles; preset 1152.82
+       after one round, zero word 1152.57, preset error 0.249 LSB; first
+       flip after 111 cycles from 4.51 ps, 150 in the model, so
+       step_error_pct 35.1%; te_rms 0.318 ps; tail_drift_ua 1.47 uA, supply
+       slope 5.70 uA; first tracking cycle after 1,208 s, 10.15 s a
+       tracking cycle; 3,929 s of CPU, 3,502 s of wall time
+     - 1, 20%, 2 uA
+     - ``signoff sim signoff/gondo.toml loop --corner tt``, commit 3af3096,
+       beside three other loop and model runs
+   * - Same run: current scatter in the last 100 cycles
+       (``benches/loop/current_scatter.py``)
+     - tail 2.59 uA rms a cycle, so a 100-cycle slope's sigma is 0.90 uA;
+       supply 10.48 and 3.63 uA; tail figure over the end windows 0.56 to
+       1.47 uA, and 0.56 to 2.21 uA with the windows 5 ns off the reference
+       edge
+     - 2 uA
+     - that run's waves
+   * - Loop at ss with START reset to 20 (``make loop-start-short``)
+     - ten_held 0: 10 of 10 decisions late, 52.2 ps from the flip point,
+       drift 6.29 ps a cycle; locked 0; two preset rounds (zero 1196.15,
+       then 1194.43); 2,520 s of CPU
+     - ten_held 1
+     - commit 4e1210e
+   * - Loop at tt with START reset to 20 (``make loop-start-short-tt``)
+     - tail_drift_ua 3.62 uA, supply slope 1.14 uA; locked 0, 30 of 30 end
+       windows missed (last: peak 57.3 ps, 165.5 ps from the flip point);
+       preset zero 1160.11; 4,018 s of CPU
+     - 2 uA
+     - commit 4e1210e
+   * - Phase noise at 1 MHz, this tank and the plain tank (``phase_noise``)
+     - this tank -118.43 dBc/Hz (tail -120.86, bias -122.88, pair -130.85,
+       passive -136.95, white -129.73, flicker corner 20.6 MHz), plain tank
+       -115.89 (white -129.21, corner 54.4 MHz), dht_gain_db 2.53 dB;
+       cm_min_over_2f0 1.006; 685 s of CPU
+     - 3 dB (stretch)
+     - ``signoff sim signoff/gondo.toml phase_noise --corner tt``, commit
+       4e1210e
+   * - Phase noise with the trap capacitor C2 tiny (``make
+       phase-noise-broken``)
+     - cm_min_over_2f0 1.196, dht_gain_db 1.24 dB
+     - outside 0.9 to 1.1
+     - commit 4e1210e
+   * - Jitter estimate at ss (``jitter_est_ps``, model)
+     - 0.325 ps: reference 0.139, DCO white 0.072, DCO flicker 0.181,
+       sampler 0.009, dithering 0.122, deterministic 0.182 ps; bandwidth
+       0.997 MHz, peaking 0.49 dB; 908 s of CPU
+     - 2 ps (1.5 stretch)
+     - ``signoff sim signoff/gondo.toml model --corner ss``, commit 4e1210e
+   * - Jitter estimate with the DCO's white FM 20 dB higher (``make
+       jitter-noisy-dco``)
+     - 63.6 ps, bandwidth 0.21 MHz; with 10 dB more by hand 0.985 ps and
+       0.645 MHz
+     - more than 2 ps
+     - the ss fit of the run above
+   * - Model at tt before and after the clock buffer's wider converter
+       inverters (note 14.1)
+     - lock 23.52 and 23.58 us; bandwidth 0.893 and 0.865 MHz; peaking
+       1.377 (missed) and 0.886 dB; jitter_est_ps 0.575 and 0.576 ps;
+       divider delay 1,037.5 and 951.0 ps
+     - 40 us, 0.7 to 1.3 MHz, 1 dB
+     - ``signoff sim signoff/gondo.toml model --corner tt -j 2``, commits
+       bf2bbbf and fcf4bfd
+   * - Model at ss and ff with the wider converter inverters
+     - lock 29.48 and 42.51 us (missed at ff); bandwidth 1.094 and 0.833
+       MHz; peaking 0.68 and 0.45 dB; jitter_est_ps 0.356 and 0.646 ps; DCO
+       flicker corner 2.98 and 26.4 MHz; 802 and 998 s of CPU
+     - 40 us, 0.7 to 1.3 MHz, 1 dB, 2 ps at ss
+     - ``signoff sim signoff/gondo.toml model --corner X -j 2``, commit
+       2188f4b
+   * - Same ff fit: worst lock time without flicker FM, without any DCO
+       noise
+     - 33.75 us and 40.78 us
+     - 40 us
+     - ``gondo_model lock`` on copies of that fit
+   * - Output duty cycle with the wider converter inverters (``buffer``)
+     - 50.15% at tt, 50.67% at ss, 49.35% at ff; 20 samples at tt 49.47 to
+       50.68% (sigma 0.32%)
+     - 47 to 53%
+     - ``signoff sim signoff/gondo.toml buffer``, commit fcf4bfd
+   * - Duty with the spine pull-up at half width (``make buffer-broken``)
+     - 41.18%
+     - outside 47 to 53%
+     - commit 2188f4b
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time

@@ -130,6 +130,7 @@ row must fail at some corner for the fault to count as caught.
 | `logic_whole_window_balance` | gear and lock windows balanced over the whole window, not each half | logic_failures | caught in CI |
 | `dither_unit_two_lsb` | dither units drawn as two fine LSBs, so the proportional step doubles | bandwidth | caught in CI |
 | `fine_unit_pullup_minimum` | fine-bank unit pull-ups at minimum width, so units turn off late | carry_kick | caught in CI |
+| `buffer_spine_pullup_half` | the spine driver's pull-up at half width, so clk_out spends less time high | duty_corners | caught in CI |
 
 ## 5 CI time and CPU budget
 
