@@ -1679,6 +1679,28 @@ into. The
 model has not been rerun at ss, ff or the other crossings on fcf4bfd, and
 the loop bench on transistors has not been rerun with the new buffer.
 
+14.2 The tracking gain at the cold crossings
+-------------------------------------------
+
+Failure: with the repaired buffer, the model runs of ``make crossings`` on
+commit 2188f4b miss peaking at ss_cold (1.537 dB) and lock_time, bandwidth
+and peaking at ff_rc_high (69.31 us, 0.621 MHz, 1.821 dB). At CI's ff corner
+the worst of 51 starts takes 42.51 us against 40.
+
+What the runs show: the fit's DCO flicker corner is 35.3 MHz at ss_cold,
+52.3 MHz at ff_rc_high and 26.4 MHz at ff, all at -40 C, against 3.0 to
+3.2 MHz at 125 C (ss, ss_rc_low, ff_hot). The bang-bang detector's gain
+falls as its input jitter grows, so the proportional path weakens against
+the integral path, the bandwidth drops and the peaking rises. These figures
+appeared once the transfer run carried the DCO's noise (note 13). Before, it
+carried only the reference and the sampler. The gain normalisation sets the
+proportional step from the measured LSB alone, without the input jitter.
+
+Not fixed: the gain normalisation and the DCO's low-frequency noise at -40 C
+are left for later work. The misses stand in the pending list
+(corner_crossings and lock_time). The stress and tail-drift rows are met at
+all four crossings.
+
 15 The product's own START and a tail figure
 ============================================
 
