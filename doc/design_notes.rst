@@ -1767,3 +1767,35 @@ on commit 4e1210e.
   error 0.54 LSB). tail_drift_ua was 3.62 uA, so supply_settled fails, while
   the supply's slope was 1.14 uA, which the former supply figure would have
   passed. The bench took 4,018 s of CPU.
+
+15.4 The loop at every corner after the buffer's repair
+-------------------------------------------------------
+
+Failure: ``signoff sim signoff/gondo.toml loop --corner X`` on commit
+e0373a3, whose benches and circuits this CI content shares, locked at no
+corner.
+
+- tt: start codes band 13, fine 1124 (1128 before the buffer's repair, note
+  14.1), preset 1148.92 after one round, zero word 1148.96, so the preset
+  was 0.036 LSB off, and the first flip came after 46 cycles against 48 in
+  the model (4.3%). Five of the 30 end windows missed, the last on the drift
+  clause alone (-0.0030 ps a cycle against 0.002, peak 0.94 ps, +0.06 ps
+  from the flip point). tail_drift_ua was 1.29 uA. te_rms_ps was 0.359 ps
+  against 0.094 ps for the noiseless model over its last 100 cycles, so
+  about 0.35 ps of the transistor loop's limit cycle is not in the model;
+  its drifting mean is the same wander as in notes 10.12 and 10.13.
+- ss: the preset lay 0.31 LSB below the ten cycles' zero, and all ten
+  decisions were early (drift -0.077 ps a cycle), so the both-decisions
+  clause missed and ten_held was 0. The first flip came after 15 cycles
+  against 9 in the model (40%).
+- ff: the preset lay 0.38 LSB above, all ten decisions were late, ten_held
+  was 0, and the first flip came after 26 cycles against 33 (26.9%).
+
+The settling runs on the fitted DCO and divider locked at ss and ff, and
+power and spur were met there. In the CI run of 8665180 the preset lay within
+0.08 LSB at every corner. One preset round leaves about 0.3 LSB, the size of
+the loop deck's fixed-code wander (note 10.8), and ten cycles cannot show
+both decisions from there. Every affected row stands in the pending list with
+these figures. A second preset round, which the ss run of note 15.3 used, or
+a ten-cycle check that starts from the settling run's zero are the next
+attempts. Neither was run here.
