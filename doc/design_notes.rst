@@ -1793,9 +1793,9 @@ corner.
 
 The settling runs on the fitted DCO and divider locked at ss and ff, and
 power and spur were met there. In the CI run of 8665180 the preset lay within
-0.08 LSB at every corner. One preset round leaves about 0.3 LSB, the size of
-the loop deck's fixed-code wander (note 10.8), and ten cycles cannot show
-both decisions from there. Every affected row stands in the pending list with
+0.08 LSB at every corner. Here one preset round left 0.31 and 0.38 LSB at ss
+and ff, about the size of the loop deck's fixed-code wander (note 10.8), and
+ten cycles cannot show both decisions from there. Every affected row stands in the pending list with
 these figures. A second preset round, which the ss run of note 15.3 used, or
 a ten-cycle check that starts from the settling run's zero are the next
 attempts. Neither was run here.
