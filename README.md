@@ -71,13 +71,14 @@ corners and typ is the tt figure, all from the fresh-clone CI run of 493cb55 (th
 | Highest DCO frequency, coarse 0 at fine 0 | 1.737 | 1.809 | 1.884 | GHz |
 | Overlap of adjacent bands | 78.65 | 78.65 | 78.77 | % |
 | Fine LSB at the target band (loop bench) | 25.84 | 28.28 | 31.28 | kHz |
-| Tracking bandwidth (model) | 1.026 | 1.060 | 1.086 | MHz |
-| Jitter peaking (model) | 0.473 | 0.475 | 0.518 | dB |
-| Lock time from reset, worst of 51 starts (model) | 23.97 | 24.07 | 33.71 | us |
+| Tracking bandwidth (model) | 0.833 | 0.865 | 1.094 | MHz |
+| Jitter peaking (model) | 0.451 | 0.886 | 0.886 | dB |
+| Lock time from reset, worst of 51 starts (model) | 23.58 | 23.58 | 42.51 | us |
 | Supply power in lock (transistors) | 24.45 | 26.05 | 27.72 | mW |
 | Reference spur (transistors) | -72.21 | -72.21 | -63.60 | dBc |
-| Integrated jitter, 10 kHz to 50 MHz | | not built | | ps |
-| Output duty cycle | | not built | | % |
+| Integrated jitter, 10 kHz to 50 MHz (model, estimate) | 0.356 | 0.576 | 0.646 | ps |
+| DCO phase noise at 1 MHz (estimate) | -121.72 | -118.43 | -116.00 | dBc/Hz |
+| Output duty cycle | 49.35 | 50.15 | 50.67 | % |
 
 ## 4 Results
 
@@ -93,19 +94,19 @@ otherwise. The log of every run is in `doc/measurements.rst`.
 | range_low | `tuning.fmin_ghz` | 1.413 | 1.343 | 1.488 | at most 1.56 GHz | met | CI |
 | range_high | `tuning.fmax_ghz` | 1.809 | 1.737 | 1.884 | at least 1.64 GHz | met | CI |
 | band_overlap | `tuning.overlap_pct` | 78.65 | 78.77 | 78.71 | at least 25% | met | CI |
-| lock_time | `model.lock_us` | 24.07 | 23.97 | 33.71 | at most 40 us | met | CI |
-| bandwidth | `model.bandwidth_mhz` | 1.060 | 1.026 | 1.086 | 0.7 to 1.3 MHz | met | CI |
-| peaking | `model.peaking_db` | 0.475 | 0.473 | 0.518 | at most 1 dB | met | CI |
-| jitter | `model.jitter_est_ps` | | not built | | at most 2 ps at ss | pending | |
-| jitter_stretch | `model.jitter_est_ps` | | not built | | at most 1.5 ps at ss (stretch) | pending | |
-| dht_advantage | `phase_noise.dht_gain_db` | not built | not built | not built | at least 3 dB (stretch) | pending | |
+| lock_time | `model.lock_us` | 23.58 | 29.48 | 42.51 | at most 40 us | pending (ff) | CI |
+| bandwidth | `model.bandwidth_mhz` | 0.865 | 1.094 | 0.833 | 0.7 to 1.3 MHz | met | CI, with every noise source on |
+| peaking | `model.peaking_db` | 0.886 | 0.681 | 0.451 | at most 1 dB | met | CI, with every noise source on |
+| jitter | `model.jitter_est_ps` | 0.576 | 0.356 | 0.646 | at most 2 ps at ss | met | CI, estimate |
+| jitter_stretch | `model.jitter_est_ps` | 0.576 | 0.356 | 0.646 | at most 1.5 ps at ss (stretch) | met | CI, estimate |
+| dht_advantage | `phase_noise.dht_gain_db` | 2.53 | 3.37 | 4.34 | at least 3 dB (stretch) | missed at tt | CI, estimate |
 | lock_typical | `loop.locked` | 1 | | | 1 at tt | met | CI, 225 transistor cycles |
 | lock_corners | `loop.locked` | 1 | 1 | 1 | 1 | met | CI; ss and ff from the settling run and ten transistor cycles |
 | model_agreement | `loop.step_error_pct` | 4.6 | 5.6 | 0.0 | at most 20% | met | CI |
 | spur | `loop.spur_dbc` | -72.21 | -71.36 | -63.60 | at most -40 dBc | met | CI; ss and ff from ten transistor cycles |
 | power | `loop.power_mw` | 26.05 | | | at most 40 mW at tt | met | CI |
-| duty_mismatch | `buffer.duty_pct` | not built | | | 47 to 53% over 20 samples | pending | |
-| duty_corners | `buffer.duty_pct` | not built | not built | not built | 47 to 53% | pending | |
+| duty_mismatch | `buffer.duty_pct` | 49.47 to 50.68 | | | 47 to 53% over 20 samples | met | CI |
+| duty_corners | `buffer.duty_pct` | 50.15 | 50.67 | 49.35 | 47 to 53% | met | CI |
 | logic_failures | `logic.failures` | 0 | | | 0 | met | CI |
 | logic_cases | `logic.cases` | 12 | | | at least 7 | met | CI |
 | logic_reset_x | `logic.unknown_outputs` | 0 | | | 0 | met | CI |
@@ -389,7 +390,9 @@ time point at each corner.
    flip point (`first_flip_cycles`). That count is set by the slew of the
    pull-in, about 0.06 ps a cycle, which a limit cycle of about 1 ps does
    not blur, while the cycles to settle within 10% of the start error fall
-   inside it.
+   inside it. The model's run is noiseless, and its limit cycle's rms over
+   its last 100 cycles (`model_te_rms_ps`) is printed beside the transistor
+   loop's over its own last 100 (`te_rms_ps`).
 
 The loop counts as locked (`locked` = 1) only when every clause below holds
 in every 100-cycle window that ends in the run's last 30 cycles, so the
@@ -397,9 +400,9 @@ verdict does not hang on the cycle at which the run stops. The drift of the
 DCO tail device's drain current (`tail_drift_ua`, row supply_settled) is the
 worst fitted change over the same windows. It is saved from the device
 itself, so no element is added to the circuit. The whole supply current
-moves by about 10 uA rms a cycle with the bank codes' activity, so its own
-drift (`supply_drift_ua`) is printed beside it but cannot show a settling
-tail.
+moves by about 10 uA rms a cycle with the bank codes' activity, against about
+2.6 uA for the tail (design note 15.2), so the supply's drift
+(`supply_drift_ua`) is printed beside it but cannot show a settling tail.
 `settle_cycles` is the first cycle from which every 100-cycle window meets
 every clause (-1 when the last window misses), so a cycle of the bang-bang
 limit cycle cannot move it.
