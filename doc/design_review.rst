@@ -447,9 +447,10 @@ same form as section 2.
      - CI within 75 minutes on a quiet machine with every bench of the
        specification, the tt loop's first tracking cycle within 12 minutes,
        and the faults within 600 s.
-     - Open. README, section 5, and pending loop_cpu_budget give the
-       figures of the fresh-clone CI run with the phase-noise and buffer
-       benches in it.
+     - Open. The fresh-clone CI run of e49715e, with the phase-noise and
+       buffer benches in it, took 5,549 s, its tt loop reached its first
+       tracking cycle after 24.0 minutes and the faults took 1,031 s
+       (README, section 5, and pending loop_cpu_budget).
    * - R33
      - The draft budgeted a tracking cycle at twice an open-loop cycle from a
        stale comment. In the runs of 3d4b8f4 and 493cb55 an open-loop preset

@@ -943,6 +943,48 @@ bank were edited further before 6814655.
      - 41.18%
      - outside 47 to 53%
      - commit 2188f4b
+   * - ``.ci/run`` on a fresh clone of commit e49715e, empty HOME
+     - passed, SIGNOFF OPEN (18 of 29 spec items, 4 of 4 faults), 5,549 s:
+       the spec group 4,482 s, the faults 1,031 s; the lock check passed
+     - 120 min (hard), 75 min (budget)
+     - that run, machine otherwise idle
+   * - Same run: transistor loop (``locked``, ``step_error_pct``,
+       ``tail_drift_ua``)
+     - tt: locked 0, 5 of 30 end windows missed, the last on the drift
+       clause (-0.0030 ps a cycle; peak 0.94 ps, +0.06 ps from the flip
+       point), preset 1148.92, zero word 1148.96, first flip after 46
+       cycles against 48 in the model (4.3%), te_rms 0.359 ps against
+       0.094 ps in the noiseless model, tail_drift_ua 1.29 uA, supply slope
+       4.87 uA, LSB 28.22 kHz; first tracking cycle after 1,442 s, 10.43 s
+       a cycle, 4,360 s of CPU. ss and ff: ten_held 0 (all ten decisions
+       early at ss, late at ff), settling runs locked, step_error_pct 40.0
+       and 26.9%, power 24.46 and 27.73 mW, spur -73.88 and -70.06 dBc,
+       2,508 and 3,265 s of CPU. Every figure equals that of the runs of
+       commit e0373a3 (design note 15.4)
+     - 1, 20%, 2 uA
+     - same run
+   * - Same run: model, phase noise and buffer (tt, ss, ff)
+     - lock 23.58, 29.48, 42.51 us; bandwidth 0.865, 1.094, 0.833 MHz;
+       peaking 0.886, 0.681, 0.451 dB; jitter_est_ps 0.576, 0.356, 0.646;
+       dht_gain_db 2.53, 3.37, 4.34 dB; L(1 MHz) of this tank -118.43,
+       -121.72, -116.00 dBc/Hz; duty 50.15, 50.67, 49.35%, 20 samples at tt
+       49.47 to 50.68%
+     - 40 us, 0.7 to 1.3 MHz, 1 dB, 2 ps at ss, 3 dB (stretch), 47 to 53%
+     - same run
+   * - Same run: CPU of the benches (tt, ss, ff)
+     - tuning 900, 876, 1,005 s; carry 670, 747, 717 s; drift 1,147, 1,025,
+       1,077 s; stress 239, 356, 230 s; model 1,280, 1,069, 1,410 s;
+       phase_noise 753, 749, 789 s; buffer 9, 8, 11 s and 192 s for 20
+       samples; fine_mismatch 3,002 s (140 to 164 s a sample); logic 0.6 s
+     - architecture budget, section 8
+     - same run
+   * - Corner crossings (``make crossings``)
+     - README, section 4.1: the model runs of commit 2188f4b miss peaking
+       at ss_cold (1.537 dB) and lock_time, bandwidth and peaking at
+       ff_rc_high (69.31 us, 0.621 MHz, 1.821 dB); the stress and drift
+       runs of commit ed4051a meet every row at the four crossings
+     - the rows' limits
+     - commits 2188f4b and ed4051a
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
