@@ -708,7 +708,7 @@ stage's DCO table still measures 5 ns after each band step, so bands entered
 by turning a coarse bit off read low by up to a few MHz there.
 
 9.2 The band search drops a band whose zero-drift code is just above 1024
---------------------------------------------------------------------------
+-------------------------------------------------------------------------
 
 A band keeps its search bit only while its 128-cycle count at fine 1024
 exceeds 128. A band whose zero-drift code is 1024.2 counts exactly 128, so the
@@ -1680,7 +1680,7 @@ model has not been rerun at ss, ff or the other crossings on fcf4bfd, and
 the loop bench on transistors has not been rerun with the new buffer.
 
 14.2 The tracking gain at the cold crossings
--------------------------------------------
+--------------------------------------------
 
 Failure: with the repaired buffer, the model runs of ``make crossings`` on
 commit 2188f4b miss peaking at ss_cold (1.537 dB) and lock_time, bandwidth
