@@ -104,13 +104,16 @@ loop-long: build
 	LOOP_TRACK_CYCLES=300 signoff sim $(BUILD)/loop_long.toml loop --corner tt \
 	  --out $(BUILD)/signoff/loop_long
 
+# Copy $(1) of the tree without build and .git, with patch $(2) applied
+patched_copy = rm -rf $(1) && mkdir -p $(1) && \
+  tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(1) && \
+  (cd $(1) && patch -p1 < $(2))
+
 # The tt loop of a copy whose captured decision alternates every cycle,
 # outside CI. It must print locked = 0.
 ALTERNATE := $(BUILD)/alternate
 loop-alternate: build
-	rm -rf $(ALTERNATE) && mkdir -p $(ALTERNATE)
-	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(ALTERNATE)
-	cd $(ALTERNATE) && patch -p1 < tests/faults/alternate_decisions.patch
+	$(call patched_copy,$(ALTERNATE),tests/faults/alternate_decisions.patch)
 	# Beside another loop run 210 cycles took more than the loop bench's
 	# 90 minutes (stopped after cycle 200 on commit 627cd52), so this
 	# copy's loop bench has 130, as loop-long's
@@ -130,9 +133,7 @@ loop-alternate: build
 # transistor cycles must print ten_held = 0.
 TEN_OFF := $(BUILD)/ten_off
 loop-ten-off: build
-	rm -rf $(TEN_OFF) && mkdir -p $(TEN_OFF)
-	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(TEN_OFF)
-	cd $(TEN_OFF) && patch -p1 < tests/faults/ten_preset_two_lsb.patch
+	$(call patched_copy,$(TEN_OFF),tests/faults/ten_preset_two_lsb.patch)
 	mkdir -p $(TEN_OFF)/$(BUILD)
 	cp -r $(BUILD)/meas $(BUILD)/cosim $(BUILD)/model $(TEN_OFF)/$(BUILD)/
 	# signoff sim exits 1 on the rows this copy misses; the bench's own
@@ -148,9 +149,7 @@ loop-ten-off: build
 # cycles must print ten_held = 0, and at tt the run prints the tail current's
 # drift over its end windows (supply_settled).
 START_SHORT := $(BUILD)/start_short
-start_short_copy = rm -rf $(1) && mkdir -p $(1) && \
-  tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(1) && \
-  (cd $(1) && patch -p1 < tests/faults/start_reset_short.patch) && \
+start_short_copy = $(call patched_copy,$(1),tests/faults/start_reset_short.patch) && \
   $(MAKE) -C $(1) meas cosim model JOBS=$(JOBS)
 loop-start-short: build
 	$(call start_short_copy,$(START_SHORT))
@@ -194,9 +193,7 @@ tuning-plot: build
 # tail_drift.
 SLOW_TAIL := $(BUILD)/slow_tail
 drift-broken: meas
-	rm -rf $(SLOW_TAIL) && mkdir -p $(SLOW_TAIL)
-	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(SLOW_TAIL)
-	cd $(SLOW_TAIL) && patch -p1 < tests/faults/tail_filter_slow.patch
+	$(call patched_copy,$(SLOW_TAIL),tests/faults/tail_filter_slow.patch)
 	mkdir -p $(SLOW_TAIL)/$(BUILD)/meas && cp $(BUILD)/meas/gondo_meas $(SLOW_TAIL)/$(BUILD)/meas/
 	# signoff sim exits 1 on the row this copy misses; the figure below decides
 	cd $(SLOW_TAIL) && { signoff sim signoff/gondo.toml \
@@ -232,9 +229,7 @@ buffer-dco:
 # fall outside 47 to 53%.
 HALF_PULLUP := $(BUILD)/half_pullup
 buffer-broken:
-	rm -rf $(HALF_PULLUP) && mkdir -p $(HALF_PULLUP)
-	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(HALF_PULLUP)
-	cd $(HALF_PULLUP) && patch -p1 < tests/faults/buffer_spine_pullup_half.patch
+	$(call patched_copy,$(HALF_PULLUP),tests/faults/buffer_spine_pullup_half.patch)
 	# signoff sim exits 1 on the row this copy misses; the figure below decides
 	cd $(HALF_PULLUP) && { signoff sim signoff/gondo.toml \
 	  buffer --corner tt --samples 0 -j 1 --out $(BUILD)/signoff/buffer || true; }
@@ -323,9 +318,7 @@ phase-noise-plot:
 # than 10% from twice the DCO frequency.
 NO_TRAP := $(BUILD)/no_trap
 phase-noise-broken:
-	rm -rf $(NO_TRAP) && mkdir -p $(NO_TRAP)
-	tar -c -f - --exclude=./build --exclude=./.git . | tar -x -f - -C $(NO_TRAP)
-	cd $(NO_TRAP) && patch -p1 < tests/faults/dht_trap_capacitor_tiny.patch
+	$(call patched_copy,$(NO_TRAP),tests/faults/dht_trap_capacitor_tiny.patch)
 	# signoff sim exits 1 on the stretch row this copy may miss; the figure
 	# below decides
 	cd $(NO_TRAP) && { signoff sim signoff/gondo.toml \
