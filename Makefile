@@ -247,8 +247,9 @@ buffer-broken:
 # differs. The four model runs go one at a time, because the model stage runs
 # two simulators side by side. The eight drift and stress runs then go two at a
 # time, in the order of CROSSING_SINGLE. A run that fails or misses a row does
-# not stop the others. Its line in the table printed at the end reads "missed"
-# or "no figure", and the target then exits non-zero.
+# not stop the others. The table printed at the end gives signoff's own
+# verdict of each row at each crossing ("missed" or "no verdict" where it
+# printed no pass), and the target then exits non-zero.
 CROSSINGS        := $(BUILD)/crossings.toml
 CROSSING_RUNS    := $(BUILD)/signoff/crossings
 CROSSING_CORNERS := ss_cold ff_hot ff_rc_high ss_rc_low

@@ -5,36 +5,17 @@
 
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-CONFIGS = [ROOT / "signoff/gondo.limits.toml", ROOT / "signoff/gondo.toml"]
-
-# Figure judged at each crossing and the specification row whose limits apply.
-# The model stage prints the fitted range, so the range rows judge it here in
-# place of the tuning bench's figures, which the crossings do not run.
-JUDGED = [
-    ("model",  "fit_fmin_ghz",     "range_low"),
-    ("model",  "fit_fmax_ghz",     "range_high"),
-    ("model",  "lock_us",          "lock_time"),
-    ("model",  "bandwidth_mhz",    "bandwidth"),
-    ("model",  "peaking_db",       "peaking"),
-    ("stress", "bank_v_max",       "bank_device_voltage"),
-    ("stress", "bank_forward_v",   "bank_body_bias"),
-    ("drift",  "drift_lsb_per_us", "tail_drift"),
-]
+# The verdict of each row is signoff's own, as its sim run printed it. The
+# fitted range is printed beside them as a figure with no verdict, because
+# the range rows judge the tuning bench, which the crossings do not run.
+ROWS = ["lock_time", "bandwidth", "peaking", "jitter", "jitter_stretch",
+        "bank_device_voltage", "bank_body_bias", "tail_drift"]
+FIGURES = [("model", "fit_fmin_ghz"), ("model", "fit_fmax_ghz")]
 BENCHES = ["model", "stress", "drift"]
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-
-
-def spec_rows():
-    rows = {}
-    for path in CONFIGS:
-        with open(path, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                rows[row["name"]] = row
-    return rows
+ROW_LINE = re.compile(r"^row (\w+), (met|missed|not measured)\b(?:[^:]*: (\S+))?.* at (\w+)$")
 
 
 def read_figures(path):
@@ -43,10 +24,7 @@ def read_figures(path):
         for line in path.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line.strip())
             if match:
-                try:
-                    figures[match[1]] = float(match[2])
-                except ValueError:
-                    pass
+                figures[match[1]] = match[2]
     return figures
 
 
@@ -59,23 +37,16 @@ def read_status(path):
     return status
 
 
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f">= {row['min']:g}")
-    if "max" in row:
-        parts.append(f"<= {row['max']:g}")
-    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
-
-
-def verdict(row, value):
-    if value is None:
-        return "no figure"
-    if "min" in row and value < row["min"]:
-        return "missed"
-    if "max" in row and value > row["max"]:
-        return "missed"
-    return "met"
+def read_verdicts(path, corner):
+    """Row verdicts that signoff sim printed for this corner."""
+    verdicts = {}
+    if path.exists():
+        for line in path.read_text(errors="replace").splitlines():
+            match = ROW_LINE.match(line.strip())
+            if match and match[4] == corner:
+                value = f"{float(match[3]):.4g} " if match[3] else ""
+                verdicts[match[1]] = value + match[2]
+    return verdicts
 
 
 def table(header, lines):
@@ -89,33 +60,34 @@ def main():
     if len(sys.argv) < 3:
         sys.exit("usage: crossings_table.py RUNS CORNER...")
     runs, corners = Path(sys.argv[1]), sys.argv[2:]
-    rows = spec_rows()
 
-    figures, runs_lines = {}, []
+    figures, verdicts, runs_lines = {}, {}, []
     for bench in BENCHES:
         for corner in corners:
             folder = runs / f"{bench}_{corner}"
             figures[bench, corner] = read_figures(
                 folder / "spec" / bench / corner / "command.log")
+            verdicts.setdefault(corner, {}).update(
+                read_verdicts(runs / "status" / f"{bench}_{corner}.log", corner))
             status = read_status(runs / "status" / f"{bench}_{corner}.status")
-            cpu = figures[bench, corner].get("cpu_s")
             runs_lines.append([bench, corner, status.get("exit", "not run"),
                                status.get("wall_s", "-"),
-                               "-" if cpu is None else f"{cpu:.0f}"])
+                               figures[bench, corner].get("cpu_s", "-")])
 
-    # Figures against their rows
+    # Signoff's verdicts, then the fitted range
     failed = 0
     lines = []
-    for bench, name, row_name in JUDGED:
-        row = rows[row_name]
-        cells = [row_name, f"{bench}.{name}", limit_text(row)]
+    for row in ROWS:
+        cells = [row]
         for corner in corners:
-            value = figures[bench, corner].get(name)
-            result = verdict(row, value)
-            failed += result != "met"
-            cells.append(result if value is None else f"{value:.4g} {result}")
+            verdict = verdicts[corner].get(row, "no verdict")
+            failed += not verdict.endswith(" met")
+            cells.append(verdict)
         lines.append(cells)
-    table(["row", "figure", "limit"] + corners, lines)
+    for bench, name in FIGURES:
+        lines.append([f"{bench}.{name}"]
+                     + [figures[bench, corner].get(name, "no figure") for corner in corners])
+    table(["row or figure"] + corners, lines)
     print()
 
     # Runs

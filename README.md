@@ -144,19 +144,21 @@ tail-drift rows once at four crossings of the specification's ranges that
 CI's three corners leave out: ss_cold (ss, 1.71 V, -40 C, resistors and
 capacitors high), ff_hot (ff, 1.71 V, 125 C, low), ff_rc_high (ff, 1.89 V,
 -40 C, high) and ss_rc_low (ss, 1.71 V, 125 C, low). The table below gives
-each figure against its row's limits. The model runs are from commit 2188f4b.
+each row with the verdict that `signoff sim` printed for it at that crossing,
+and the fitted range as a figure. The range rows judge the tuning bench,
+which the crossings do not run. The model runs are from commit 2188f4b.
 The stress and drift runs are from commit ed4051a, whose DCO, banks, bias
 and those two benches are the same. The buffer bench was not run there,
 because its source holds the running tank's figures of tt, ss and ff only.
 
 | Row | Figure | Limit | ss_cold | ff_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|
-| range_low | `model.fit_fmin_ghz` | at most 1.56 GHz | 1.350 met | 1.478 met | 1.351 met | 1.480 met |
-| range_high | `model.fit_fmax_ghz` | at least 1.64 GHz | 1.737 met | 1.888 met | 1.746 met | 1.876 met |
+| fitted lowest frequency | `model.fit_fmin_ghz` | (range_low: at most 1.56 GHz on the tuning bench) | 1.350 | 1.478 | 1.351 | 1.480 |
+| fitted highest frequency | `model.fit_fmax_ghz` | (range_high: at least 1.64 GHz on the tuning bench) | 1.737 | 1.888 | 1.746 | 1.876 |
 | lock_time | `model.lock_us` | at most 40 us | 32.54 met | 24.63 met | 69.31 missed | 39.73 met |
 | bandwidth | `model.bandwidth_mhz` | 0.7 to 1.3 MHz | 0.742 met | 1.102 met | 0.621 missed | 0.976 met |
 | peaking | `model.peaking_db` | at most 1 dB | 1.537 missed | 0.599 met | 1.821 missed | 0.715 met |
-| jitter (ss rows only) | `model.jitter_est_ps` | at most 2 ps | 0.732 | 0.328 | 1.297 | 0.338 |
+| jitter | `model.jitter_est_ps` | at most 2 ps | 0.732 met | 0.328 met | 1.297 met | 0.338 met |
 | bank_device_voltage | `stress.bank_v_max` | at most 1.95 V | 1.727 met | 1.724 met | 1.906 met | 1.726 met |
 | bank_body_bias | `stress.bank_forward_v` | at most 0.3 V | 0.034 met | 0.026 met | 0.030 met | 0.031 met |
 | tail_drift | `drift.drift_lsb_per_us` | at most 0.02 LSB/us | 0.0046 met | 0.0010 met | 0.0008 met | 0.0013 met |
