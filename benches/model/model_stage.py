@@ -967,7 +967,7 @@ def run(corner, vdd, header, netlist, run_dir, temp=None, fit_only=False,
         sampler = sampler_bench(setup, base)
         return sampler, code_delay_bench(setup, base / "code_delay", bands["tank_level"])
 
-    # The DCO's phase noise runs beside them and ends before the blocks
+    # The DCO's phase noise runs beside them
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         curve_job = pool.submit(measure_curve, setup, base, bands["band"])
         blocks_job = pool.submit(blocks)

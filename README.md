@@ -166,7 +166,7 @@ because its source holds the running tank's figures of tt, ss and ff only.
 The first run at ss_cold, on commit ed4051a, stopped in the model stage,
 because the clock buffer dropped tank edges there. Its converter's first
 inverters were widened (design note 14.1), and that repair is in every
-figure above. The three model misses stand in `signoff/pending`
+model figure above. The stress and drift benches do not hold the buffer. The three model misses stand in `signoff/pending`
 (corner_crossings). Both misses lie at -40 C, where the fit's DCO flicker
 corner is 35.3 MHz (ss_cold) and 52.3 MHz (ff_rc_high) against 3.2 and 3.1
 MHz at 125 C. The bang-bang detector's gain falls as that noise widens its
@@ -572,8 +572,8 @@ buffer drives the 1 pF spine at clk_out and the divider's TSPC and static
 stages at clk, with the 8 fF wire load of the analog top. `duty_pct` is the
 share of the period that clk_out spends above vdd/2 over 20 ns after 20 ns
 of settling, and the bench also prints the edges, the divider clock's duty
-and the buffer's supply current. Each run takes about 7 s of CPU, so the
-20 mismatch samples of duty_mismatch fit in CI.
+and the buffer's supply current. Each run took 8 to 12 s of CPU in the CI
+run of e49715e, so the 20 mismatch samples of duty_mismatch fit in CI.
 
 With the DCO itself in front (`make buffer-dco`, tt, band 13, fine 1024) the
 duty is 50.13% against 50.12% from the source, so the source stands in for
