@@ -1717,10 +1717,11 @@ on the product's own sequence.
 ``signoff sim signoff/gondo.toml loop --corner tt`` on commit 3af3096, on a
 machine shared with three other loop and model runs, reached HOLD from cycle
 75 as before, but its preset round put the zero at 1152.82 against 1152.50 in
-the CI runs that wrote START as 50 (commit 361f4b0 and later). Writing the
-same value no longer halts the run at that moment, so the solver's step
-history differs from there on, and the fixed-code wander of note 10.8 (about
-0.1 LSB rms between segments, 0.32 LSB in note 10.5) moves the preset. The
+the CI runs that wrote START as 50 (commit 361f4b0 and later). The register
+writes before RUN are now one fewer, so the run's timing and the solver's step
+history differ from there on. The shift is of the size of the fixed-code
+wander of note 10.8 (about 0.1 LSB rms between segments, 0.32 LSB in note
+10.5), which is the likely cause; no run separated the two. The
 loop then held its zero word at 1152.57, so the preset was 0.249 LSB off
 (0.060 in the run of 361f4b0), and the first flip came after 111 cycles from
 a 4.51 ps start, against 150 in the model from the same start and words.
