@@ -347,8 +347,12 @@ jitter-noisy-dco: model
 # ============================================================================
 # Whole check
 # ============================================================================
+# signoff starts its bench runs in the order of the rows, the specification's
+# first, so the tt loop, CI's longest run, comes tenth. Twelve runs at once
+# start it and the other two loops at the outset, and give each of the four
+# faults three, one for each corner. The benches' priorities share the cores.
 check: build test
-	signoff run signoff/gondo.toml
+	signoff run -j 12 signoff/gondo.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

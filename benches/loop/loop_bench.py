@@ -30,7 +30,7 @@ from stage import StageRuns, model_stage, sampler_flip
 from sources import reference_edges, register_source, register_writes, schedule
 from waves import parse_figures
 from behavioural.fitted import FitError, fitted_flip  # benches/ is on the path
-from priority import yield_cpu
+from priority import LOOP_NICE, yield_cpu
 from usage import bench_cpu_seconds
 
 
@@ -244,8 +244,10 @@ def main():
         if getattr(args, name):
             setattr(args, name, str(Path(getattr(args, name)).resolve()))
 
-    if args.stage == "model" or args.corner != "tt" or args.timing:
+    if args.stage == "model" or args.timing:
         yield_cpu()
+    elif args.corner != "tt":
+        yield_cpu(LOOP_NICE)
     if args.stage == "model":
         model_stage(args, base)
         return
