@@ -43,9 +43,12 @@ reset_test:
 # ============================================================================
 # Model
 # ============================================================================
-.PHONY: model model-test
+.PHONY: model model-test slots-test
 build: model
-test: model-test
+test: model-test slots-test
+
+slots-test:
+	python3 tests/slots_test.py
 
 model: setup
 	cmake -S model -B $(BUILD)/model -DCMAKE_BUILD_TYPE=Release
@@ -351,8 +354,12 @@ jitter-noisy-dco: model
 # first, so the tt loop, CI's longest run, comes tenth. Twelve runs at once
 # start it and the other two loops at the outset, and give each of the four
 # faults three, one for each corner. The benches' priorities share the cores.
+# GONDO_SLOTS holds every simulator to one a core across the benches and the
+# faults' copies (benches/slots.py).
 check: build test
-	signoff run -j 12 signoff/gondo.toml
+	slots=$$(mktemp -d) && status=0 && \
+	  { GONDO_SLOTS=$$slots signoff run -j 12 signoff/gondo.toml || status=$$?; } && \
+	  rm -rf $$slots && exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -15,6 +15,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import bank_codes  # noqa: E402
+import slots  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = Path(__file__).resolve().parent / "analog_fitted.sp"
@@ -191,7 +192,7 @@ def fitted_top(fit_path, band, path=None, edge=None):
 # ----------------------------------------------------------------------------
 def run_ngspice(folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+    result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=folder, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT, env=environment)
     log_path = folder / "ngspice.log"

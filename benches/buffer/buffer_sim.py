@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+import slots  # noqa: E402
 from priority import yield_cpu  # noqa: E402,F401
 from usage import bench_cpu_seconds  # noqa: E402,F401
 
@@ -71,7 +72,7 @@ def fill(template, run_dir, fields):
 
 
 def run_ngspice(run_dir, output="waves.txt"):
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+    result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=run_dir, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))

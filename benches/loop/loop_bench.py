@@ -31,6 +31,7 @@ from sources import reference_edges, register_source, register_writes, schedule
 from waves import parse_figures
 from behavioural.fitted import FitError, fitted_flip  # benches/ is on the path
 from priority import LOOP_NICE, yield_cpu
+import slots
 from usage import bench_cpu_seconds
 
 
@@ -42,7 +43,7 @@ def run_ngspice(run_dir, stop):
     expected = stop * 1e9 * WALL_PER_NS / 60
     progress(f"start {run_dir.name}, about {expected:.0f} min")
     wall = time.time()
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+    result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=run_dir, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT)
     wall = time.time() - wall
@@ -248,6 +249,9 @@ def main():
         yield_cpu()
     elif args.corner != "tt":
         yield_cpu(LOOP_NICE)
+        slots.set_level(slots.LOOP)
+    else:
+        slots.set_level(slots.CRITICAL)
     if args.stage == "model":
         model_stage(args, base)
         return
@@ -282,6 +286,7 @@ def main():
         stage = StageRuns(args, base)
         start_codes, flip_point = stage.codes, stage.flip
 
+    live_slot = slots.take()
     live = LiveLoop(args, base)
     coarse, fine = live.start(start_codes)
     print(f"search_band = {coarse}")
@@ -322,6 +327,7 @@ def main():
         figures, zero_word, start_error = judge(
             args, live.run_dir, live.reference.edges, stop, preset, preset_word, kp, flip)
         step_word = preset_word
+    slots.give_back(live_slot)
     figures["preset_code"] = preset["exact"]
     figures["fine_lsb_khz"] = preset["unit_hz"] / 1e3
     figures["sampler_flip_ps"] = flip * 1e12

@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+import slots  # noqa: E402
 from priority import yield_cpu  # noqa: E402
 from usage import bench_cpu_seconds  # noqa: E402
 DECK = ROOT / "benches" / "stress" / "stress_deck.sp"
@@ -179,7 +180,7 @@ def write_deck(run_dir, args, coarse, fine, stop, save_from, max_step,
 
 def run_ngspice(run_dir):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+    result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=run_dir, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

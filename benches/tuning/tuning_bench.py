@@ -20,6 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+import slots  # noqa: E402
 from priority import yield_cpu  # noqa: E402
 DECK = ROOT / "benches" / "tuning" / "tuning_deck.sp"
 MEAS = ROOT / "build" / "meas" / "gondo_meas"
@@ -172,7 +173,7 @@ def cpu_of_children():
 
 
 def start_ngspice(run_dir):
-    return subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+    return slots.popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
                             cwd=run_dir, stdout=subprocess.DEVNULL,
                             stderr=subprocess.STDOUT,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# slots_test.py : tests of the simulator slot pool
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+import tempfile
+import threading
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import slots  # noqa: E402
+
+CORES = len(os.sched_getaffinity(0))
+
+
+def check(condition, message):
+    if not condition:
+        print(f"slots_test: FAIL {message}", file=sys.stderr)
+        sys.exit(1)
+
+
+def sleeper(intervals, lock):
+    started = time.monotonic()
+    slots.run(["sleep", "1"], stdout=subprocess.DEVNULL)
+    with lock:
+        intervals.append((started, time.monotonic()))
+
+
+def main():
+    with tempfile.TemporaryDirectory() as folder:
+        os.environ[slots.VARIABLE] = folder
+
+        # Twice as many runs as cores: never more than a core's worth at once
+        intervals, lock = [], threading.Lock()
+        running = [threading.Thread(target=sleeper, args=(intervals, lock))
+                   for _ in range(2 * CORES)]
+        began = time.monotonic()
+        for thread in running:
+            thread.start()
+        time.sleep(0.3)
+        with slots._state(Path(folder)) as state:
+            check(len(state["held"]) == CORES, f"{len(state['held'])} slots held, not {CORES}")
+
+        # A critical run does not wait for a full pool
+        slots.set_level(slots.CRITICAL)
+        asked = time.monotonic()
+        token = slots.take()
+        check(time.monotonic() - asked < 0.2, "a critical run waited")
+        slots.give_back(token)
+        slots.set_level(slots.BLOCK)
+
+        for thread in running:
+            thread.join()
+        wall = time.monotonic() - began
+        check(wall >= 2.0, f"{2 * CORES} runs of 1 s ended after {wall:.2f} s")
+        check(len(intervals) == 2 * CORES, "a run did not end")
+
+        # Ended runs free their slots, reaped or not
+        process = slots.popen(["true"])
+        time.sleep(0.3)
+        with slots._state(Path(folder)) as state:
+            check(not state["held"], "an ended run still holds its slot")
+        process.wait()
+
+    # Without the variable nothing waits
+    del os.environ[slots.VARIABLE]
+    check(slots.take() is None, "a slot was taken without a pool")
+    print(f"slots_test: passed ({2 * CORES} runs on {CORES} slots in {wall:.2f} s)")
+
+
+if __name__ == "__main__":
+    main()
