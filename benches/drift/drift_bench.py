@@ -31,8 +31,19 @@ MODEL_STAGE = ROOT / "benches" / "model" / "model_stage.py"
 F_TARGET = 1.6e9
 FINE = 1024
 DITHER = bank_codes.DITHER_CENTRE
-BANDS = 1 << bank_codes.COARSE_BITS
+COARSE_BITS = bank_codes.COARSE_BITS
+BANDS = 1 << COARSE_BITS
 KICK_AT = 1e-9
+# The band is the one nearest F_TARGET at FINE with the bypass closed. It is
+# predicted from bands read in one short run, and the drift run's frequency
+# before the opening then confirms it against the neighbour on the target's
+# side. The short run only ever switches coarse bits on. A bit switched off
+# leaves its switch nodes to recover through their dividers for up to 180 ns,
+# and a band read soon after reads low by up to 3 MHz.
+BAND_START = 40e-9           # first read, within 0.7 MHz of settled
+PREDICTION_ERROR = 1.5e6     # about an eighth of a band step
+NEIGHBOUR_FROM = 100e-9      # neighbour read, settled to 0.1 MHz
+NEIGHBOUR_TO = 150e-9
 # Through the band search and the counts the bypass stays closed for
 # microseconds before RESTART. From the kick the frequency settles with about
 # 35 ns at tt and 42 ns at ss, so the bypass opens at 500 ns, and
@@ -149,22 +160,71 @@ def fit_window(crossings, start, stop):
 
 
 # ----------------------------------------------------------------------------
-# Band scan
+# Band search
 # ----------------------------------------------------------------------------
-def scan_bands(stage, args, base):
-    """Every band at fine 1024 with the dither centred, in Gray order so that
-    one coarse bit moves at a time, in one run with the bypass closed."""
-    codes = [(number ^ (number >> 1), FINE, DITHER) for number in range(BANDS)]
-    segments = stage.plan_segments(codes, stage.BAND_MEASURE)
-    stop = segments[-1]["to"] + 0.1e-9
-    waves, cpu = run_deck(stage, args, base / "scan", segments, 2 * stop, stop)
-    for segment in segments:
-        segment["freq"] = stage.measure(
-            ["freq", str(waves), "--signal", "v(xp)", "--minus", "v(xn)",
-             "--level", "0", "--from", f"{segment['from']:.6e}",
-             "--to", f"{segment['to']:.6e}"])["freq_hz"]
-    nearest = min(segments, key=lambda s: abs(s["freq"] - F_TARGET))
-    return nearest["code"][0], nearest["freq"], cpu
+def measure_bands(stage, args, run_dir, codes, first_from, first_to):
+    """Frequency of each code in one run with the bypass closed. The first
+    code holds from the start and is read from first_from to first_to, then
+    each code settles for the model stage's SETTLE before its read."""
+    segments, moment = [], 0.0
+    for code in codes:
+        begin = first_from if not segments else moment + stage.SETTLE
+        end = first_to if not segments else begin + stage.BAND_MEASURE
+        segments.append({"code": code, "start": moment, "from": begin,
+                         "to": end})
+        moment = end
+    stop = moment + 0.1e-9
+    waves, cpu = run_deck(stage, args, run_dir, segments, 2 * stop, stop)
+    freqs = [stage.measure(
+        ["freq", str(waves), "--signal", "v(xp)", "--minus", "v(xn)",
+         "--level", "0", "--from", f"{segment['from']:.6e}",
+         "--to", f"{segment['to']:.6e}"])["freq_hz"] for segment in segments]
+    return freqs, cpu
+
+
+def predict_bands(stage, args, base):
+    """Every band's frequency at FINE from bands 0, 1, 3, 7, 15 and 31, with
+    1/f^2 linear in the band number between them, as the tank equation and
+    the binary-weighted bank give."""
+    measured = [(1 << count) - 1 for count in range(COARSE_BITS + 1)]
+    freqs, cpu = measure_bands(stage, args, base / "bands",
+                               [(band, FINE, DITHER) for band in measured],
+                               BAND_START, BAND_START + stage.BAND_MEASURE)
+    levels = [stage.inverse_square(freq) for freq in freqs]
+    predicted = {band: 1 / np.sqrt(np.interp(band, measured, levels))
+                 for band in range(BANDS)}
+    band = min(predicted, key=lambda number: abs(predicted[number] - F_TARGET))
+    return band, predicted, cpu
+
+
+def confirm_band(stage, args, base, band, band_freq, predicted):
+    """Checks that no neighbour lies nearer the target than the band's own
+    measured frequency. The neighbour on the target's side is taken from the
+    prediction where the prediction met the band and leaves a clear margin,
+    and is measured otherwise."""
+    neighbour = band + 1 if band_freq > F_TARGET else band - 1
+    figures = {"band_predicted_ghz": predicted[band] / 1e9,
+               "neighbour": neighbour, "neighbour_freq_ghz": 0.0,
+               "neighbour_measured": 0, "neighbour_cpu_s": 0.0}
+    if not 0 <= neighbour < BANDS:
+        figures["neighbour"] = -1
+        return figures
+    distance = abs(band_freq - F_TARGET)
+    neighbour_freq = predicted[neighbour]
+    clear = (abs(band_freq - predicted[band]) <= PREDICTION_ERROR
+             and abs(neighbour_freq - F_TARGET) - distance > PREDICTION_ERROR)
+    if not clear:
+        freqs, cpu = measure_bands(stage, args, base / "neighbour",
+                                   [(neighbour, FINE, DITHER)],
+                                   NEIGHBOUR_FROM, NEIGHBOUR_TO)
+        neighbour_freq = freqs[0]
+        figures.update(neighbour_measured=1, neighbour_cpu_s=cpu)
+        if abs(neighbour_freq - F_TARGET) < distance:
+            fail(f"band {neighbour} at {neighbour_freq / 1e9:.5f} GHz lies "
+                 f"nearer {F_TARGET / 1e9:.2f} GHz than band {band} at "
+                 f"{band_freq / 1e9:.5f} GHz, which the prediction chose")
+    figures["neighbour_freq_ghz"] = neighbour_freq / 1e9
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -222,6 +282,7 @@ def drift_run(stage, args, base, band):
              "window's fit")
     to_lsb_per_us = 1e-6 / lsb
     return {
+        "band_freq_ghz": closed / 1e9,
         "freq_ghz": span_freq / 1e9,
         "fine_lsb_khz": lsb / 1e3,
         "drift_lsb_per_us": abs(worst[2]) * to_lsb_per_us,
@@ -270,14 +331,16 @@ def main():
     try:
         if not stage.MEAS.exists():
             fail(f"{stage.MEAS.relative_to(ROOT)} is missing; build it first")
-        band, band_freq, scan_cpu = scan_bands(stage, args, base)
-        figures = {"band": band, "band_freq_ghz": band_freq / 1e9}
+        band, predicted, band_cpu = predict_bands(stage, args, base)
+        figures = {"band": band}
         figures.update(drift_run(stage, args, base, band))
+        figures.update(confirm_band(stage, args, base, band,
+                                    figures["band_freq_ghz"] * 1e9, predicted))
     except (BenchError, stage.StageError) as error:
         print(f"drift_bench: {error}", file=sys.stderr)
         sys.exit(1)
-    figures["scan_cpu_s"] = scan_cpu
-    figures["cpu_s"] = scan_cpu + figures["drift_cpu_s"]
+    figures["band_cpu_s"] = band_cpu
+    figures["cpu_s"] = band_cpu + figures["drift_cpu_s"] + figures["neighbour_cpu_s"]
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float)
