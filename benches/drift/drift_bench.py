@@ -41,7 +41,7 @@ KICK_AT = 1e-9
 # leaves its switch nodes to recover through their dividers for up to 180 ns,
 # and a band read soon after reads low by up to 3 MHz.
 BAND_START = 40e-9           # first read, within 0.7 MHz of settled
-PREDICTION_ERROR = 1.5e6     # about an eighth of a band step
+PREDICTION_ERROR = 1.5e6     # a sixth of a band step or less
 NEIGHBOUR_FROM = 100e-9      # neighbour read, settled to 0.1 MHz
 NEIGHBOUR_TO = 150e-9
 # Through the band search and the counts the bypass stays closed for
