@@ -28,13 +28,14 @@ LOGIC_EDGE = 60e-12
 # Held-tank settings
 # ----------------------------------------------------------------------------
 # A code is held for SETTLE_PERIODS before its capacitance is read over
-# MEASURE_PERIODS. At 100 steps a period and a reltol of 1e-4 a read
-# repeats within about 0.01 LSB, against 0.001 LSB at 1e-5 for three times
-# the CPU time.
+# MEASURE_PERIODS. At 100 steps a period and a reltol of 5e-4 the carry
+# steps at ff read within 0.022 LSB of a run at 1e-5, 0.006 LSB rms as at
+# 1e-4, for a quarter less CPU time. At 1e-3 they stray by 0.04 LSB, and
+# at 50 steps a period a code no longer settles at tt.
 SETTLE_PERIODS = 2           # code changes end within one period at tt and ss
 MEASURE_PERIODS = 2
 BANK_STEPS = 100
-BANK_RELTOL = 1e-4
+BANK_RELTOL = 5e-4
 REPEAT_LIMIT = 0.1           # LSB, the two reads of a code around a carry
 DRIFT_LIMIT = 0.2            # LSB, first against second half of a read
 

@@ -48,7 +48,8 @@ ${code_nodes}
 * A quarter of the shared step. Trapezoidal integration runs the tank slow
 * by an amount that moves with the step profile, and the steps shorten
 * around every code change, so at the shared step a round trip leaves about
-* -0.4 ps of integration error. At this step it leaves under 0.01 ps.
+* -0.4 ps of integration error. At this step it leaves under 0.01 ps, and
+* at half of it a round trip's kick still moves by up to 0.05 ps.
 .tran 1p ${stop} 0 ${max_step}
 
 .control
