@@ -193,8 +193,8 @@ def fitted_top(fit_path, band, path=None, edge=None):
 def run_ngspice(folder):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=folder, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT, env=environment)
+                       cwd=folder, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT, env=environment)
     log_path = folder / "ngspice.log"
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
     bad = [line for line in log.splitlines()

@@ -73,9 +73,9 @@ def fill(template, run_dir, fields):
 
 def run_ngspice(run_dir, output="waves.txt"):
     result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=run_dir, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+                       cwd=run_dir, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT,
+                       env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = (run_dir / "ngspice.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if "error" in line.lower().replace("reltol", "")]

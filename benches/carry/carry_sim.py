@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+import slots  # noqa: E402
 
 BANK_DECK = HERE / "bank_deck.sp"
 DCO_DECK = HERE / "dco_deck.sp"
@@ -66,9 +67,9 @@ def fill(template, run_dir, fields):
 
 def run_ngspice(run_dir):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=run_dir, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT, env=environment)
+    result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+                       cwd=run_dir, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT, env=environment)
     log = (run_dir / "ngspice.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if "error" in line.lower().replace("reltol", "")]
@@ -402,8 +403,8 @@ def thresholds(setup, run_dir, devices, level):
         prints="\n".join(f"print {vector}" for vector in vectors)))
     (run_dir / ".spiceinit").write_text(
         "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir,
-                            capture_output=True, text=True)
+    result = slots.run(["ngspice", "-b", "deck.sp"], cwd=run_dir,
+                       capture_output=True, text=True)
     (run_dir / "ngspice.log").write_text(result.stdout + result.stderr)
     found = {}
     for line in result.stdout.splitlines():

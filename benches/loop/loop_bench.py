@@ -44,8 +44,8 @@ def run_ngspice(run_dir, stop):
     progress(f"start {run_dir.name}, about {expected:.0f} min")
     wall = time.time()
     result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=run_dir, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT)
+                       cwd=run_dir, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT)
     wall = time.time() - wall
     progress(f"end {run_dir.name} after {wall / 60:.1f} min")
     log = (run_dir / "ngspice.log").read_text(errors="replace")

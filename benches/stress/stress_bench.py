@@ -181,8 +181,8 @@ def write_deck(run_dir, args, coarse, fine, stop, save_from, max_step,
 def run_ngspice(run_dir):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=run_dir, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT)
+                       cwd=run_dir, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = (run_dir / "ngspice.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()

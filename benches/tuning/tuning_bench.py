@@ -174,9 +174,9 @@ def cpu_of_children():
 
 def start_ngspice(run_dir):
     return slots.popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=run_dir, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+                       cwd=run_dir, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT,
+                       env=dict(os.environ, OMP_NUM_THREADS="1"))
 
 
 def finish_ngspice(process, run_dir):
