@@ -7,14 +7,12 @@ import time
 
 from deck import write_deck
 from spice import Spice
-from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, CLOSED_HOLD,
-                      CLOSE_FIT, COARSE, CONTROL, FINE, FINE_OVERRIDE,
-                      FRACTION, FRAC_ONE, GAIN, HOLD_FOREVER, HOLD_REGISTER,
-                      HOLD_STATE, LIVE_CYCLES, NORM_FIELD, PRESET_HOLD,
-                      PRESET_SKIP, PROGRESS_CYCLES, REF_PERIOD, RUN,
-                      SETTLE_FIELD, STORED_GAIN, START_RESET,
-                      TRACK_ONLY, WALL_PER_NS, fail, progress)
-from sources import Reference, RegisterPort
+from settings import (BAND_LEAD, BIAS_CYCLES, CLOSED_HOLD, CLOSE_FIT, COARSE,
+                      FINE, FRAC_ONE, FRACTION, GAIN, HOLD_REGISTER, HOLD_STATE,
+                      LIVE_CYCLES, NORM_FIELD, PRESET_HOLD, PRESET_SKIP,
+                      PROGRESS_CYCLES, REF_PERIOD, RESET_CODES, SETTLE_FIELD,
+                      START_RESET, START_STATE, WALL_PER_NS, fail, progress)
+from sources import Reference, RegisterPort, start_cycles, start_writes
 from waves import fit_line, read_trace, state_cycle, time_errors
 
 # Further looks for HOLD, each this many cycles on
@@ -27,9 +25,9 @@ HOLD_LOOK_CYCLES = 25
 # ----------------------------------------------------------------------------
 class LiveLoop:
     """The whole loop deck in one ngspice transient. The DCO starts once; the
-    bench halts the run to step the open-loop code (HOLD with the fine
-    override follows the FINE and FRACTION registers), to set the
-    reference's phase, and to close the loop."""
+    bench halts the run to write the start codes, to step the open-loop code
+    (HOLD with the fine override follows the FINE and FRACTION registers), to
+    set the reference's phase, and to close the loop."""
 
     def __init__(self, args, base):
         self.args = args
@@ -93,39 +91,62 @@ class LiveLoop:
         return rows
 
     def start(self, codes):
-        """Writes the sequencer's counts, halts while the logic is idle until
-        `codes` (a callable) gives the start band and fine code, then runs
-        the bias, the DCO start and the restart into an open-loop HOLD at
-        those codes. The codes must be in place before RUN: BIAS loads the
-        fine code, and a band or fine step once the bypass has opened would
-        settle with the tail filter's 20 us time constant."""
-        writes = [(BIAS_REGISTER, BIAS_CYCLES), (HOLD_REGISTER, HOLD_FOREVER)]
-        self.run_to(self.port.write(self.reference.edges[2] + REF_PERIOD / 2, writes))
+        """Runs the product's start at once from the COARSE and FINE reset
+        codes, halts BAND_LEAD cycles before the end of START until `codes`
+        (a callable) gives the start band and fine code, writes them there,
+        and runs on into an open-loop HOLD. With the overrides the band
+        follows COARSE at once, while the bypass is still closed, and
+        RESTART loads the fine code from FINE as the bypass opens. The write
+        cycle is fixed, so the run does not depend on when the codes come."""
+        writes = start_writes()
+        self.port.write(self.reference.edges[2] + REF_PERIOD / 2, writes)
+        bias, restart = start_cycles(writes)
+        band = restart - BAND_LEAD
+        progress(f"DCO start at band {RESET_CODES[0]}, fine {RESET_CODES[1]}, about "
+                 f"{self.minutes(self.reference.edges[band]):.0f} min to the start "
+                 f"codes at cycle {band}")
+
+        # Start codes
+        self.run_to(self.reference.edges[band - 1])
         waiting = time.time()
         coarse, fine = codes()
         self.waited = time.time() - waiting
         self.fine = fine
-        control = RUN | STORED_GAIN | BAND_OVERRIDE | FINE_OVERRIDE | TRACK_ONLY
-        taken = self.write([(COARSE, SETTLE_FIELD | coarse), (FINE, NORM_FIELD | fine),
-                            (FRACTION, 0), (CONTROL, control)])
-        hold = taken + 1 + BIAS_CYCLES + START_RESET + 3
-        progress(f"DCO start at band {coarse}, fine {fine}, about "
+        self.band_cycle = band
+        self.port.write(self.reference.edges[band - 1] + REF_PERIOD / 2,
+                        [(COARSE, SETTLE_FIELD | coarse), (FINE, NORM_FIELD | fine)])
+        hold = restart + 2
+        progress(f"band {coarse}, fine {fine} from cycle {band} after {self.waited:.0f} s "
+                 f"of waiting, about "
                  f"{self.minutes(self.reference.edges[hold] - self.spice.now()):.0f} min to HOLD")
-        self.run_to(self.reference.edges[hold] + 1e-9)
+        self.run_to(self.reference.edges[hold + 1] + 1e-9)
         states = self.trace()
+
+        # A START shorter than its reset value ends before the band has
+        # settled with the bypass closed, so it fails here
+        by_cycle = {row["cycle"]: row["state"] for row in states}
+        for cycle in range(band, restart):
+            if by_cycle.get(cycle) != START_STATE:
+                fail(f"the sequencer is in state {by_cycle.get(cycle)}, not START, at "
+                     f"cycle {cycle}: START ended before the {START_RESET} cycles of its "
+                     f"expected reset value (to cycle {restart}), after the start codes "
+                     f"at cycle {band}")
+        self.start_cycle = state_cycle(states, START_STATE)
+        if self.start_cycle != bias + BIAS_CYCLES:
+            fail(f"START from cycle {self.start_cycle}, not {bias + BIAS_CYCLES}")
 
         # A START longer than its expected reset value reaches HOLD later
         for _ in range(HOLD_LOOKS):
             if states[-1]["state"] == HOLD_STATE:
                 break
             hold += HOLD_LOOK_CYCLES
-            self.run_to(self.reference.edges[hold] + 1e-9)
+            self.run_to(self.reference.edges[hold + 1] + 1e-9)
             states = self.trace()
         if states[-1]["state"] != HOLD_STATE:
             fail(f"the sequencer is in state {states[-1]['state']}, not HOLD, "
                  f"at cycle {states[-1]['cycle']}")
         self.hold_cycle = state_cycle(states, HOLD_STATE)
-        progress(f"HOLD from cycle {self.hold_cycle}")
+        progress(f"START from cycle {self.start_cycle}, HOLD from cycle {self.hold_cycle}")
         return coarse, fine
 
     def set_code(self, word, extra=()):

@@ -20,14 +20,15 @@ from deck import write_deck
 from judge import judge, judge_pull, judge_ten
 from live import LiveLoop
 from preset import preset_search
-from settings import (BEHAVIOURAL_CODES, BETA, CLOSE_FIT, COSIM, F_TARGET,
-                      FRAC_ONE, GAIN_MAX, HOLD_FOREVER, MEAS, MODEL,
+from settings import (BEHAVIOURAL_CODES, BETA, BIAS_CYCLES, CLOSE_FIT, COSIM,
+                      F_TARGET, FRAC_ONE, GAIN_MAX, HOLD_FOREVER, MEAS, MODEL,
                       MODEL_STEP_CYCLES, PRESET_HOLD, PRESET_SKIP, PULL_CYCLES,
                       PULL_ERROR, PULL_GAIN, REF_PERIOD, ROOT, SETTLING_CYCLES,
                       START_ERROR, TEN_CYCLES, TIMING_CODES, TIMING_CYCLES,
                       TRACK_CYCLES, WALL_PER_NS, fail, progress)
 from stage import StageRuns, model_stage, sampler_flip
-from sources import reference_edges, register_source, register_writes, schedule
+from sources import (reference_edges, register_source, register_writes,
+                     start_cycles, start_writes)
 from waves import parse_figures
 from behavioural.fitted import FitError, fitted_flip  # benches/ is on the path
 from priority import yield_cpu
@@ -65,7 +66,8 @@ def timing(args, base):
     run_dir.mkdir(parents=True, exist_ok=True)
     coarse, fine = TIMING_CODES
     writes = register_writes(coarse, fine * FRAC_ONE, HOLD_FOREVER, 0)
-    dco_start, _ = schedule(writes)
+    bias, _ = start_cycles(writes)
+    dco_start = bias + BIAS_CYCLES
     stop = (dco_start + TIMING_CYCLES) * REF_PERIOD
     edges = reference_edges(stop)
     register_source(run_dir / "registers.txt", writes, edges)
@@ -86,7 +88,8 @@ def timing(args, base):
 
     # The live loop run at this rate: the start to HOLD, one preset pair,
     # the closure and the tracking cycles
-    _, hold = schedule(writes)
+    _, restart = start_cycles(start_writes())
+    hold = restart + 2
     segments = 2 * ((PRESET_HOLD + 6) * REF_PERIOD + PRESET_SKIP)
     closure = (2 * CLOSE_FIT + 10) * REF_PERIOD
     live = hold * REF_PERIOD + segments + closure + TRACK_CYCLES * REF_PERIOD
@@ -329,6 +332,8 @@ def main():
     figures["kp_counts"] = kp
     figures["reference_step_ns"] = shift * 1e9
     figures["reference_trim_ps"] = trim * 1e12
+    figures["start_codes_cycle"] = live.band_cycle
+    figures["hold_cycle"] = live.hold_cycle
     figures["start_codes_wait_s"] = live.waited
     figures["preset_wall_s"] = preset["wall"]
     figures["closed_wall_s"] = time.time() - closing

@@ -22,13 +22,22 @@ F_TARGET      = 1.6e9
 DIVIDE_RATIO  = 16
 FRAC_ONE      = 4096          # integral word LSB in fraction counts
 BETA          = 9.5e3         # tracking proportional step, Hz
-BIAS_CYCLES   = 13
+# The DCO is off in BIAS. In the tt loop run of the CI of e49715e the supply
+# current settled about 85 ns after the power-down released.
+BIAS_CYCLES   = 10
 # START is never written: the run takes the register's reset value, so that a
 # wrong reset value is simulated. A shorter START left the tail gate off its
 # final level when the bypass opened, and the filter then carried that
-# residue through the preset segments. START_RESET only tells the bench when
-# to look for HOLD.
+# residue through the preset segments. START_RESET tells the bench where to
+# write the start codes and when to look for HOLD, and a START that ends
+# before START_RESET cycles fails the bench.
 START_RESET   = 50
+# The live run starts at the COARSE and FINE reset codes and writes the start
+# codes BAND_LEAD cycles before START ends. The band then steps while the
+# bypass is closed, where the coarse off-nodes and the bias settle in about
+# 30 ns, and RESTART loads the fine code as the bypass opens.
+RESET_CODES   = (16, 1024)
+BAND_LEAD     = 15
 PRESET_HOLD   = 12            # open-loop cycles fitted in each preset segment
 PRESET_SKIP   = 20e-9         # tank settling after a code step, before the fit
 CLOSE_FIT     = 4             # cycles fitted at the preset, and after the step
@@ -69,7 +78,7 @@ PULL_CYCLES   = 30
 GAIN_MAX      = 4095          # GAIN register, 12 bits
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
 TIMING_CYCLES = 20
-TIMING_CODES  = (16, 1024)    # register reset values
+TIMING_CODES  = RESET_CODES
 BEHAVIOURAL_CODES = (20, 316) # 1.6 GHz in the phase-domain stand-in
 
 # Lock clauses over the last LAST cycles

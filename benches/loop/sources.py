@@ -6,7 +6,7 @@ import bisect
 
 from settings import (BAND_OVERRIDE, BIAS_CYCLES, BIAS_REGISTER, COARSE,
                       CONTROL, FINE, FINE_OVERRIDE, FRACTION, FRAC_ONE, GAIN,
-                      HOLD_REGISTER, NORM_FIELD, REF_PERIOD, REF_RISE,
+                      HOLD_FOREVER, HOLD_REGISTER, NORM_FIELD, REF_PERIOD, REF_RISE,
                       REF_WIDTH, REGISTER_NODES, RUN, SETTLE_FIELD,
                       START_RESET, STATUS, STORED_GAIN,
                       TRACK_ONLY, fail)
@@ -66,10 +66,17 @@ def register_source(path, writes, edges):
     path.write_text("\n".join(lines) + "\n")
 
 
-def schedule(writes):
-    """Estimated reference cycles of the DCO start and of the hold's start."""
-    dco_start = 2 + len(writes) + 1 + BIAS_CYCLES
-    return dco_start, dco_start + START_RESET + 2
+def start_writes():
+    """Writes that start the live run at the COARSE and FINE reset codes."""
+    control = RUN | STORED_GAIN | BAND_OVERRIDE | FINE_OVERRIDE | TRACK_ONLY
+    return [(BIAS_REGISTER, BIAS_CYCLES), (HOLD_REGISTER, HOLD_FOREVER), (CONTROL, control)]
+
+
+def start_cycles(writes):
+    """Reference cycles from whose edge BIAS and RESTART hold, for writes from
+    cycle 2 that end with CONTROL and a START of its reset value."""
+    bias = 2 + len(writes) + 1
+    return bias, bias + BIAS_CYCLES + START_RESET
 
 
 # ----------------------------------------------------------------------------
