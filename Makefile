@@ -148,31 +148,35 @@ loop-ten-off: build
 
 # The loop bench on a copy whose START register resets to 20 cycles
 # (tests/faults/start_reset_short.patch), outside CI. The bench writes no
-# START, so the short reset value is simulated: at ss the ten transistor
-# cycles must print ten_held = 0, and at tt the run prints the tail current's
-# drift over its end windows (supply_settled).
+# START and writes the start codes 15 cycles before START's expected end, so
+# the short reset value is simulated and must stop the bench at its START
+# check.
 START_SHORT := $(BUILD)/start_short
-start_short_copy = $(call patched_copy,$(1),tests/faults/start_reset_short.patch) && \
-  $(MAKE) -C $(1) meas cosim model JOBS=$(JOBS)
 loop-start-short: build
-	$(call start_short_copy,$(START_SHORT))
-	# signoff sim exits 1 on the rows this copy misses; the bench's own
-	# ten_held line below decides, and a bench that printed none fails there
+	$(call patched_copy,$(START_SHORT),tests/faults/start_reset_short.patch)
+	$(MAKE) -C $(START_SHORT) meas cosim model JOBS=$(JOBS)
+	# signoff sim exits 1 when the bench fails; its message below decides
 	cd $(START_SHORT) && { signoff sim signoff/gondo.toml \
-	  loop --corner ss --out $(BUILD)/signoff/loop || true; }
-	cat $(START_SHORT)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
-	grep -qx "ten_held = 0" $(START_SHORT)/$(BUILD)/signoff/loop/spec/loop/ss/command.log
-
-loop-start-short-tt: build
-	$(call start_short_copy,$(START_SHORT)_tt)
-	cd $(START_SHORT)_tt && { signoff sim signoff/gondo.toml \
 	  loop --corner tt --out $(BUILD)/signoff/loop || true; }
-	cat $(START_SHORT)_tt/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+	cat $(START_SHORT)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+	grep -q "START ended before" $(START_SHORT)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+
+# The loop bench at tt on a copy whose tail filter is the earlier 1 Mohm and
+# 20 pF (tests/faults/tail_filter_slow.patch), outside CI. The tail current's
+# drift over the end windows must exceed the 2 uA of supply_settled.
+LOOP_SLOW_TAIL := $(BUILD)/loop_slow_tail
+loop-tail-slow: build
+	$(call patched_copy,$(LOOP_SLOW_TAIL),tests/faults/tail_filter_slow.patch)
+	$(MAKE) -C $(LOOP_SLOW_TAIL) meas cosim model JOBS=$(JOBS)
+	# signoff sim exits 1 on the rows this copy misses; the figure below decides
+	cd $(LOOP_SLOW_TAIL) && { signoff sim signoff/gondo.toml \
+	  loop --corner tt --out $(BUILD)/signoff/loop || true; }
+	cat $(LOOP_SLOW_TAIL)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 	awk '$$1 == "tail_drift_ua" { found = 1; missed = ($$3 > 2) } \
 	  END { exit !(found && missed) }' \
-	  $(START_SHORT)_tt/$(BUILD)/signoff/loop/spec/loop/tt/command.log
+	  $(LOOP_SLOW_TAIL)/$(BUILD)/signoff/loop/spec/loop/tt/command.log
 
-.PHONY: loop-start-short loop-start-short-tt
+.PHONY: loop-start-short loop-tail-slow
 
 # The lock transient of the last loop-long run, transistors against the
 # model, plotted to doc/lock_transient.png (needs matplotlib)
