@@ -346,8 +346,10 @@ phase before it goes on. The analog top runs with the logic in d_cosim
 (Verilated by `ngspice vlnggen`), and the sequencer drives pd, dco_en, bypass
 and div_rst. The bench never writes START, so the run takes the register's
 reset value (50 cycles) and a wrong reset value is simulated. Only BIAS, in
-which the DCO is off, is written shorter (13 cycles). START lets the tail
-gate settle through the mirror diode before the bypass opens at RESTART.
+which the DCO is off, is written shorter (10 cycles, against about 85 ns in
+which the supply current settles after the power-down's release). START lets
+the tail gate settle through the mirror diode before the bypass opens at
+RESTART.
 Every bank input and control is driven
 through the output resistance and edge of a sky130_fd_sc_hd__buf_2, and the
 logic's pins load ref_clk, div_clk, div_q and early. The tank is kicked with
@@ -357,13 +359,18 @@ set of sources that the bench alters at a halt at each write, and the
 reference is an external source whose edges the bench lays out, with a
 time point at each corner.
 
-1. The model stage of section 8.2 runs beside the live run, which halts
-   with the logic idle only until the band table (four DCO runs side by
-   side) and the fine curve of the target band on the whole top give the
-   start codes: the target band, and the fine code at 1.6 GHz on its curve.
-   The bench writes them before RUN, so the DCO starts at them with the
-   bypass closed and no start code is kept in the bench. The sampler sweep
-   of the same stage gives the flip point, which is needed only at closure.
+1. The live run starts at once at the COARSE and FINE reset codes (band
+   16, fine 1024), and the model stage of section 8.2 runs beside it. The
+   run halts 15 cycles before START's expected end (cycle 51) until the
+   stage's band table (four DCO runs side by side) and the fine curve of
+   the target band on the whole top give the start codes, and writes them
+   there. With the band override the band follows COARSE at once while the
+   bypass is still closed, and RESTART loads the fine code from FINE as the
+   bypass opens, as the product's own preset load does. The write cycle
+   does not hang on when the codes come, so the run is the same however
+   long the stage takes, and the bench stops if the sequencer leaves START
+   before its expected end. The sampler sweep of the same stage gives the
+   flip point, which is needed only at closure.
 2. In HOLD with the fine override the code follows each FINE and FRACTION
    write, so the preset is found in open-loop segments of the same run: two
    fine codes 64 apart about the start code. The drift of the time error
@@ -620,8 +627,8 @@ listed below.
 | `make loop-ten-off` | The loop bench at ss on a copy that closes two LSB above the preset's zero (`tests/faults/ten_preset_two_lsb.patch`), outside CI; it must print `ten_held = 0` |
 | `make reset_test` | The Icarus reset test alone |
 | `make timing` | The timing bench at tt |
-| `make loop-start-short` | The loop bench at ss on a copy whose START resets to 20 cycles (`tests/faults/start_reset_short.patch`), outside CI; it must print `ten_held = 0` |
-| `make loop-start-short-tt` | The same copy at tt; its `tail_drift_ua` must exceed the 2 uA of supply_settled |
+| `make loop-start-short` | The loop bench at tt on a copy whose START resets to 20 cycles (`tests/faults/start_reset_short.patch`), outside CI; the bench must stop at its START check |
+| `make loop-tail-slow` | The loop bench at tt on a copy whose tail filter is the earlier 1 Mohm and 20 pF (`tests/faults/tail_filter_slow.patch`); its `tail_drift_ua` must exceed the 2 uA of supply_settled |
 | `make buffer-tank` | The running tank at tt, ss and ff, whose figures the buffer bench's source holds |
 | `make buffer-dco` | The buffer at tt with the running DCO in front; its duty must lie within 0.5% of the source-driven figure |
 | `make buffer-broken` | The buffer bench at tt on a copy whose spine pull-up is at half width; its duty must fall outside 47 to 53% |
