@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "phase_noise"))
 import bank_codes  # noqa: E402
 import dco_noise  # noqa: E402
+import slots  # noqa: E402
 from usage import bench_cpu_seconds  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -121,9 +122,9 @@ def fill(template, run_dir, fields):
 
 
 def run_ngspice(run_dir, output="waves.txt"):
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                            cwd=run_dir, stdout=subprocess.DEVNULL,
-                            stderr=subprocess.STDOUT)
+    result = slots.run(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+                       cwd=run_dir, stdout=subprocess.DEVNULL,
+                       stderr=subprocess.STDOUT)
     log = (run_dir / "ngspice.log").read_text(errors="replace")
     bad = [line for line in log.splitlines()
            if "error" in line.lower().replace("reltol", "")]

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
+import slots  # noqa: E402
 
 ISF_DECK = HERE / "isf_deck.sp"
 CODE_DECK = HERE / "code_deck.sp"
@@ -101,9 +102,9 @@ def run_ngspice(run_dir, outputs=("waves.txt",)):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     # Reaped with wait4 for this run's own CPU, because other threads run
     # ngspice at the same time
-    process = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
-                               cwd=run_dir, stdout=subprocess.DEVNULL,
-                               stderr=subprocess.STDOUT, env=environment)
+    process = slots.popen(["ngspice", "-b", "deck.sp", "-o", "ngspice.log"],
+                          cwd=run_dir, stdout=subprocess.DEVNULL,
+                          stderr=subprocess.STDOUT, env=environment)
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     log = (run_dir / "ngspice.log").read_text(errors="replace")
