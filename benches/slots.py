@@ -37,14 +37,17 @@ def set_level(value):
     level = value
 
 
-def _alive(pid):
-    """Whether a process runs: a zombie that its parent has not reaped yet
-    has ended."""
+def _process(pid):
+    """A process as its id and start time, so that a reused id is a new
+    process; None once it has ended. A zombie that its parent has not reaped
+    yet has ended."""
     try:
-        stat = Path(f"/proc/{pid}/stat").read_text()
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
     except OSError:
-        return False
-    return stat.rsplit(")", 1)[1].split()[0] not in ("Z", "X")
+        return None
+    if fields[0] in ("Z", "X"):
+        return None
+    return [pid, int(fields[19])]
 
 
 @contextlib.contextmanager
@@ -56,8 +59,8 @@ def _state(folder):
         state = json.loads(path.read_text()) if path.exists() else {"held": {}, "waiting": {}}
         before = json.dumps(state, sort_keys=True)
         for table in state.values():
-            for token, pid in list(table.items()):
-                if not _alive(pid):
+            for token, holder in list(table.items()):
+                if _process(holder[0]) != holder:
                     del table[token]
         yield state
         if json.dumps(state, sort_keys=True) != before:
@@ -85,10 +88,10 @@ def take():
             free = len(held) < count
             if level == CRITICAL or (free and (level == LOOP or not waiting)):
                 waiting.pop(token, None)
-                held[token] = os.getpid()
+                held[token] = _process(os.getpid())
                 return token
             if level == LOOP:
-                waiting[token] = os.getpid()
+                waiting[token] = _process(os.getpid())
         time.sleep(POLL_SECONDS)
 
 
@@ -96,8 +99,12 @@ def hand_over(token, pid):
     """The slot is held by the simulator's process from now on."""
     if token is None:
         return
+    holder = _process(pid)
     with _state(_folder()) as state:
-        state["held"][token] = pid
+        if holder is None:
+            state["held"].pop(token, None)
+        else:
+            state["held"][token] = holder
 
 
 def give_back(token):

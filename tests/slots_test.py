@@ -66,6 +66,12 @@ def main():
             check(not state["held"], "an ended run still holds its slot")
         process.wait()
 
+        # A holder whose id now names another process has ended
+        with slots._state(Path(folder)) as state:
+            state["held"]["reused"] = [os.getpid(), 0]
+        with slots._state(Path(folder)) as state:
+            check("reused" not in state["held"], "a reused process id still holds a slot")
+
     # Without the variable nothing waits
     del os.environ[slots.VARIABLE]
     check(slots.take() is None, "a slot was taken without a pool")
