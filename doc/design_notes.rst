@@ -1800,3 +1800,143 @@ ten cycles cannot show both decisions from there. Every affected row stands in t
 these figures. A second preset round, which the ss run of note 15.3 used, or
 a ten-cycle check that starts from the settling run's zero are the next
 attempts. Neither was run here.
+
+16 CI within its time
+=====================
+
+16.1 The tt loop started tenth
+------------------------------
+
+Failure: in the fresh-clone CI run of commit e49715e the tt loop bench
+started 11.4 minutes after the other benches (22:58:23 against 22:47:01 in
+its run folders), so the spec group took 4,482 s where the tt loop itself
+took 3,799 s.
+
+Cause: `signoff run` starts a configuration's bench runs in the order of its
+rows, the specification's rows first, with as many at once as it has cores.
+The rows of the tuning, model and phase_noise benches come before the first
+row of bench loop, so the tt loop was the tenth run, and it waited for the
+phase-noise run at ss to end.
+
+Fix: `make check` runs `signoff run -j 12`, so the three loops start with the
+first nine runs, and each of the four faults gets three cores, one for each
+corner. Twelve runs at once could start far more simulators than the eight
+cores hold, so every simulator now takes a slot (note 16.3). The loops at ss
+and ff run at niceness 10, between the tt loop at 0 and the block benches at
+19, because they are the next longest serial runs.
+
+16.2 The live run's wait for its start codes
+--------------------------------------------
+
+Failure: the tt loop's live run halted with the logic idle until the model
+stage gave its start codes, 244 s in the CI run of e49715e, and its first
+tracking cycle came 1,442 s after the bench's start against 12 to 15 minutes.
+
+Fix: the live run starts at once at the COARSE and FINE reset codes and
+halts 15 cycles before START's expected end, at cycle 51, to write the start
+codes. With the band override the band follows COARSE while the bypass is
+still closed, where the coarse off-nodes and the bias settle in about 30 ns,
+and RESTART loads the fine code from FINE as the bypass opens, as the
+product's own preset load does. The write cycle does not depend on when the
+codes come. The bench stops if the sequencer leaves START before its
+expected end, and `make loop-start-short` (START reset to 20) on commit
+75aa061 stopped there at cycle 51, as it must. BIAS is written as 10 cycles
+in place of 13. The bias settled about 70 ns after the power-down's release
+in a transient of the analog top, and the supply current about 85 ns after
+it in the tt loop's waves, so the 10 ns that the architecture assumed was
+not taken. The band write leaves a 10 uA step in the tail current that
+settles within about 8 cycles with the bypass closed, and from RESTART on the
+tail current agrees with the run of e49715e within 0.4 uA.
+
+`signoff sim signoff/gondo.toml loop --corner tt` on commit 5f4d069, beside
+other runs (load average about 8), reached its first tracking cycle after
+1,095 s, HOLD at cycle 68 in place of 75, and tracked at 9.77 s a cycle. Its
+verdict changed, because a different start is a different trajectory of a
+deterministic run: the preset lay 0.216 LSB from the zero word (0.036 before),
+the first flip came after 24 cycles against 36 in the model (step_error_pct
+50.0, 4.35 before), and all 30 end windows missed, the last on the peak
+(1.13 ps against 1). tail_drift_ua rose from 1.29 to 1.905 uA against 2. At
+ss on the same commit the preset lay 0.186 LSB off (0.31 before), the ten
+cycles held, the loop counted as locked and step_error_pct was 12.5% (40.0
+before). No setting was changed to make either corner lock.
+
+The preset's error decides these verdicts. One preset round fits the time
+error over 12 cycles in each of two segments, and each divided edge scatters
+by about 0.25 ps with the solver's step history, so each segment's slope
+scatters by about 0.02 ps a cycle, or 0.12 LSB, and the interpolated zero by
+about 0.15 LSB. This is an estimate from the fit's formula and was not run.
+Longer segments or a preset fitted on the 16 times more clk_out edges of the
+same windows are the next attempts, and neither was run.
+
+16.3 One simulator a core
+-------------------------
+
+Failure: CI ran up to about 15 simulators at once on eight cores (load
+average 15.8 in the run of e49715e), against at most eight that GONDO
+architecture, section 8, asks for, and twelve runs at once (note 16.1) would
+start about 40.
+
+Fix: `benches/slots.py` keeps a table of slots in the folder that
+`make check` names in GONDO_SLOTS, shared by every bench and by the faults'
+copies. Each simulator takes a slot before it starts and holds it by its
+process id and start time, so a slot frees itself when its process ends and a
+bench that starts runs side by side never holds a slot while it waits for
+another. The tt loop's live run and stage take their slots without waiting,
+since they set CI's time; the loops at ss and ff go before the block benches.
+A bench run by hand or by `signoff sim` has no table and does not wait.
+`tests/slots_test.py`, run by `make test`, holds 16 runs of one second to
+eight at once, and checks that a critical run does not wait, that an ended or
+reused process frees its slot and that nothing waits without the variable.
+
+16.4 Cuts in the drift and carry benches
+----------------------------------------
+
+The drift bench finds its band from one run of bands 0, 1, 3, 7, 15 and 31
+with coarse bits only switched on, and 1/f^2 linear in the band between them,
+in place of the 32-band Gray scan. The drift run's closed-bypass window gives
+the band's own frequency, and the neighbour on the target's side is measured
+whenever the prediction is not clear by 1.5 MHz. On commit 01e0a1c every drift
+figure at tt and ss equals that of CI's run of e49715e, and the band search
+costs 25 to 28 s of CPU in place of 81 to 96 s. At ff the band is 21 in place
+of 20. Held from the start, band 20 runs at 1.60628 GHz and band 21 at
+1.59690 GHz, so 21 is the nearer, and the scan read band 20 2.4 to 3.0 MHz
+low because it came 5 ns after a coarse bit switched off (note 10.16). The
+same cut was refused in note 10.17 for moving the band; it is taken now
+because the band it picks is the nearest one. drift_lsb_per_us at ff is
+0.00510 against 0.00523, within the fit's standard error of about 0.0002.
+
+The carry benches' bank deck runs at a reltol of 5e-4 in place of 1e-4, still
+at 100 steps a period (commit 207c5a4). carry_kick_ps is unchanged at every
+corner, carry_step_error_lsb moved by 0.002, 0.001 and 0.007 LSB at tt, ss
+and ff, and samples 1 to 4 of fine_mismatch by 0.008 to 0.021 LSB (samples 5
+to 20 were not run). A sample's CPU fell by about 42%. A reltol of 1e-3 moved
+the ff step error from 0.282 to 0.306 LSB, over its limit, and a doubled DCO
+step moved single kicks by up to 0.048 ps, so neither was taken.
+
+16.5 The model bench's cut, and the spread of its figures
+---------------------------------------------------------
+
+The dither fault reruns bench model at every corner, so its wall time sets the
+faults' time. A split of the model stage (the band table in four runs as in
+the loop bench's stage, then the fine curve, the sampler and the DCO's
+impulse sensitivity in two decks side by side) brought the bench from 460 to
+540 s to 256 to 316 s a corner with the same CPU (`signoff sim` on commit
+99031a8 of a branch not merged). It was not taken, because
+its figures moved: peaking_db at ff rose from 0.451 to 1.173 dB, over its
+limit, and lock_us at ff fell from 42.51 to 33.65 us.
+
+Neither move is the cut's own. Fed CI's own fit files with the flicker
+corner scaled by 1 + k 1e-5 for k = 1 to 6, `gondo_model` gave peaking_db of
+0.75 to 1.96 dB at tt, 0.63 to 0.92 at ss and 0.45 to 1.98 at ff, and with
+the frequency table scaled by 1 + k 1e-7, lock_us of 23.58 to 26.58, 23.57
+to 29.48 and 33.50 to 42.51 us. jitter_est_ps moved by under 0.2% and
+lock_us_mean by under 1.3%. A transfer run four times longer (2^25 cycles) on
+CI's ff fit with the flicker corner scaled by 1 + k 1e-5, k = 0 to 3, gave
+0.85, 0.45, 0.52 and 0.90 dB against 0.45, 0.72, 0.62 and 0.73 dB at 2^23
+cycles, while the printed random error of the peak fell from 0.15 to 0.30 dB
+to 0.11 dB. So the spread is not the Welch estimate's alone, and it did not
+shrink with the run's length in these four draws. The peaking and lock-time rows are thus single
+draws of figures whose spread crosses their limits, and the model figures'
+spread stands in the pending list (model_estimate_spread). Until it is
+narrowed, a cut that moves any block figure of the model bench moves these
+rows, so the model bench keeps its stage as it was.
