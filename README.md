@@ -619,7 +619,7 @@ listed below.
 | Command | What it does |
 |---|---|
 | `make` | Builds the measurement code, the model and the logic for co-simulation, then runs the loop bench at tt and prints its figures |
-| `make check` | What CI runs: builds everything, runs both ctest suites, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make check` | What CI runs: builds everything, runs both ctest suites and the slot test, runs `signoff run -j 12` on each configuration in `signoff/` with one simulator a core (design notes 16.1 and 16.3), and prints `signoff/pending` |
 | `make cases` | Runs bench model at tt and writes the logic bench's fit file `tests/cases/model/tt.fit` |
 | `make loop-long` | The loop bench at tt with 300 tracking cycles, outside CI, from a generated copy of the configuration whose loop bench has 130 minutes instead of 90 (the 90 more cycles take about 20 minutes) |
 | `make lock-plot` | Plots the lock transient of the last `make loop-long` run, transistors against the model, to `doc/lock_transient.png` (needs matplotlib) |
