@@ -985,6 +985,64 @@ bank were edited further before 6814655.
        runs of commit ed4051a meet every row at the four crossings
      - the rows' limits
      - commits 2188f4b and ed4051a
+   * - Loop at tt with the start codes written inside START (design note
+       16.2)
+     - first tracking cycle after 1,095 s, HOLD at cycle 68, 9.77 s a
+       tracking cycle; locked 0, all 30 end windows missed, the last on the
+       peak (1.13 ps); preset 1148.74, zero word 1148.956 (0.216 LSB off);
+       first flip after 24 cycles against 36 in the model (50.0%); te_rms
+       0.355 ps against 0.095 ps in the noiseless model; tail_drift_ua
+       1.905 uA, supply slope 7.38 uA; 3,972 s of CPU
+     - 1, 20%, 2 uA
+     - ``signoff sim signoff/gondo.toml loop --corner tt``, commit 5f4d069,
+       load average about 8
+   * - Loop at ss, the same start
+     - ten_held 1, preset 0.186 LSB from the ten cycles' zero, locked 1,
+       step_error_pct 12.5% (14 cycles against 16), power 24.46 mW, spur
+       -73.0 dBc; first tracking cycle after 1,318 s; 2,089 s of CPU
+     - 1, 20%
+     - same command with ``--corner ss``, commit 5f4d069
+   * - START reset to 20 (``make loop-start-short``)
+     - the bench stopped at cycle 51: the sequencer was in state 7, not
+       START
+     - the bench must stop
+     - commit 75aa061
+   * - Drift with its band from six bands (design note 16.4)
+     - band 13, 7 and 21 (20 in the scan of CI); drift_lsb_per_us 0.00345,
+       0.00350 and 0.00510 (tt and ss equal to CI's to every digit); band
+       search 28.2, 25.4 and 27.0 s of CPU against 81 to 96 s; the bench
+       881, 785 and 840 s of CPU
+     - 0.02 LSB/us
+     - ``signoff sim signoff/gondo.toml drift``, commit 01e0a1c
+   * - Carry benches with the bank deck at a reltol of 5e-4 (design note
+       16.4)
+     - carry_kick_ps 0.153, 0.051, 0.156 (unchanged); carry_step_error_lsb
+       0.0112, 0.1905, 0.2745 (0.0134, 0.1892, 0.2818 before); fine_mismatch
+       samples 1 to 4 0.380, 0.336, 0.271, 0.602 LSB (0.399, 0.344, 0.292,
+       0.594 before) at 82 to 86 s of CPU a sample; carry 474, 459 and 452 s
+       of CPU
+     - 0.25 ps, 0.3 LSB
+     - ``signoff sim signoff/gondo.toml carry`` and ``fine_mismatch
+       --samples 4``, commit 207c5a4
+   * - Carry fault on the same change (a scratch copy, tt)
+     - carry_kick_ps 1.913 ps
+     - must exceed 0.25 ps
+     - commit 207c5a4 with ``tests/faults/fine_unit_pullup_minimum.patch``
+   * - Model stage split into parts side by side (not merged, design note
+       16.5)
+     - model_stage_wall_s 272, 256, 316 s; lock_us 23.82, 23.82, 33.65 us;
+       peaking_db 0.692, 0.813, 1.173 dB; bandwidth 0.861, 1.098, 0.833 MHz
+     - 40 us, 1 dB, 0.7 to 1.3 MHz
+     - ``signoff sim signoff/gondo.toml model``, commit 99031a8
+   * - Spread of the model's figures on CI's fits of e49715e
+     - flicker corner scaled by 1 + k 1e-5 (k = 1 to 6): peaking_db 0.75 to
+       1.96 (tt), 0.63 to 0.92 (ss), 0.45 to 1.98 dB (ff); table scaled by
+       1 + k 1e-7: lock_us 23.58 to 26.58, 23.57 to 29.48, 33.50 to 42.51
+       us; at ff with 2^25 transfer cycles (k = 0 to 3) peaking_db 0.85,
+       0.45, 0.52, 0.90 dB against 0.45, 0.72, 0.62, 0.73 dB at 2^23
+     - 1 dB, 40 us
+     - ``gondo_model transfer`` and ``lock`` on the fit files of CI's model
+       runs, commit e49715e's model
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time
