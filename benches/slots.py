@@ -10,8 +10,9 @@ the variable (a bench run by hand or by signoff sim) nothing waits.
 A slot is held by the simulator's process id and frees itself when that
 process ends, so a bench that starts several runs side by side never holds
 a slot while it waits for another. The tt loop's live run and its stage set
-CI's time, so they take their slots without waiting; the loops at ss and ff
-go before the block benches.
+CI's time, so they take their slots without waiting. A free slot goes to
+the most urgent level that waits: the loops at ss and ff, then the benches
+whose runs follow one another for longest, then the rest.
 """
 
 import contextlib
@@ -24,7 +25,7 @@ import threading
 import time
 from pathlib import Path
 
-CRITICAL, LOOP, BLOCK = 0, 1, 2
+CRITICAL, LOOP, LONG, BLOCK = 0, 1, 2, 3
 POLL_SECONDS = 0.5
 VARIABLE = "GONDO_SLOTS"
 
@@ -60,7 +61,7 @@ def _state(folder):
         before = json.dumps(state, sort_keys=True)
         for table in state.values():
             for token, holder in list(table.items()):
-                if _process(holder[0]) != holder:
+                if _process(holder[0]) != holder[:2]:
                     del table[token]
         yield state
         if json.dumps(state, sort_keys=True) != before:
@@ -85,13 +86,12 @@ def take():
     while True:
         with _state(folder) as state:
             held, waiting = state["held"], state["waiting"]
-            free = len(held) < count
-            if level == CRITICAL or (free and (level == LOOP or not waiting)):
+            ahead = any(entry[2] < level for entry in waiting.values())
+            if level == CRITICAL or (len(held) < count and not ahead):
                 waiting.pop(token, None)
                 held[token] = _process(os.getpid())
                 return token
-            if level == LOOP:
-                waiting[token] = _process(os.getpid())
+            waiting[token] = _process(os.getpid()) + [level]
         time.sleep(POLL_SECONDS)
 
 

@@ -66,6 +66,24 @@ def main():
             check(not state["held"], "an ended run still holds its slot")
         process.wait()
 
+        # A free slot goes to the most urgent level that waits
+        with slots._state(Path(folder)) as state:
+            state["held"] = {f"full{k}": slots._process(os.getpid()) for k in range(CORES)}
+            state["waiting"]["urgent"] = slots._process(os.getpid()) + [slots.LOOP]
+        with slots._state(Path(folder)) as state:
+            state["held"].pop("full0")
+        granted = []
+        block = threading.Thread(target=lambda: granted.append(slots.take()))
+        block.start()
+        time.sleep(1.2)
+        check(not granted, "a block run took a slot that a loop run waited for")
+        with slots._state(Path(folder)) as state:
+            state["waiting"].pop("urgent")
+        block.join(5)
+        check(len(granted) == 1, "a block run did not take the free slot")
+        with slots._state(Path(folder)) as state:
+            state["held"].clear()
+
         # A holder whose id now names another process has ended
         with slots._state(Path(folder)) as state:
             state["held"]["reused"] = [os.getpid(), 0]

@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import bank_codes  # noqa: E402
 from priority import yield_cpu  # noqa: E402
+import slots  # noqa: E402
 DECK = ROOT / "benches" / "drift" / "drift_deck.sp"
 MODEL_STAGE = ROOT / "benches" / "model" / "model_stage.py"
 
@@ -312,6 +313,7 @@ def main():
                         default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     args = parser.parse_args()
     yield_cpu()
+    slots.set_level(slots.LONG)
     started = time.time()
     try:
         for name in ("dir", "header", "netlist"):

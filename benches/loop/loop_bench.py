@@ -21,10 +21,10 @@ from judge import judge, judge_pull, judge_ten
 from live import LiveLoop
 from preset import preset_search
 from settings import (BEHAVIOURAL_CODES, BETA, BIAS_CYCLES, CLOSE_FIT, COSIM,
-                      F_TARGET, FRAC_ONE, GAIN_MAX, HOLD_FOREVER, MEAS, MODEL,
+                      F_TARGET, FRAC_ONE, HOLD_FOREVER, MEAS, MODEL,
                       MODEL_STEP_CYCLES, PRESET_HOLD, PRESET_SKIP, PULL_CYCLES,
-                      PULL_ERROR, PULL_GAIN, REF_PERIOD, ROOT, SETTLING_CYCLES,
-                      START_ERROR, TEN_CYCLES, TIMING_CODES, TIMING_CYCLES,
+                      PULL_ERROR, PULL_GAIN, PULL_KP_MAX, REF_PERIOD, ROOT,
+                      SETTLING_CYCLES, START_ERROR, TEN_CYCLES, TIMING_CODES, TIMING_CYCLES,
                       TRACK_CYCLES, WALL_PER_NS, fail, progress)
 from stage import StageRuns, model_stage, sampler_flip
 from sources import (reference_edges, register_source, register_writes,
@@ -250,6 +250,7 @@ def main():
 
     if args.stage == "model" or args.timing:
         yield_cpu()
+        slots.set_level(slots.LONG)
     elif args.corner != "tt":
         yield_cpu(LOOP_NICE)
         slots.set_level(slots.LOOP)
@@ -312,7 +313,7 @@ def main():
         first, shift, trim = live.close(preset_word, kp, flip, 0.0)
         tracking = time.time()
         ten_stop = live.track(first, TEN_CYCLES + 1, last=False)
-        step_kp = min(PULL_GAIN * kp, GAIN_MAX)
+        step_kp = min(PULL_GAIN * kp, PULL_KP_MAX)
         step_cycle = live.step_phase(step_kp, PULL_ERROR)
         stop = live.track(step_cycle, PULL_CYCLES)
         tracked = time.time()

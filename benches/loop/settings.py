@@ -76,6 +76,10 @@ PULL_ERROR    = 3e-12
 PULL_GAIN     = 3
 PULL_CYCLES   = 30
 GAIN_MAX      = 4095          # GAIN register, 12 bits
+# The model repeats the pull-in at the same step in hertz on its own dither
+# unit, which lies up to 9% below the transistor LSB (0.91 LSB at ss), so the
+# pull-in's step stays 12% below the register's top for both to hold it
+PULL_KP_MAX   = 3600
 MODEL_STEP_CYCLES = 1000      # the model's step runs 200 cycles at least
 TIMING_CYCLES = 20
 TIMING_CODES  = RESET_CODES

@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import dco_noise  # noqa: E402
 from dco_noise import NoiseError, decibels, at_offset  # noqa: E402
 from priority import yield_cpu  # noqa: E402
+import slots  # noqa: E402
 from usage import bench_cpu_seconds  # noqa: E402
 
 # The code search predicts the running frequency from the tank equation;
@@ -111,6 +112,7 @@ def main():
     parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
     args = parser.parse_args()
     yield_cpu()
+    slots.set_level(slots.LONG)
     for name in ("dir", "header", "netlist", "vdd", "temp"):
         if getattr(args, name) is None:
             print(f"phase_noise_bench: no --{name} (or SIGNOFF_{name.upper()})",
