@@ -1940,3 +1940,47 @@ draws of figures whose spread crosses their limits, and the model figures'
 spread stands in the pending list (model_estimate_spread). Until it is
 narrowed, a cut that moves any block figure of the model bench moves these
 rows, so the model bench keeps its stage as it was.
+
+16.6 The phase-noise bench timed out behind the slots
+-----------------------------------------------------
+
+Failure: the fresh-clone CI run of commit f70a8b8, the first with the slots
+of note 16.3, took 4,002 s and ended SIGNOFF OPEN, but the phase-noise bench
+timed out at all three corners after its 25 minutes, so the stretch row
+dht_advantage stood as not measured. Its first runs, the searches for each
+tank's running codes, ended 15 and 21 minutes after the start at tt.
+
+Cause: a free slot went to whichever waiting run polled first, after the
+loops at ss and ff. The phase-noise bench's runs follow one another (the
+code search, then the impulse sensitivity, then the noise points), and each
+waited in that draw against runs that come side by side in numbers, the
+buffer's 20 samples and the carry bench's three workers among them. A
+bench's minutes also hold its waits for slots, which the old budgets did not
+foresee.
+
+Fix: a waiting run takes a free slot only when no more urgent level waits,
+and the benches whose runs follow one another for longest (model, drift and
+phase_noise) stand above the rest. Every bench in the tt loop's shadow has 30
+to 60 minutes, which hold its waits. The loops at ss and ff stay above them,
+and the tt loop takes its slots without waiting.
+
+16.7 The pull-in's step overflowed the model's GAIN register at ff
+------------------------------------------------------------------
+
+Failure: in the same CI run the loop at ff printed no step_error_pct, because
+`gondo_model step` stopped: "a step of 25904.9 Hz needs 4136 Kp counts at
+25651.4 Hz a dither unit, outside 1..4095".
+
+Cause: the pull-in after the ten cycles runs at three times the tracking
+Kp, capped at the GAIN register's 4095. At ff three times Kp (1,502 counts)
+exceeds the register, so the bench ran at 4095 counts of its measured LSB,
+25.91 kHz. The model repeats the step at the same frequency on its own
+dither unit, 1.012 LSB of its 25.39 kHz, and needed 4,136 counts. At ss the
+model's dither unit is 0.91 LSB, and 3,732 counts on transistors needed 4,047
+in the model. In the run of e49715e the ff LSB happened to be 25.51 kHz and
+the model's counts 4,072.
+
+Fix: the pull-in's step is at most 3,600 counts (PULL_KP_MAX), 12% below the
+register's top, so that a dither unit up to 12% smaller than the transistor
+LSB still fits. The step at ss (3,732) and at ff (4,095) falls to 3,600, so
+the pull-in figures at both corners are new draws.
