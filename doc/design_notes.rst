@@ -1960,8 +1960,8 @@ foresee.
 
 Fix: a waiting run takes a free slot only when no more urgent level waits,
 and the benches whose runs follow one another for longest (model, drift and
-phase_noise) stand above the rest. Every bench in the tt loop's shadow has 30
-to 60 minutes, which hold its waits. The loops at ss and ff stay above them,
+phase_noise) stand above the rest. Every bench that takes slots has 30 to
+60 minutes, which hold its waits. The loops at ss and ff stay above them,
 and the tt loop takes its slots without waiting.
 
 16.7 The pull-in's step overflowed the model's GAIN register at ff
