@@ -402,11 +402,14 @@ below lists each finding in the same form as section 2.
      - A CPU budget per bench (GONDO architecture, section 8), each cut
        checked by the same bench's figures before and after at every
        corner.
-     - Open. The fresh-clone CI run of 3d4b8f4 took 4,178 s, within 75
-       minutes, and that of 493cb55, the same CI content, 4,841 s; in the
-       second every budget is exceeded (the tt loop 4,531 s of CPU against
-       4,500), each with its reason. Pending: loop_cpu_budget (design
-       notes 10.14, 10.15, 10.17 and 10.19; README, section 5).
+     - Every bench prints ``cpu_s``, and README, section 5, records each
+       bench's CPU and `.ci/run`'s wall time before and after the cuts. The
+       fresh-clone CI run of 2e26e30 took 4,291 s with every bench built so
+       far. Over budget there, with their reasons in pending
+       loop_cpu_budget: the loops at ss and ff (4,914 s against 3,000), the
+       other block benches (12,070 s against 12,000), the tt loop's first
+       tracking cycle (18.5 minutes) and the faults (629 s). Design notes
+       10.19 and 16.
 
 6 Review of the CPU budget's first round
 ========================================
@@ -436,8 +439,10 @@ same form as section 2.
      - critical
      - The loop bench keeps the product's start from reset. Only BIAS, during
        which the DCO is off, is written shorter than its reset value.
-     - Architecture revision 6, section 8. The loop bench writes BIAS as 13
-       cycles and nothing else of the start sequence.
+     - Architecture revision 6, section 8. The loop bench writes BIAS as 10
+       cycles and nothing else of the start sequence; it writes its start
+       codes inside START, and stops if START ends early (design note
+       16.2).
    * - R32
      - The draft's 60-minute CI could not be met. The fresh-clone CI of
        8665180 took 5,162 s, which is the tt loop's 4,310 s of wall time
@@ -447,10 +452,15 @@ same form as section 2.
      - CI within 75 minutes on a quiet machine with every bench of the
        specification, the tt loop's first tracking cycle within 12 minutes,
        and the faults within 600 s.
-     - Open. The fresh-clone CI run of e49715e, with the phase-noise and
-       buffer benches in it, took 5,549 s, its tt loop reached its first
-       tracking cycle after 24.0 minutes and the faults took 1,031 s
-       (README, section 5, and pending loop_cpu_budget).
+     - The fresh-clone CI run of 2e26e30 took 4,291 s on a quiet machine
+       with every bench built so far, within 75 minutes (the run of f70a8b8
+       4,002 s, with the phase-noise bench timed out). Still open: its tt
+       loop reached its first tracking cycle after 18.5 minutes, because the
+       product's sequence from reset to HOLD and one preset round run at 9
+       to 11 s a cycle, and the faults took 629 s (README, section 5;
+       design notes 16.1 to 16.6; pending loop_cpu_budget). The drawn-bank
+       and flow benches are not built yet.
+
    * - R33
      - The draft budgeted a tracking cycle at twice an open-loop cycle from a
        stale comment. In the runs of 3d4b8f4 and 493cb55 an open-loop preset

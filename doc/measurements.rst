@@ -1043,6 +1043,48 @@ bank were edited further before 6814655.
      - 1 dB, 40 us
      - ``gondo_model transfer`` and ``lock`` on the fit files of CI's model
        runs, commit e49715e's model
+   * - ``.ci/run`` on a fresh clone of commit f70a8b8, empty HOME (the
+       first with twelve runs at once and the slots)
+     - passed, SIGNOFF OPEN (18 of 29 spec items, 4 of 4 faults), 4,002 s:
+       the spec group 3,296 s, the faults 666 s; the phase-noise bench timed
+       out at every corner after 25 minutes (design note 16.6) and the ff
+       loop printed no step_error_pct (design note 16.7)
+     - 75 min (budget)
+     - that run, machine otherwise idle
+   * - ``.ci/run`` on a fresh clone of commit 2e26e30, empty HOME
+     - passed, SIGNOFF OPEN (18 of 29 spec items, 4 of 4 faults), 4,291 s:
+       the spec group 3,623 s, ended by the tt loop (3,622 s of wall time,
+       4,396 s of CPU, first tracking cycle after 1,107 s, 11.12 s a
+       tracking cycle), the faults 629 s; the lock check passed
+     - 120 min (hard), 75 min (budget)
+     - that run, machine otherwise idle
+   * - Same run: transistor loop
+     - tt: locked 0, all 30 end windows missed, the last on the peak (1.13
+       ps), preset 1148.74, zero word 1148.956, first flip after 24 cycles
+       against 36 in the model (50.0%), te_rms 0.355 ps against 0.095 ps,
+       tail_drift_ua 1.905 uA, supply slope 7.38 uA; every figure equal to
+       the run of 5f4d069. ss: ten_held 1 (preset 0.186 LSB off, 8 early
+       and 2 late decisions), locked 1, step_error_pct 34.8% (23 cycles
+       against 15 at a pull-in of 3,600 counts), power 24.46 mW, spur
+       -73.05 dBc. ff: ten_held 0 (preset 0.375 LSB off, all ten early),
+       settling run locked, step_error_pct 15.8% (19 against 16), power
+       27.73 mW, spur -69.76 dBc. CPU 4,396, 2,004 and 2,910 s
+     - 1, 20%, 2 uA
+     - same run
+   * - Same run: block benches
+     - model, tuning, stress, buffer and phase-noise figures equal to the
+       run of e49715e; drift 0.00345, 0.00350, 0.00510 LSB/us (band 21 at
+       ff); carry_step_error_lsb 0.011, 0.191, 0.274; carry_kick_ps 0.153,
+       0.051, 0.156; fine_mismatch worst 0.953 LSB, 16 of 20 above 0.3
+     - the rows' limits
+     - same run
+   * - Same run: CPU of the benches (tt, ss, ff)
+     - tuning 734, 665, 803 s; carry 524, 527, 515 s; drift 944, 849, 920
+       s; stress 250, 341, 228 s; model 1,027, 822, 1,111 s; phase_noise
+       693, 686, 719 s; buffer 9, 9, 11 s and 169 s for 20 samples;
+       fine_mismatch 1,811 s (82 to 98 s a sample); logic 0.6 s
+     - architecture budget, section 8
+     - same run
 
 The previous transistor figures (power 25.86 mW and spur -74.8 dBc of commit
 cc5a0d8) came from a loop that did not lock and are withdrawn. CI's wall time

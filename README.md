@@ -90,24 +90,25 @@ figure at each corner, its limit and its state. A row is met when `signoff`
 judges it met at every corner it names, and pending rows stand in
 `signoff/pending` with their reasons. The figures are from the schematic,
 because no layout exists yet, and come from the fresh-clone CI run of
-e49715e unless the run column says otherwise. In that run the transistor
-loop locked at no corner (design note 15.4), so its rows stand pending. The log of every run is in `doc/measurements.rst`.
+2e26e30 unless the run column says otherwise. In that run the transistor
+loop locked at ss but not at tt or ff (design note 16.2), so its rows stand
+pending. The log of every run is in `doc/measurements.rst`.
 
 | Row | Figure | tt | ss | ff | Limit | State | Run |
 |---|---|---|---|---|---|---|---|
 | range_low | `tuning.fmin_ghz` | 1.413 | 1.343 | 1.488 | at most 1.56 GHz | met | CI |
 | range_high | `tuning.fmax_ghz` | 1.809 | 1.737 | 1.884 | at least 1.64 GHz | met | CI |
 | band_overlap | `tuning.overlap_pct` | 78.65 | 78.77 | 78.71 | at least 25% | met | CI |
-| lock_time | `model.lock_us` | 23.58 | 29.48 | 42.51 | at most 40 us | pending (ff) | CI |
+| lock_time | `model.lock_us` | 23.58 | 29.48 | 42.51 | at most 40 us | pending (ff) | CI; one draw of a figure that spread from 33.50 to 42.51 us at ff (design note 16.5) |
 | bandwidth | `model.bandwidth_mhz` | 0.865 | 1.094 | 0.833 | 0.7 to 1.3 MHz | met | CI, with every noise source on |
-| peaking | `model.peaking_db` | 0.886 | 0.681 | 0.451 | at most 1 dB | met | CI, with every noise source on |
+| peaking | `model.peaking_db` | 0.886 | 0.681 | 0.451 | at most 1 dB | met | CI, with every noise source on; one draw of a figure whose spread crosses the limit (design note 16.5) |
 | jitter | `model.jitter_est_ps` | 0.576 | 0.356 | 0.646 | at most 2 ps at ss | met | CI, estimate |
 | jitter_stretch | `model.jitter_est_ps` | 0.576 | 0.356 | 0.646 | at most 1.5 ps at ss (stretch) | met | CI, estimate |
 | dht_advantage | `phase_noise.dht_gain_db` | 2.53 | 3.37 | 4.34 | at least 3 dB (stretch) | missed at tt | CI, estimate |
-| lock_typical | `loop.locked` | 0 | | | 1 at tt | pending | CI, 225 transistor cycles: 5 of 30 end windows missed |
-| lock_corners | `loop.locked` | 0 | 0 | 0 | 1 | pending | CI; ss and ff from the settling run (locked) and ten transistor cycles (ten_held 0) |
-| model_agreement | `loop.step_error_pct` | 4.3 | 40.0 | 26.9 | at most 20% | pending | CI |
-| spur | `loop.spur_dbc` | not printed | -73.88 | -70.06 | at most -40 dBc | pending (tt) | CI; printed only from a locked run at tt, at ss and ff from ten transistor cycles |
+| lock_typical | `loop.locked` | 0 | | | 1 at tt | pending | CI, 225 transistor cycles: all 30 end windows missed, the last on the peak |
+| lock_corners | `loop.locked` | 0 | 1 | 0 | 1 | pending | CI; ss and ff from the settling run (locked at both) and ten transistor cycles (ten_held 1 at ss, 0 at ff) |
+| model_agreement | `loop.step_error_pct` | 50.0 | 34.8 | 15.8 | at most 20% | pending | CI |
+| spur | `loop.spur_dbc` | not printed | -73.05 | -69.76 | at most -40 dBc | pending (tt) | CI; printed only from a locked run at tt, at ss and ff from ten transistor cycles |
 | power | `loop.power_mw` | not printed | 24.46 | 27.73 | at most 40 mW at tt | pending | CI; printed only from a locked run at tt |
 | duty_mismatch | `buffer.duty_pct` | 49.47 to 50.68 | | | 47 to 53% over 20 samples | met | CI |
 | duty_corners | `buffer.duty_pct` | 50.15 | 50.67 | 49.35 | 47 to 53% | met | CI |
@@ -120,12 +121,12 @@ loop locked at no corner (design note 15.4), so its rows stand pending. The log 
 | route_violations | `flow.route_violations` | not built | | | 0 | pending | |
 | bank_device_voltage | `stress.bank_v_max` | 1.817 | 1.724 | 1.912 | at most 1.95 V | met | CI |
 | bank_body_bias | `stress.bank_forward_v` | 0.032 | 0.032 | 0.031 | at most 0.3 V | met | CI |
-| supply_settled | `loop.tail_drift_ua` | 1.29 | | | at most 2 uA at tt | met | CI; supply slope 4.87 uA |
+| supply_settled | `loop.tail_drift_ua` | 1.905 | | | at most 2 uA at tt | met | CI; supply slope 7.38 uA |
 | band_settling | `tuning.band_settle_ns` | 137 | 168 | 104 | at most 300 ns | met | CI |
-| tail_drift | `drift.drift_lsb_per_us` | 0.0035 | 0.0035 | 0.0052 | at most 0.02 LSB/us | met | CI |
-| carry_step | `carry.carry_step_error_lsb` | 0.013 | 0.189 | 0.282 | at most 0.3 LSB | met | CI |
+| tail_drift | `drift.drift_lsb_per_us` | 0.0035 | 0.0035 | 0.0051 | at most 0.02 LSB/us | met | CI; band 21 at ff (design note 16.4) |
+| carry_step | `carry.carry_step_error_lsb` | 0.011 | 0.191 | 0.274 | at most 0.3 LSB | met | CI |
 | carry_kick | `carry.carry_kick_ps` | 0.153 | 0.051 | 0.156 | at most 0.25 ps | met | CI |
-| fine_carry_mismatch | `fine_mismatch.carry_step_error_lsb` | 0.955 | | | at most 0.3 LSB over 20 samples at tt | pending | CI |
+| fine_carry_mismatch | `fine_mismatch.carry_step_error_lsb` | 0.953 | | | at most 0.3 LSB over 20 samples at tt | pending | CI |
 
 Each planted fault below is a patch that `signoff` applies to a copy, and its
 row must fail at some corner for the fault to count as caught.
@@ -161,7 +162,7 @@ because its source holds the running tank's figures of tt, ss and ff only.
 | jitter | `model.jitter_est_ps` | at most 2 ps | 0.732 met | 0.328 met | 1.297 met | 0.338 met |
 | bank_device_voltage | `stress.bank_v_max` | at most 1.95 V | 1.727 met | 1.724 met | 1.906 met | 1.726 met |
 | bank_body_bias | `stress.bank_forward_v` | at most 0.3 V | 0.034 met | 0.026 met | 0.030 met | 0.031 met |
-| tail_drift | `drift.drift_lsb_per_us` | at most 0.02 LSB/us | 0.0046 met | 0.0010 met | 0.0008 met | 0.0013 met |
+| tail_drift | `drift.drift_lsb_per_us` | 0.0035 | 0.0035 | 0.0051 | at most 0.02 LSB/us | met | CI; band 21 at ff (design note 16.4) |
 
 The first run at ss_cold, on commit ed4051a, stopped in the model stage,
 because the clock buffer dropped tank edges there. Its converter's first
@@ -174,43 +175,60 @@ input jitter, so the bandwidth drops and the peaking rises.
 
 ## 5 CI time and CPU budget
 
-`.ci/run` builds the model and runs its tests, then runs `signoff run` on
-`signoff/gondo.toml`: every bench at tt, ss and ff side by side, then the
-planted faults. The table gives its wall time and each bench's CPU (`cpu_s`),
-per corner as tt / ss / ff, against the budget of GONDO architecture,
-section 8, which sums a bench over its corners. Each column is one fresh-clone
-`.ci/run` on an otherwise idle machine. The same CI content has taken from
-4,178 to 5,776 s in four runs, because the machine's speed on the day moves
-every CPU figure by up to 28% (design note 10.19). The run of e49715e is the
-first with the phase-noise and buffer benches, the DCO's noise in the model
-bench and the clock buffer's repair.
+`.ci/run` builds the model and runs its tests, then runs `signoff run -j 12`
+on `signoff/gondo.toml`: every bench at tt, ss and ff, then the planted
+faults. Twelve runs at once start the three loops at the outset, since
+`signoff` starts runs in the order of the rows and the tt loop was the tenth
+(design note 16.1). Every simulator takes one of eight slots, one a core,
+the tt loop's without waiting, then the loops at ss and ff, then the benches
+of long serial runs, then the rest (design notes 16.3 and 16.6). The table
+gives CI's wall time and each bench's CPU (`cpu_s`), per corner as tt / ss /
+ff, against the budget of GONDO architecture, section 8, which sums a bench
+over its corners. Each column is one fresh-clone `.ci/run` on an otherwise
+idle machine. The run of e49715e is the last before this round of cuts. The
+run of f70a8b8 is the first with the slots, in which the phase-noise bench
+timed out behind them (design note 16.6), and the run of 2e26e30 is the
+current one. The machine's speed on the day moves every CPU figure by up to
+28% (design note 10.19).
 
-| Bench | Budget, s of CPU | 493cb55 | 8665180 | e49715e | State in e49715e |
+| Bench | Budget, s of CPU | e49715e | f70a8b8 | 2e26e30 | State in 2e26e30 |
 |---|---|---|---|---|---|
-| loop at tt | 4,500 | 4,531 | 4,777 | 4,360 | within |
-| loop at tt: first tracking cycle after the bench's start | 12 min | 24.3 min (closed run) | not printed | 24.0 min | over |
-| loop at tt: wall time a tracking cycle | | | 13.0 s | 10.43 s | |
-| loop at ss and ff | 3,000 together | 2,724 + 3,266 | 2,704 + 3,513 | 2,508 + 3,265 = 5,773 | over |
-| tuning | | 842 / 747 / 897 | 848 / 791 / 997 | 900 / 876 / 1,005 | |
-| carry | | 667 / 686 / 626 | 726 / 732 / 756 | 670 / 747 / 717 | |
-| drift | | 984 / 850 / 944 | 1,168 / 1,082 / 1,254 | 1,147 / 1,025 / 1,077 | |
-| stress | | 264 / 359 / 219 | 284 / 355 / 265 | 239 / 356 / 230 | |
-| model | | 867 / 740 / 1,028 | 843 / 732 / 1,038 | 1,280 / 1,069 / 1,410 | |
-| fine_mismatch, 20 samples at tt | | 2,410 | 3,184 | 3,002 (140 to 164 a sample) | |
-| logic, tt | | 0.6 | | 0.6 | |
-| all benches above but the loop | 12,000 | 13,132 | 15,055 | 15,754 | over |
-| phase_noise | 3,600 | | | 753 / 749 / 789 = 2,291 | within |
-| buffer, with 20 samples at tt | 900 | | | 9 / 8 / 11, samples 192 = 220 | within |
-| faults, s of wall time | 600 | 765 | 816 | 1,031 | over |
-| `.ci/run`, s of wall time | 4,500 (75 min) | 4,841 | 5,162 | 5,549 | over |
+| loop at tt | 4,500 | 4,360 | 3,938 | 4,396 | within |
+| loop at tt: first tracking cycle after the bench's start | 12 to 15 min | 24.0 min | 17.4 min | 18.5 min | over |
+| loop at tt: wall time a tracking cycle | | 10.43 s | 9.97 s | 11.12 s | |
+| loop at tt: wall time of the bench | | 3,799 s, started 11.4 min late | 3,296 s | 3,622 s | |
+| loop at ss and ff | 3,000 together | 2,508 + 3,265 = 5,773 | 1,965 + 2,830 = 4,795 | 2,004 + 2,910 = 4,914 | over |
+| tuning | | 900 / 876 / 1,005 | 715 / 645 / 799 | 734 / 665 / 803 | |
+| carry | | 670 / 747 / 717 | 484 / 467 / 480 | 524 / 527 / 515 | |
+| drift | | 1,147 / 1,025 / 1,077 | 903 / 796 / 871 | 944 / 849 / 920 | |
+| stress | | 239 / 356 / 230 | 232 / 326 / 212 | 250 / 341 / 228 | |
+| model | | 1,280 / 1,069 / 1,410 | 966 / 825 / 1,086 | 1,027 / 822 / 1,111 | |
+| fine_mismatch, 20 samples at tt | | 3,002 (140 to 164 a sample) | 1,751 (83 to 91) | 1,811 (82 to 98) | |
+| logic, tt | | 0.6 | 0.6 | 0.6 | |
+| all benches above but the loop | 12,000 | 15,754 | 11,560 | 12,070 | over by 0.6% |
+| phase_noise | 3,600 | 753 / 749 / 789 = 2,291 | timed out | 693 / 686 / 719 = 2,098 | within |
+| buffer, with 20 samples at tt | 900 | 9 / 8 / 11, samples 192 = 220 | 10 / 7 / 11, samples 180 = 208 | 9 / 9 / 11, samples 169 = 198 | within |
+| faults, s of wall time | 600 | 1,031 | 666 | 629 | over by 29 s |
+| `.ci/run`, s of wall time | 4,500 (75 min) | 5,549 | 4,002 | 4,291 | within |
 
-The model bench's CPU grew by about 400 s a corner, most of it the DCO's
-phase noise (about 260 s) and the sampler's .noise. In the run of e49715e more
-than eight simulator processes ran at once while the block benches shared
-the machine with the tt loop, against at most eight that the architecture
-asks for: the load average read 15.8 once, 12 minutes in. No bench was cut
-in this run. Each bench over its budget is listed with
-its reason in `signoff/pending` (loop_cpu_budget) and design note 10.19.
+The cuts are in the drift bench (its band from six bands in place of a
+32-band scan) and in the carry benches (the bank deck's reltol at 5e-4, so a
+fine_mismatch sample costs about 42% less), each checked figure for figure
+(design note 16.4); every CPU figure of the other benches moves with the
+machine's speed alone. Most of CI's gain is in its schedule. The tt loop now
+starts with the other runs, its live run no longer waits for its start codes
+(design note 16.2), and at most eight simulators run at once. Its first
+tracking cycle still comes 17 to 19 minutes after its start, because the
+product's own sequence from reset to HOLD (68 cycles with START at its reset
+value of 50) and one preset round (about 40 open-loop cycles) run at 9 to 11
+s a cycle; only a shorter START or preset would cut it, and either changes
+the loop being judged. The loops at ss and ff stay over their budget: each
+runs its stage, one preset pair, the ten cycles and the pull-in on
+transistors, and a 300-cycle settling run on the fitted DCO. The faults stay
+over theirs, because the dither fault reruns the model bench, whose stage
+could not be split without redrawing its figures (design note 16.5). Each
+bench over its budget is listed with its reason in `signoff/pending`
+(loop_cpu_budget).
 
 ## 6 Logic
 
