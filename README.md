@@ -694,9 +694,9 @@ The repository is laid out as below.
 | `analog/` | Leaf blocks, the DCO assembly and the analog top |
 | `rtl/` | Loop logic |
 | `model/` | Loop model around the Verilated logic, the logic bench and their ctest cases |
-| `benches/` | Shared simulator settings, the loop bench and its co-simulation wrapper, the model stage, the logic, stress, tuning, drift, carry, buffer and phase-noise benches, the corner-crossing table and the behavioural stand-in |
+| `benches/` | Shared simulator settings, the simulator slots (`slots.py`), the loop bench and its co-simulation wrapper, the model stage, the logic, stress, tuning, drift, carry, buffer and phase-noise benches, the corner-crossing table and the behavioural stand-in |
 | `meas/` | Measurement code and its ctest cases |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design notes, the log of runs (`measurements.rst`) and the plots |
-| `tests/` | Test inputs written by the project (`cases/`) and the planted faults (`faults/`) |
+| `tests/` | Test inputs written by the project (`cases/`), the planted faults (`faults/`) and the slot test (`slots_test.py`) |
 | `tools/` | Set-up script |
