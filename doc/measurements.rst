@@ -1043,6 +1043,11 @@ bank were edited further before 6814655.
      - 1 dB, 40 us
      - ``gondo_model transfer`` and ``lock`` on the fit files of CI's model
        runs, commit e49715e's model
+   * - Timing bench with the new start (``make timing``)
+     - 672 devices, 0.385 s of CPU a DCO cycle, 0.616 s a simulated ns,
+       live loop estimated at 36 min of CPU
+     - none (R6)
+     - commit 2e26e30 with the documents of HEAD, after CI
    * - ``.ci/run`` on a fresh clone of commit f70a8b8, empty HOME (the
        first with twelve runs at once and the slots)
      - passed, SIGNOFF OPEN (18 of 29 spec items, 4 of 4 faults), 4,002 s:
