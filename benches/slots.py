@@ -135,12 +135,3 @@ def run(argv, capture_output=False, text=None, **options):
         stdout, stderr = process.communicate()
     return subprocess.CompletedProcess(argv, process.returncode, stdout, stderr)
 
-
-@contextlib.contextmanager
-def held():
-    """A slot for a simulation inside this process (the shared library)."""
-    token = take()
-    try:
-        yield
-    finally:
-        give_back(token)

@@ -23,11 +23,9 @@ def check(condition, message):
         sys.exit(1)
 
 
-def sleeper(intervals, lock):
-    started = time.monotonic()
+def sleeper(ended):
     slots.run(["sleep", "1"], stdout=subprocess.DEVNULL)
-    with lock:
-        intervals.append((started, time.monotonic()))
+    ended.append(1)
 
 
 def main():
@@ -35,8 +33,8 @@ def main():
         os.environ[slots.VARIABLE] = folder
 
         # Twice as many runs as cores: never more than a core's worth at once
-        intervals, lock = [], threading.Lock()
-        running = [threading.Thread(target=sleeper, args=(intervals, lock))
+        ended = []
+        running = [threading.Thread(target=sleeper, args=(ended,))
                    for _ in range(2 * CORES)]
         began = time.monotonic()
         for thread in running:
@@ -57,7 +55,7 @@ def main():
             thread.join()
         wall = time.monotonic() - began
         check(wall >= 2.0, f"{2 * CORES} runs of 1 s ended after {wall:.2f} s")
-        check(len(intervals) == 2 * CORES, "a run did not end")
+        check(len(ended) == 2 * CORES, "a run did not end")
 
         # Ended runs free their slots, reaped or not
         process = slots.popen(["true"])
